@@ -40,7 +40,7 @@ rck2b ck2b_s ck2_b 50
 rmid mid_s mid 50
 rmidb midb_s mid_b 50
 
-xbias ibias vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * outputs start at vdd
 rinp_h in_s inp_h 50
@@ -52,7 +52,7 @@ xload_p_h outp_h load_p_h high low vdd 0 tgate
 xload_n_h outn_h load_n_h high low vdd 0 tgate
 xcl_p_h load_p_h 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n_h load_n_h 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xota_h top_n_h top_p_h outp_h outn_h ck1 ck1_b ck2 ck2_b refc vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota_h top_n_h top_p_h outp_h outn_h ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
 
 * outputs start at vss
 rinp_l in_s inp_l 50
@@ -64,7 +64,7 @@ xload_p_l outp_l load_p_l high low vdd 0 tgate
 xload_n_l outn_l load_n_l high low vdd 0 tgate
 xcl_p_l load_p_l 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n_l load_n_l 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xota_l top_n_l top_p_l outp_l outn_l ck1 ck1_b ck2 ck2_b refc vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota_l top_n_l top_p_l outp_l outn_l ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
 
 * held at the rails for the operating point, released at t = 0
 .ic v(outp_h)={vdd} v(outn_h)={vdd} v(outp_l)=0 v(outn_l)=0

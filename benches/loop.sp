@@ -20,7 +20,7 @@ rlbot lbot_s ladder_bottom 10
 clbot ladder_bottom 0 1n
 vin in_s 0 0.9
 iref vdd ibias 10u
-xbias ibias vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * static phase-2 controls, D = 0
 vhigh high 0 {vdd}
@@ -51,7 +51,7 @@ xcl_p load_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * OTA as its two halves, so each CM loop can be broken at its control node
-xcore ota_inp ota_inn outp outn o1p o1n cmo_gate cm1_gate vbp vbpc vbnc vcp vdd 0 ota_core
+xcore ota_inp ota_inn outp outn o1p o1n cmo_gate cm1_gate dp dn vbt vbpc vbnc vcp vdd 0 ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbp vbn1 vrep vdd 0 ota_cmfb
 
 * loop breaks: series source toward the OTA, current into the network side
@@ -100,7 +100,7 @@ xload_p_t outp_t load_p_t high low vdd 0 tgate
 xload_n_t outn_t load_n_t high low vdd 0 tgate
 xcl_p_t load_p_t 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n_t load_n_t 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xota_t top_n_t top_p_t outp_t outn_t ck1_t ck1_b_t ck2_t ck2_b_t refc vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota_t top_n_t top_p_t outp_t outn_t ck1_t ck1_b_t ck2_t ck2_b_t refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
 
 .control
 

@@ -20,7 +20,7 @@ rlbot lbot_s ladder_bottom 10
 clbot ladder_bottom 0 1n
 vin in_s 0 dc 0.9 ac 1
 iref vdd ibias 10u
-xbias ibias vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * static phase-2 controls, D = 0
 vhigh high 0 {vdd}
@@ -51,7 +51,7 @@ xcl_p load_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * OTA
-xota top_n top_p outp outn ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota top_n top_p outp outn ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
 
 * DC paths of the floating nodes, as in the loop bench, here into the OTA's own CMFB nodes
 btop_p top_p_dc 0 v = v(ladder_bottom) + (v(ladder_top) - v(ladder_bottom))/6 + 0.22*(v(outp) - v(refc))

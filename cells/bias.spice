@@ -1,5 +1,5 @@
 * OTA bias generator, every branch mirrored from the 10 uA bench current
-.subckt bias ibias vbp vbpc vbnc vcp vbn1 vrep vdd vss
+.subckt bias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss
 
 * input diode, 10 uA
 * gm/ID 14.5 at L = 2; the same gate sets the 10 uA sinks of vbp, vbpc and vcp
@@ -10,6 +10,15 @@ xn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.5
 xn_p vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * unit of every PMOS source, gm/ID 12; L = 0.5 like the second-stage loads that share its level
 xp_ref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* tail reference, 10 uA, cascoded like the tail
+* L = 2 like the tail fingers, so the tail tracks this diode at every corner; w = 72 against
+* the fingers' 60 sets the 50 uA tail. Low-voltage cascode: the gate is taken from the
+* cascode's drain, so the L = 2 device sees the tail's 0.19 V of vds.
+xn_t vbt ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_t vbt_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* same density as a tail cascode finger (25 um at 8.3 uA)
+xp_tc vbt vbpc vbt_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * tail cascode gate
 * 19 kohm, 0.19 V at 10 uA: the vds of the tail and of its copies below
@@ -31,16 +40,16 @@ xn_nc vbnc_diode vbnc_diode vss vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.5 ad=0.97
 * The source copies the cascoded tail, so the replica load carries exactly one sixth of the tail
 * current and vbn1 is what the loads need with the first-stage nodes at vrep.
 * one tail finger at L = 2, so the replica tracks the tail current at every corner
-xp_n1 n1_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xp_n1 n1_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xp_n1c vbn1 vbpc n1_mid vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * replica NMOS cascode finger
 xn_n1c vbn1 vbnc vbn1_mid vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24
 * replica load finger, gate on the cascode drain so its vds equals the load's
 xn_n1 vbn1_mid vbn1 n1_deg vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * three copies of the load's degeneration in series, heads included, for three times its value
-xr_n1a n1_deg n1_deg2 vss sky130_fd_pr__res_high_po w=0.69 l=12.6
-xr_n1b n1_deg2 n1_deg3 vss sky130_fd_pr__res_high_po w=0.69 l=12.6
-xr_n1c n1_deg3 vss vss sky130_fd_pr__res_high_po w=0.69 l=12.6
+xr_n1a n1_deg n1_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=52
+xr_n1b n1_deg2 n1_deg3 vss sky130_fd_pr__res_high_po w=2.85 l=52
+xr_n1c n1_deg3 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * second-stage gate replica and PMOS cascode gate
 * two units, 20 uA: 10 uA into the replica diode, 10 uA through the cascode replica
@@ -61,6 +70,7 @@ xc_vbn1 vbn1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc_vrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
+cw_vbt vbt vss 5f
 cw_vbp vbp vss 5f
 cw_vbnc vbnc vss 5f
 cw_vbpc vbpc vss 5f

@@ -1,6 +1,6 @@
 * Two-stage fully differential OTA with its two switched-capacitor CMFB loops
-.subckt ota inp inn outp outn ck1 ck1_b ck2 ck2_b refc vbp vbpc vbnc vcp vbn1 vrep vdd vss
-xcore inp inn outp outn o1p o1n cmo cm1 vbp vbpc vbnc vcp vdd vss ota_core
+.subckt ota inp inn outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss
+xcore inp inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd vss ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd vss ota_cmfb
 .ends ota
 
@@ -8,11 +8,11 @@ xcmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd vss o
 * CM loop at its control node (cmo, cm1) and leave the rest of the circuit as it is.
 * Mirrored devices use fingers as wide as their replica in the bias cell, because a narrower
 * single replica runs about 7 % off in current density and shifts both common modes.
-.subckt ota_core inp inn outp outn o1p o1n cmo cm1 vbp vbpc vbnc vcp vdd vss
+.subckt ota_core inp inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd vss
 
 * tail, about 50 uA
 * L = 2 for output resistance; six fingers, each a copy of the L = 2 unit in the bias cell
-xp_tail tail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=6 ad=104.4 as=104.4 pd=720.58 ps=720.58
+xp_tail tail_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=6 ad=104.4 as=104.4 pd=720.58 ps=720.58
 * The cascode keeps the top-plate common mode, which follows the output in phase 2, from moving
 * the tail current. That path closes a positive loop around the first-stage common mode, and it
 * must stay well under one (see doc/notes/ota-tail-cascode.md), so both tail devices are long.
@@ -42,10 +42,12 @@ xn_cn o1n vbnc sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=3 ad=2.9 as=2.9 pd=2
 * be the largest noise source of the stage.
 * gm/ID 16 at L = 2 so 0.19 V of vds over 0.11 V of vdsat is left above the 0.17 V drop
 xn_lp sp cm1 degp vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* 6.5 kohm, 0.17 V at 26 uA
-xr_dp degp vss vss sky130_fd_pr__res_high_po w=0.69 l=12.6
+* 6.5 kohm, 0.17 V at 25 uA. 2.85 um wide, 16 times the area of the narrowest that
+* gives this value: their current mismatch moves as dI/gm over temperature, which no
+* gm-tracking trim follows, so it is kept near 0.3 % by area.
+xr_dp degp vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 xn_ln sn cm1 degn vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xr_dn degn vss vss sky130_fd_pr__res_high_po w=0.69 l=12.6
+xr_dn degn vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * second stages, about 80 uA each
 * gm/ID 17, gm 1.4 mS puts the output pole well above the 11 MHz loop crossover
@@ -59,9 +61,10 @@ xp_2n outn cmo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=17.4 as=17.4 p
 * 1.2 kohm, just above 1/gm of the second stage, so the zero stays in the left half plane
 xr_zp o1p zp vss sky130_fd_pr__res_high_po w=1.41 l=4
 xr_zn o1n zn vss sky130_fd_pr__res_high_po w=1.41 l=4
-* 1.2 pF: loop crossover beta gm1/(2 pi Cc) near 11 MHz, and about 70 uV of OTA noise at the input
-xc_cp zp outp sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
-xc_cn zn outn sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+* 2.4 pF: the first stage's integrated noise goes as kT/(beta Cc), so the capacitance,
+* not the pair's gm, sets it; the crossover falls to 4 MHz at ss_hot, still 10 tau in 400 ns
+xc_cp zp outp sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
+xc_cn zn outn sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
 
 * estimated wire loads
 cw_o1p o1p vss 3f

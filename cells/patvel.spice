@@ -18,6 +18,6 @@ xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 
 
 * amplifier and its bias
 * top_p samples inp, so it goes to the input whose rise lowers outp
-xbias ibias vbp vbpc vbnc vcp vbn1 vrep vdd vss bias
-xota top_n top_p outp outn ck1 ck1_b ck2 ck2_b refc vbp vbpc vbnc vcp vbn1 vrep vdd vss ota
+xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss bias
+xota top_n top_p outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss ota
 .ends patvel
