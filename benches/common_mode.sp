@@ -1,5 +1,6 @@
 * Output common mode from the rails, ten clock cycles
 .include $ROOT/cells/mdac.spice
+.include $ROOT/cells/ota.spice
 
 vdd vdd 0 {vdd}
 vrefp refp_s 0 1.35

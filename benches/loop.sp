@@ -1,5 +1,6 @@
 * Loop gain and phase margins of the OTA in the amplification network
 .include $ROOT/cells/mdac.spice
+.include $ROOT/cells/ota.spice
 
 * supply, references and bias current
 vdd vdd 0 {vdd}

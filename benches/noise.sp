@@ -1,5 +1,6 @@
 * Noise of the amplification network
 .include $ROOT/cells/mdac.spice
+.include $ROOT/cells/ota.spice
 
 * supply, references and bias current
 vdd vdd 0 {vdd}

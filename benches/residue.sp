@@ -1,5 +1,6 @@
 * Patvel residue: held inputs around every threshold, read at the phi2a fall
 .include $ROOT/cells/mdac.spice
+.include $ROOT/cells/ota.spice
 .include $ROOT/cells/subadc.spice
 .include $ROOT/cells/patvel.spice
 .include $ROOT/benches/stage_fixture.spice

@@ -1,5 +1,6 @@
 * Patvel supply current at 1 MS/s, averaged over five conversions after start-up
 .include $ROOT/cells/mdac.spice
+.include $ROOT/cells/ota.spice
 .include $ROOT/cells/subadc.spice
 .include $ROOT/cells/patvel.spice
 .include $ROOT/benches/stage_fixture.spice

@@ -1,120 +1,7 @@
 * Two-stage fully differential OTA with its two switched-capacitor CMFB loops
+* The core and the CMFB networks are leaf cells of their own (ota_core, ota_cmfb), so that the
+* loop bench can break each CM loop at its control node (cmo, cm1) and each can be drawn.
 .subckt ota inp inn outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss
 xcore inp inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd vss ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd vss ota_cmfb
 .ends ota
-
-* The core and the CMFB networks are separate subcircuits so that the loop bench can break each
-* CM loop at its control node (cmo, cm1) and leave the rest of the circuit as it is.
-* Mirrored devices use fingers as wide as their replica in the bias cell, because a narrower
-* single replica runs about 7 % off in current density and shifts both common modes.
-.subckt ota_core inp inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd vss
-
-* tail, about 50 uA
-* L = 2 for output resistance; six fingers, each a copy of the L = 2 unit in the bias cell
-xp_tail tail_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=6 ad=104.4 as=104.4 pd=720.58 ps=720.58
-* The cascode keeps the top-plate common mode, which follows the output in phase 2, from moving
-* the tail current. That path closes a positive loop around the first-stage common mode, and it
-* must stay well under one (see doc/notes/ota-tail-cascode.md), so both tail devices are long.
-* pfet_01v8 rather than lvt: three times the gm/gds at 0.2 V of vds; gm/ID 15, vdsat 0.1 V
-xp_tailc tail vbpc tail_mid vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=6 ad=43.5 as=43.5 pd=300.58 ps=300.58
-
-* input pair
-* lvt for headroom at 0.6 V input CM; gm/ID 14.5, 49 um2 each, about 0.13 pF of gate for beta 0.22
-* Both sit in one well tied to tail_mid, which takes 35 mV of body effect off the pair at
-* ss_cold for the tail stack. A well on the tail itself gains twice that but leaves the pair
-* in triode at ff_hot.
-xp_inp dp inp tail tail_mid sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xp_inn dn inn tail tail_mid sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 ad=20.3 as=20.3 pd=140.58 ps=140.58
-
-* PMOS cascodes, each in its own well
-* gm/ID 14 at L = 1 for output resistance; vds 0.22 V set by vcp against a vdsat of 0.10 V
-xp_cp o1p vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xp_cn o1n vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-
-* NMOS cascodes
-* gm/ID 15, vdsat 0.11 V, so the first-stage node can sit as low as 0.5 V
-xn_cp o1p vbnc sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_cn o1n vbnc sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* NMOS loads, driven by the first-stage CMFB
-* The 6.5 kohm degeneration divides their noise current by about 3, and the loads would otherwise
-* be the largest noise source of the stage.
-* gm/ID 16 at L = 2 so 0.19 V of vds over 0.11 V of vdsat is left above the 0.17 V drop
-xn_lp sp cm1 degp vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* 6.5 kohm, 0.17 V at 25 uA. 2.85 um wide, 16 times the area of the narrowest that
-* gives this value: their current mismatch moves as dI/gm over temperature, which no
-* gm-tracking trim follows, so it is kept near 0.3 % by area.
-xr_dp degp vss vss sky130_fd_pr__res_high_po w=2.85 l=52
-xn_ln sn cm1 degn vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xr_dn degn vss vss sky130_fd_pr__res_high_po w=2.85 l=52
-
-* second stages, about 80 uA each
-* gm/ID 17, gm 1.4 mS puts the output pole well above the 11 MHz loop crossover
-xn_2p outp o1p vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xn_2n outn o1n vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* eight units of the bias reference; L = 0.5 keeps the gate load on cmo small for CM recovery
-xp_2p outp cmo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xp_2n outn cmo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=120.6 ps=120.6
-
-* Miller compensation
-* 1.2 kohm, just above 1/gm of the second stage, so the zero stays in the left half plane
-xr_zp o1p zp vss sky130_fd_pr__res_high_po w=1.41 l=4
-xr_zn o1n zn vss sky130_fd_pr__res_high_po w=1.41 l=4
-* 2.4 pF: the first stage's integrated noise goes as kT/(beta Cc), so the capacitance,
-* not the pair's gm, sets it; the crossover falls to 4 MHz at ss_hot, still 10 tau in 400 ns
-xc_cp zp outp sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-xc_cn zn outn sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-
-* estimated wire loads
-cw_o1p o1p vss 3f
-cw_o1n o1n vss 3f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_tail tail vss 3f
-.ends ota_core
-
-.subckt ota_cmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd vss
-
-* output loop: sense capacitors
-* 100 fF each, small beside the 1 pF next-stage load
-xc_op outp cmo sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xc_on outn cmo sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-
-* output loop: capacitors refreshed to refc - vbp in phase 1
-* 200 fF, twice the sense capacitor, so a settled error falls to a third each cycle
-xc_rp ref_tp ref_bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xc_rn ref_tn ref_bn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-* wn=1: about 7 kohm at ss_cold, 1.4 ns with 200 fF
-xs_rtp ref_tp refc ck1 ck1_b vdd vss tgate wn=1 wp=2
-xs_rbp ref_bp vbp ck1 ck1_b vdd vss tgate wn=1 wp=2
-xs_rtn ref_tn refc ck1 ck1_b vdd vss tgate wn=1 wp=2
-xs_rbn ref_bn vbp ck1 ck1_b vdd vss tgate wn=1 wp=2
-xs_otp ref_tp outp ck2 ck2_b vdd vss tgate wn=1 wp=2
-xs_obp ref_bp cmo ck2 ck2_b vdd vss tgate wn=1 wp=2
-xs_otn ref_tn outn ck2 ck2_b vdd vss tgate wn=1 wp=2
-xs_obn ref_bn cmo ck2 ck2_b vdd vss tgate wn=1 wp=2
-
-* first-stage loop: sense capacitors
-* 50 fF each, kept small because they load the high-impedance first-stage nodes
-xc_1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc_1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-
-* first-stage loop: capacitors refreshed to vrep - vbn1 in phase 1
-* 100 fF, twice the sense capacitor
-xc_r1p first_tp first_bp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xc_r1n first_tn first_bn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* minimum lvt width: 100 fF needs only about 2 ns, and less charge reaches the first-stage nodes
-xs_1tp first_tp vrep ck1 ck1_b vdd vss tgate wn=0.42 wp=0.84
-xs_1bp first_bp vbn1 ck1 ck1_b vdd vss tgate wn=0.42 wp=0.84
-xs_1tn first_tn vrep ck1 ck1_b vdd vss tgate wn=0.42 wp=0.84
-xs_1bn first_bn vbn1 ck1 ck1_b vdd vss tgate wn=0.42 wp=0.84
-xs_2tp first_tp o1p ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
-xs_2bp first_bp cm1 ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
-xs_2tn first_tn o1n ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
-xs_2bn first_bn cm1 ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
-
-* estimated wire loads
-cw_cmo cmo vss 3f
-cw_cm1 cm1 vss 3f
-.ends ota_cmfb
