@@ -71,7 +71,15 @@ xcs3 csample 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcs4 csample 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 isample 0 csample dc 0 ac 1
 rsample csample 0 1G
+xcwitness_probe witness_probe 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+iwitness_probe 0 witness_probe dc 0 ac 1
+rwitness_probe witness_probe 0 1G
 btemp temp_c 0 v = temper
+
+* witness: a kit poly resistor into a kit capacitor, whose noise must come out near kT/C
+vwitness witness_source 0 dc 0.9 ac 0
+xrwitness witness_source witness 0 sky130_fd_pr__res_high_po w=1.41 l=4
+xcwitness witness 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .control
 op
@@ -82,37 +90,35 @@ echo "out_op_n_v = $&v(outn)"
 * output noise from 1 Hz to 1 GHz, so 1/f noise and the whole loop band are inside
 noise v(outp,outn) vin dec 20 1 1g 1
 let onoise = onoise_total
-let rz = sqrt(onoise_total_r.xota.xcore.xr_zp.rbody^2 + onoise_total_r.xota.xcore.xr_zn.rbody^2)
-let pair = sqrt(onoise_total.m.xota.xcore.xp_inp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xota.xcore.xp_inn.msky130_fd_pr__pfet_01v8_lvt^2)
-let loads = sqrt(onoise_total.m.xota.xcore.xn_lp.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xn_ln.msky130_fd_pr__nfet_01v8^2)
-let second = sqrt(onoise_total.m.xota.xcore.xn_2p.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xn_2n.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xp_2p.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xota.xcore.xp_2n.msky130_fd_pr__pfet_01v8^2)
+
+* The drawn core is simulated as extracted, where devices are renumbered, so the
+* breakdown by device is only in the schematic runs of doc/notes/ota-noise-margin.md.
+noise v(witness) vwitness dec 20 1 1g 1
+let witness = onoise_total
 
 * sampling capacitance per side
 ac lin 1 1meg 1meg
 let cside = 1/(2*pi*1e6*mag(v(csample)))
 let csample_pf = 1e12*cside
+let cside_witness = 1/(2*pi*1e6*mag(v(witness_probe)))
 
 * input-referred: output noise over the closed-loop gain of 4, plus differential kT/C
 let kb = 1.380649e-23
 let ota_uv = 1e6*noise2.onoise/4
 let ktc_uv = 1e6*sqrt(2*kb*op1.temp_k/cside)
 let input_uv = sqrt(ota_uv^2 + ktc_uv^2)
-let rz_uv = 1e6*noise2.rz/4
-let pair_uv = 1e6*noise2.pair/4
-let loads_uv = 1e6*noise2.loads/4
-let second_uv = 1e6*noise2.second/4
+let witness_uv = 1e6*noise4.witness
+let witness_ktc_uv = 1e6*sqrt(kb*op1.temp_k/cside_witness)
 echo "note: estimate from .noise in phase 2 plus the sampling kT/C; ngspice has no periodic noise analysis"
 echo "csample_pf = $&csample_pf"
-echo "pair_uv = $&pair_uv"
-echo "first_loads_uv = $&loads_uv"
-echo "second_stage_uv = $&second_uv"
-echo "nulling_resistors_uv = $&rz_uv"
+echo "witness_uv = $&witness_uv"
+echo "witness_ktc_uv = $&witness_ktc_uv"
 echo "ota_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
-if rz_uv > 0
+if abs(witness_uv/witness_ktc_uv - 1) < 0.1
   echo "input_uv = $&input_uv"
 else
-  echo "note: the res_high_po nulling resistors show no noise, so the estimate is void"
+  echo "note: the witness poly resistor's noise is not kT/C, so the estimate is void"
 end
 .endc
 .end
