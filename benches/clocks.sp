@@ -59,9 +59,11 @@ xcm1f mid mid ck1 ck1_b vdd 0 tgate wn=0.42 wp=0.84
 xcm1g mid mid ck1 ck1_b vdd 0 tgate wn=0.42 wp=0.84
 xcm1h mid mid ck1 ck1_b vdd 0 tgate wn=0.42 wp=0.84
 
-* ck1a: top-plate switches
+* ck1a: top-plate switches and the sub-ADC's input hold, whose pfets are on ck1a_b
 xtop_p mid ck1a mid 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_n mid ck1a mid 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhold_p mid mid ck1a ck1a_b vdd 0 tgate wn=8 wp=16
+xhold_n mid mid ck1a ck1a_b vdd 0 tgate wn=8 wp=16
 
 * ck1a_b: the six comparator strobes and their route
 * Inputs are set apart so that every latch decides at once and none sits metastable.

@@ -22,8 +22,8 @@ xr15 u14 u15 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr16 u15 ladder_bottom vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 
 * tap decoupling, 1.5 pF each (27.4 um square)
-* 1.5 pF balances the gate kick that the taps take against the one that the
-* inputs take through their driver; 1 pF and 2 pF leave +10 and -10 mV at tt
+* 1.5 pF, a third of each held input node in the sub-ADC: a tap carries the gates of
+* two comparators and a held node those of six, so the gate kick sags both alike
 xc_p5 tap_p5 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xc_p3 tap_p3 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xc_p1 tap_p1 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4

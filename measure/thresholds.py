@@ -1,6 +1,8 @@
 """Sub-ADC thresholds by bisection inside one libngspice session."""
 
+import argparse
 import ctypes
+import ctypes.util
 import math
 import os
 import pathlib
@@ -10,18 +12,22 @@ import time as clock
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIBRARY = "/usr/local/lib/libngspice.so"
+LIBRARY_NAMES = ("libngspice.so", "libngspice.so.0", "libngspice.dylib", "ngspice.dll")
 
 IDEAL_MV = (-562.5, -337.5, -112.5, 112.5, 337.5, 562.5)
 WINDOW_MV = 100.0
 RESOLUTION_MV = 0.1
 DELAY_OVERDRIVE_MV = 1.0
+DRIVER_OHM = 100.0
+SWEEP_OHM = (25.0, 400.0)
 
 # bench timing, ns
 # A search step strobes once out of the operating point, which stands for the
 # 500 ns reset of a 1 MHz clock: by then the ladder has recovered from the last
 # kick (its slowest mode is near 30 ns). A delay step strobes twice, 200 ns apart.
+# phi1 falls 3 ns after phi1a, as in the product.
 FIRST_STROBE = 5.0
+PHI1_LAG = 3.0
 DECIDED = 25.0
 RESET = 35.0
 INPUT_STEP = 135.0
@@ -41,6 +47,24 @@ class SimulationError(RuntimeError):
 
 class BracketError(RuntimeError):
     pass
+
+
+class LibraryError(SimulationError):
+    pass
+
+
+def find_library(names=LIBRARY_NAMES):
+    """Load libngspice by name: the linker's search first, then the usual file names."""
+    tried = []
+    found = ctypes.util.find_library("ngspice")
+    for name in ([found] if found else []) + list(names):
+        try:
+            return ctypes.CDLL(name)
+        except OSError as problem:
+            tried.append(f"{name} ({problem})")
+    raise LibraryError("libngspice not found; install ngspice's shared library (built with "
+                       "--with-ngshared) where the loader finds it, or add its folder to "
+                       "LD_LIBRARY_PATH. Tried: " + "; ".join(tried or ["nothing"]))
 
 
 # bisection
@@ -114,10 +138,10 @@ def crossing(time, wave, after, threshold):
 class NgSpice:
     """One shared ngspice, kept for every step of a search."""
 
-    def __init__(self, library=LIBRARY):
+    def __init__(self, library=None):
         self.errors = []
         self.exited = False
-        self.lib = ctypes.CDLL(library)
+        self.lib = library or find_library()
 
         printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -175,15 +199,21 @@ def pwl(first, second):
 
 
 def write_deck(path, header, netlist, vdd):
-    clock_args = f"{FIRST_STROBE}n {EDGE}n {EDGE}n {RESET - FIRST_STROBE - EDGE}n " \
-                 f"{SECOND_STROBE - FIRST_STROBE}n"
+    period = SECOND_STROBE - FIRST_STROBE
+    phi1a = f"{FIRST_STROBE}n {EDGE}n {EDGE}n {RESET - FIRST_STROBE - EDGE}n {period}n"
+    phi1 = f"{FIRST_STROBE + PHI1_LAG}n {EDGE}n {EDGE}n {RESET - FIRST_STROBE - PHI1_LAG - EDGE}n {period}n"
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"xload{k} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
                       for k, name in enumerate(OUTPUTS, 1))
+    selects = " ".join(f"{kind}{unit} {kind}{unit}_b" for unit in (1, 2, 3) for kind in ("up", "dn", "mid"))
+    ties = "\n".join(f"v{kind}{unit} {kind}{unit} 0 0\nv{kind}{unit}_b {kind}{unit}_b 0 {vdd}"
+                      for unit in (1, 2, 3) for kind in ("up", "dn", "mid"))
+    cells = ROOT / "cells"
     text = f"""* sub-ADC threshold search
 .include {header}
 .include {netlist}
-.include {ROOT / 'cells' / 'subadc.spice'}
+.include {cells / 'subadc.spice'}
+.include {cells / 'mdac.spice'}
 
 * supply and ladder references, 10 ohm and 1 nF at each pin
 vsupply vdd 0 {vdd}
@@ -194,19 +224,45 @@ vbottom bottom_source 0 0.45
 rbottom bottom_source ladder_bottom 10
 cbottom bottom_source 0 1n
 
-* input driver, 100 ohm a side
+* DAC references, idle in phi1
+vrefp refp_source 0 1.35
+rrefp refp_source refp 10
+vrefc refc_source 0 0.9
+rrefc refc_source refc 10
+vrefn refn_source 0 0.45
+rrefn refn_source refn 10
+
+* input driver, {DRIVER_OHM:g} ohm a side unless altered
 vinp inp_source 0 pwl({pwl(COMMON_MODE, COMMON_MODE)})
-rinp inp_source inp 100
+rinp inp_source inp {DRIVER_OHM:g}
 vinn inn_source 0 pwl({pwl(COMMON_MODE, COMMON_MODE)})
-rinn inn_source inn 100
+rinn inn_source inn {DRIVER_OHM:g}
 
-* strobe, 50 ohm and 1 ns edges
-vck1a ck1a_source 0 pulse({vdd} 0 {clock_args})
-rck1a ck1a_source ck1a 50
-vck1a_b ck1a_b_source 0 pulse(0 {vdd} {clock_args})
-rck1a_b ck1a_b_source ck1a_b 50
+* phases through 50 ohm, 1 ns edges; phi2 stays low
+vphi1 phi1_source 0 pulse({vdd} 0 {phi1})
+rphi1 phi1_source phi1 50
+vphi1a phi1a_source 0 pulse({vdd} 0 {phi1a})
+rphi1a phi1a_source phi1a 50
+vphi2 phi2_source 0 0
+rphi2 phi2_source phi2 50
+vphi2a phi2a_source 0 0
+rphi2a phi2a_source phi2a 50
 
+xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
 xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b {outputs} vdd 0 subadc
+
+* the stage's sampling network shares inp and inn; DAC selects are off in phi1
+xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
++ {selects} vdd 0 mdac
+{ties}
+
+* OTA input gates on the top plates, about 0.14 pF each (cgg of the 70/0.7 lvt pair at 25 uA)
+xgate_p top_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xgate_n top_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+* OTA outputs, reset to 0.9 V in phi1
+vout out_source 0 0.9
+routp out_source outp 1k
+routn out_source outn 1k
 
 * daclogic inputs and pin, about 20 fF a bit
 {loads}
@@ -242,6 +298,10 @@ class Bench:
         self.spice.command("destroy all")
         return traces
 
+    def drive(self, ohm):
+        for name in ("rinp", "rinn"):
+            self.spice.command(f"alter {name} = {ohm:g}")
+
     def decisions(self, input_mv):
         traces = self.run(input_mv, input_mv, DECIDED)
         return [level(traces["time"], traces[name], DECIDED * 1e-9, self.vdd) for name in OUTPUTS]
@@ -269,15 +329,39 @@ def search(decisions, ideal_mv=IDEAL_MV, window_mv=WINDOW_MV, resolution_mv=RESO
     return thresholds
 
 
-def main():
+def driver_shift(runs):
+    """Index (from 1) and size of the widest spread of one threshold over the driver runs."""
+    if not runs or any(len(found) != len(IDEAL_MV) for found in runs):
+        raise ValueError("driver runs hold the wrong number of thresholds")
+    if not all(math.isfinite(value) for found in runs for value in found):
+        raise ValueError("threshold is not a number")
+    spreads = [max(column) - min(column) for column in zip(*runs)]
+    index = max(range(len(spreads)), key=lambda k: spreads[k])
+    return index + 1, spreads[index]
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.thresholds")
+    parser.add_argument("--driver-corner", metavar="CORNER",
+                        help="also search with the driver at %s ohm at this corner "
+                             "(nominal run only, not in mismatch samples)"
+                             % " and ".join(f"{ohm:g}" for ohm in SWEEP_OHM))
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     try:
         work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        seed = os.environ.get("SIGNOFF_SEED", "")
     except (KeyError, ValueError) as problem:
         print(f"thresholds: environment incomplete ({problem})", file=sys.stderr)
         return 2
+    sweep = SWEEP_OHM if corner == options.driver_corner and not seed else ()
 
     # ngspice writes bsim4v5.out into the working folder
     os.chdir(work)
@@ -290,6 +374,13 @@ def main():
         index, error = worst_error(thresholds)
         delays = [bench.delay(k, found - 10 * DELAY_OVERDRIVE_MV, found + DELAY_OVERDRIVE_MV)
                   for k, found in enumerate(thresholds, 1)]
+        driven = {}
+        for ohm in sweep:
+            bench.drive(ohm)
+            driven[ohm] = search(bench.decisions)
+        if sweep:
+            bench.drive(DRIVER_OHM)
+            shifted, shift = driver_shift([thresholds, *driven.values()])
     except (SimulationError, BracketError, ValueError) as problem:
         print(f"thresholds: {problem}", file=sys.stderr)
         return 1
@@ -299,6 +390,13 @@ def main():
     print(f"worst_comparator = {index}")
     print(f"error_mv = {error:.2f}")
     print(f"delay_ns = {max(delays) * 1e9:.3f}")
+    for ohm, found in driven.items():
+        print(f"error_mv_{ohm:g}ohm = {worst_error(found)[1]:.2f}")
+        for k, value in enumerate(found, 1):
+            print(f"threshold_mv_{k}_{ohm:g}ohm = {value:.2f}")
+    if sweep:
+        print(f"driver_shift_comparator = {shifted}")
+        print(f"driver_shift_mv = {shift:.2f}")
     print(f"thresholds: {bench.steps} transients, {clock.process_time() - started:.1f} s CPU",
           file=sys.stderr)
     return 0

@@ -137,7 +137,57 @@ def test_session_fails_on_garbled_deck_and_missing_vector():
 
 
 def test_main_without_environment_prints_no_figure(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    assert thresholds.main() != 0
+    assert thresholds.main([]) != 0
     assert "=" not in capsys.readouterr().out
+
+
+# driver impedance
+
+def test_driver_shift_finds_widest_spread_in_either_order():
+    nominal = [-560.0, -335.0, -110.0, 110.0, 335.0, 560.0]
+    low = [-561.0, -335.0, -108.0, 110.0, 336.0, 560.0]
+    high = [-558.0, -335.0, -118.0, 110.0, 333.0, 572.0]
+    assert thresholds.driver_shift([nominal, low, high]) == (6, pytest.approx(12.0))
+    assert thresholds.driver_shift([high, low, nominal]) == (6, pytest.approx(12.0))
+    high[2] = -123.0
+    assert thresholds.driver_shift([nominal, high, low]) == (3, pytest.approx(15.0))
+
+
+def test_driver_shift_rejects_short_and_nan_runs():
+    with pytest.raises(ValueError):
+        thresholds.driver_shift([])
+    with pytest.raises(ValueError):
+        thresholds.driver_shift([list(thresholds.IDEAL_MV), [0.0] * 5])
+    with pytest.raises(ValueError):
+        thresholds.driver_shift([list(thresholds.IDEAL_MV), [float("nan")] * 6])
+
+
+def test_unknown_option_fails():
+    with pytest.raises(SystemExit):
+        thresholds.main(["--drivers", "tt"])
+
+
+# finding libngspice
+
+def test_library_found_by_name():
+    assert thresholds.find_library().ngSpice_Init
+
+
+def test_missing_library_fails_with_a_clear_message(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(thresholds.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(thresholds.LibraryError, match="libngspice not found.*nolibngspice.so"):
+        thresholds.find_library(("nolibngspice.so",))
+
+    # main prints no figure
+    monkeypatch.setattr(thresholds.find_library, "__defaults__", (("nolibngspice.so",),))
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "header.spice").write_text("")
+    for name, value in (("DIR", tmp_path), ("NETLIST", tmp_path / "cells.spice"),
+                        ("HEADER", tmp_path / "header.spice"), ("VDD", "1.8"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert thresholds.main([]) != 0
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "libngspice not found" in captured.err

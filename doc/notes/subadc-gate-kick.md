@@ -17,3 +17,6 @@ inp and inn, which is 100 ohm in the threshold bench.
 The common source also floated up by leakage during reset, so the threshold
 moved with the reset time. A small pfet now precharges it to vdd with the other
 reset devices.
+
+Later the balance against the driver proved too narrow, and the comparators
+now see held input nodes instead (see subadc-driver-kick.md).
