@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
 
-.PHONY: all tables test residue-tt signoff runtimes clean
+.PHONY: all tables test residue-tt signoff runtimes crossed crossed-residue clean
 
 all: tables
 
@@ -23,6 +23,31 @@ signoff:
 RUN ?= local run
 runtimes:
 	$(PYTHON) -m measure.runtimes build/signoff/patvel/spec --run "$(RUN)" > doc/runtimes.rst
+
+# crossed corners, once and outside CI; each writes its table into doc/
+CROSSED := crossed/patvel_crossed.toml
+CROSSED_CORNERS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSED_BENCHES := tgate clocks thresholds loop common_mode noise
+CROSSED_RUN ?= commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo " with local changes")
+JOBS ?= 2
+CROSSED_OUT ?= build/crossed
+
+crossed:
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) \
+		--out $(CROSSED_OUT) || echo "crossed: some rows missed or failed, see the table"
+	$(PYTHON) -m measure.crossed $(CROSSED_OUT) --config $(CROSSED) --corners $(CROSSED_CORNERS) \
+		--benches $(subst $() ,$(comma),$(CROSSED_BENCHES)) --run "$(CROSSED_RUN)" > build/crossed.rst
+	mv build/crossed.rst doc/crossed_corners.rst
+
+# the whole stage at the crossings, about five minutes a corner
+crossed-residue:
+	signoff sim $(CROSSED) residue --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) \
+		--out $(CROSSED_OUT)_residue || echo "crossed: some rows missed or failed, see the table"
+	$(PYTHON) -m measure.crossed $(CROSSED_OUT)_residue --config $(CROSSED) --corners $(CROSSED_CORNERS) \
+		--benches residue --run "$(CROSSED_RUN)" --title "Crossed corners, residue" > build/crossed_residue.rst
+	mv build/crossed_residue.rst doc/crossed_corners_residue.rst
+
+comma := ,
 
 clean:
 	rm -rf build
