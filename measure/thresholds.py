@@ -340,6 +340,11 @@ def driver_shift(runs):
     return index + 1, spreads[index]
 
 
+def sweep_ohms(corner, seed, driver_corner):
+    """Driver resistances to search beside the nominal one: at one corner, never in a sample."""
+    return SWEEP_OHM if driver_corner and corner == driver_corner and not seed else ()
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.thresholds")
     parser.add_argument("--driver-corner", metavar="CORNER",
@@ -361,7 +366,7 @@ def main(argv=None):
     except (KeyError, ValueError) as problem:
         print(f"thresholds: environment incomplete ({problem})", file=sys.stderr)
         return 2
-    sweep = SWEEP_OHM if corner == options.driver_corner and not seed else ()
+    sweep = sweep_ohms(corner, seed, options.driver_corner)
 
     # ngspice writes bsim4v5.out into the working folder
     os.chdir(work)

@@ -164,6 +164,24 @@ def test_driver_shift_rejects_short_and_nan_runs():
         thresholds.driver_shift([list(thresholds.IDEAL_MV), [float("nan")] * 6])
 
 
+def test_driver_sweep_only_at_its_corner_and_never_in_a_sample():
+    assert thresholds.sweep_ohms("tt", "", "tt") == (25.0, 400.0)
+    assert thresholds.sweep_ohms("tt", "3", "tt") == ()
+    assert thresholds.sweep_ohms("ss_cold", "", "tt") == ()
+    assert thresholds.sweep_ohms("tt", "", None) == ()
+
+
+def test_deck_drives_through_the_sampling_network(tmp_path):
+    thresholds.write_deck(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "cells.spice", 1.71)
+    deck = (tmp_path / "deck.sp").read_text()
+    assert "rinp inp_source inp 100\n" in deck and "rinn inn_source inn 100\n" in deck
+    assert "\nxmdac inp inn top_p top_n " in deck
+    assert "\nxclocks phi1 phi1a phi2 phi2a " in deck
+    # phi1a falls first and phi1 3 ns later
+    assert "vphi1a phi1a_source 0 pulse(1.71 0 5.0n " in deck
+    assert "vphi1 phi1_source 0 pulse(1.71 0 8.0n " in deck
+
+
 def test_unknown_option_fails():
     with pytest.raises(SystemExit):
         thresholds.main(["--drivers", "tt"])
