@@ -33,6 +33,7 @@ JOBS ?= 2
 CROSSED_OUT ?= build/crossed
 
 crossed:
+	mkdir -p build
 	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(CROSSED_OUT) || echo "crossed: some rows missed or failed, see the table"
 	$(PYTHON) -m measure.crossed $(CROSSED_OUT) --config $(CROSSED) --corners $(CROSSED_CORNERS) \
@@ -41,6 +42,7 @@ crossed:
 
 # the whole stage at the crossings, about five minutes a corner
 crossed-residue:
+	mkdir -p build
 	signoff sim $(CROSSED) residue --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(CROSSED_OUT)_residue || echo "crossed: some rows missed or failed, see the table"
 	$(PYTHON) -m measure.crossed $(CROSSED_OUT)_residue --config $(CROSSED) --corners $(CROSSED_CORNERS) \

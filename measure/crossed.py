@@ -73,6 +73,9 @@ def limit(row):
         bounds.append(f"≥ {row['min']:g} {unit}")
     if "max" in row:
         bounds.append(f"≤ {row['max']:g} {unit}")
+    conditions = [f"{name} {value}" for name, value in row.get("at", {}).items()]
+    if conditions:
+        bounds.append("at " + ", ".join(conditions))
     return ", ".join(bounds) + (" (stretch)" if row.get("stretch") else "")
 
 

@@ -19,6 +19,7 @@ name = "ohm"
 figure = "tgate.reference_ohm"
 max = 2000
 unit = "ohm"
+at = { temp = 85 }
 [[spec]]
 name = "typical"
 figure = "tgate.reference_ohm"
@@ -73,7 +74,7 @@ def test_met_and_missed_at_each_corner(project):
                            "ohm,sf_cold,2400,ohm,schematic", "ohm,fs_hot,1500,ohm,schematic"])
     text = table(project)
     assert "   * - gap\n     - ≥ 5 ns\n     - 10.4 met\n     - 4.2 missed\n" in text
-    assert "   * - ohm\n     - ≤ 2000 ohm\n     - 2400 missed\n     - 1500 met\n" in text
+    assert "   * - ohm\n     - ≤ 2000 ohm, at temp 85\n     - 2400 missed\n     - 1500 met\n" in text
     assert "Not met: gap at fs_hot, ohm at sf_cold." in text
     assert "test run" in text and "schematic" in text
 
