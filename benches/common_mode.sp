@@ -43,6 +43,17 @@ rmidb midb_s mid_b 50
 
 xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
+* offset trim at mid-code
+rtrim0 low trim0 50
+rtrim1 low trim1 50
+rtrim2 low trim2 50
+rtrim3 low trim3 50
+rtrim4 low trim4 50
+rtrim5 low trim5 50
+rtrim6 low trim6 50
+rtrim7 low trim7 50
+rtrim8 high trim8 50
+
 * outputs start at vdd
 rinp_h in_s inp_h 50
 rinn_h in_s inn_h 50
@@ -53,7 +64,8 @@ xload_p_h outp_h load_p_h high low vdd 0 tgate
 xload_n_h outn_h load_n_h high low vdd 0 tgate
 xcl_p_h load_p_h 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n_h load_n_h 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xota_h top_n_h top_p_h outp_h outn_h ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota_h top_n_h top_p_h outp_h outn_h ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 
 * outputs start at vss
 rinp_l in_s inp_l 50
@@ -65,7 +77,8 @@ xload_p_l outp_l load_p_l high low vdd 0 tgate
 xload_n_l outn_l load_n_l high low vdd 0 tgate
 xcl_p_l load_p_l 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n_l load_n_l 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xota_l top_n_l top_p_l outp_l outn_l ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota_l top_n_l top_p_l outp_l outn_l ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 
 * held at the rails for the operating point, released at t = 0
 .ic v(outp_h)={vdd} v(outn_h)={vdd} v(outp_l)=0 v(outn_l)=0

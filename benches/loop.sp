@@ -40,6 +40,17 @@ rck1b_cmfb high ck1_b_cmfb 50
 rck2_cmfb high ck2_cmfb 50
 rck2b_cmfb low ck2_b_cmfb 50
 
+* offset trim at mid-code
+rtrim0 low trim0 50
+rtrim1 low trim1 50
+rtrim2 low trim2 50
+rtrim3 low trim3 50
+rtrim4 low trim4 50
+rtrim5 low trim5 50
+rtrim6 low trim6 50
+rtrim7 low trim7 50
+rtrim8 high trim8 50
+
 * network held in phase 2
 rinp in_s inp 50
 rinn in_s inn 50
@@ -54,6 +65,7 @@ xcl_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * OTA as its two halves, so each CM loop can be broken at its control node
 xcore ota_inp ota_inn outp outn o1p o1n cmo_gate cm1_gate dp dn vbt vbpc vbnc vcp vdd 0 ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbp vbn1 vrep vdd 0 ota_cmfb
+xtrim dp dn vbt vbpc ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 trim
 
 * loop breaks: series source toward the OTA, current into the network side
 vbrk_p top_p ota_inn dc 0 ac 0
@@ -101,7 +113,8 @@ xload_p_t outp_t load_p_t high low vdd 0 tgate
 xload_n_t outn_t load_n_t high low vdd 0 tgate
 xcl_p_t load_p_t 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n_t load_n_t 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xota_t top_n_t top_p_t outp_t outn_t ck1_t ck1_b_t ck2_t ck2_b_t refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota_t top_n_t top_p_t outp_t outn_t ck1_t ck1_b_t ck2_t ck2_b_t refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 
 .control
 

@@ -40,6 +40,17 @@ rck1b_cmfb high ck1_b_cmfb 50
 rck2_cmfb high ck2_cmfb 50
 rck2b_cmfb low ck2_b_cmfb 50
 
+* offset trim at mid-code
+rtrim0 low trim0 50
+rtrim1 low trim1 50
+rtrim2 low trim2 50
+rtrim3 low trim3 50
+rtrim4 low trim4 50
+rtrim5 low trim5 50
+rtrim6 low trim6 50
+rtrim7 low trim7 50
+rtrim8 high trim8 50
+
 * network held in phase 2
 rinp in_s inp 50
 rinn in_s inn 50
@@ -52,7 +63,8 @@ xcl_p load_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * OTA
-xota top_n top_p outp outn ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota top_n top_p outp outn ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 
 * DC paths of the floating nodes, as in the loop bench, here into the OTA's own CMFB nodes
 btop_p top_p_dc 0 v = v(ladder_bottom) + (v(ladder_top) - v(ladder_bottom))/6 + 0.22*(v(outp) - v(refc))
@@ -85,6 +97,8 @@ let onoise = onoise_total
 let rz = sqrt(onoise_total_r.xota.xcore.xr_zp.rbody^2 + onoise_total_r.xota.xcore.xr_zn.rbody^2)
 let pair = sqrt(onoise_total.m.xota.xcore.xp_inp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xota.xcore.xp_inn.msky130_fd_pr__pfet_01v8_lvt^2)
 let loads = sqrt(onoise_total.m.xota.xcore.xn_lp.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xn_ln.msky130_fd_pr__nfet_01v8^2)
+let trim_pair = sqrt(onoise_total.m.xota.xtrim.xp_auxp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xota.xtrim.xp_auxn.msky130_fd_pr__pfet_01v8_lvt^2)
+let trim_dividers = sqrt(onoise_total_r.xota.xtrim.xr_up.rbody^2 + onoise_total_r.xota.xtrim.xr_down.rbody^2 + onoise_total_r.xota.xtrim.xr_ref_up.rbody^2 + onoise_total_r.xota.xtrim.xr_ref_down.rbody^2)
 let second = sqrt(onoise_total.m.xota.xcore.xn_2p.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xn_2n.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xp_2p.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xota.xcore.xp_2n.msky130_fd_pr__pfet_01v8^2)
 
 * sampling capacitance per side
@@ -101,12 +115,16 @@ let rz_uv = 1e6*noise2.rz/4
 let pair_uv = 1e6*noise2.pair/4
 let loads_uv = 1e6*noise2.loads/4
 let second_uv = 1e6*noise2.second/4
+let trim_pair_uv = 1e6*noise2.trim_pair/4
+let trim_dividers_uv = 1e6*noise2.trim_dividers/4
 echo "note: estimate from .noise in phase 2 plus the sampling kT/C; ngspice has no periodic noise analysis"
 echo "csample_pf = $&csample_pf"
 echo "pair_uv = $&pair_uv"
 echo "first_loads_uv = $&loads_uv"
 echo "second_stage_uv = $&second_uv"
 echo "nulling_resistors_uv = $&rz_uv"
+echo "trim_pair_uv = $&trim_pair_uv"
+echo "trim_dividers_uv = $&trim_dividers_uv"
 echo "ota_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
 if rz_uv > 0

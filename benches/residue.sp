@@ -1,4 +1,4 @@
-* Patvel residue: held inputs around every threshold, read at the phi2a fall
+* Patvel residue: trimmed at 27 C and 1.8 V, then held inputs around every threshold, read at the phi2a fall
 .include $ROOT/cells/mdac.spice
 .include $ROOT/cells/ota.spice
 .include $ROOT/cells/subadc.spice
@@ -39,6 +39,7 @@ rdrive_n source_n inn 100
 .save v(vdd) v(phi1a) v(phi2a) v(source_p) v(source_n) v(refp_source) v(refn_source) v(outp) v(outn)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .control
+.include $ROOT/benches/trim_search.spice
 tran 1n 33u 0 5n
 write residue.raw v(vdd) v(phi1a) v(phi2a) v(source_p) v(source_n) v(refp_source) v(refn_source) v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .endc

@@ -46,6 +46,26 @@ xcap_n next_top_n load_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xtop_p next_top_p phi2a next_cm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_n next_top_n phi2a next_cm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* offset trim pins at mid-code; the residue benches alter these sources
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 0
+vtrim3 trim3_source 0 0
+vtrim4 trim4_source 0 0
+vtrim5 trim5_source 0 0
+vtrim6 trim6_source 0 0
+vtrim7 trim7_source 0 0
+vtrim8 trim8_source 0 {vdd}
+rtrim0 trim0_source trim0 50
+rtrim1 trim1_source trim1 50
+rtrim2 trim2_source trim2 50
+rtrim3 trim3_source trim3 50
+rtrim4 trim4_source trim4 50
+rtrim5 trim5_source trim5 50
+rtrim6 trim6_source trim6 50
+rtrim7 trim7_source trim7 50
+rtrim8 trim8_source trim8 50
+
 * decision pins: a pad and a short wire each
 ct1 t1 0 20f
 ct2 t2 0 20f
@@ -55,5 +75,5 @@ ct5 t5 0 20f
 ct6 t6 0 20f
 
 xdut inp inn outp outn refp refc refn ladder_top ladder_bottom ibias phi1 phi1a phi2 phi2a
-+ t1 t2 t3 t4 t5 t6 vdd 0 patvel
++ t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 patvel
 

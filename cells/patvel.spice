@@ -1,6 +1,6 @@
 * Patvel first stage: 2.5-bit MDAC, sub-ADC, DAC logic, clocks and bias
 .subckt patvel inp inn outp outn refp refc refn ladder_top ladder_bottom ibias phi1 phi1a phi2 phi2a
-+ t1 t2 t3 t4 t5 t6 vdd vss
++ t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd vss
 
 * phase buffers
 xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd vss clocks
@@ -19,5 +19,6 @@ xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 
 * amplifier and its bias
 * top_p samples inp, so it goes to the input whose rise lowers outp
 xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss bias
-xota top_n top_p outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss ota
+xota top_n top_p outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd vss ota
 .ends patvel
