@@ -18,7 +18,8 @@ echo "trim search at 27 C and 1.8 V, input at 0 V" > trim.log
 
 * successive approximation, one cycle a bit after six settling cycles
 * A rising code lowers outp - outn, so a positive residue keeps the bit. Each code goes to the
-* pins just after a read, so the DAC settles through the next phase 1.
+* pins just after a read, so the DAC settles through the next phase 1. The reads are kept out
+* of the log, where they would look like figures.
 let trim_high = 1.8
 let code = 0
 let bit = 256
@@ -46,8 +47,8 @@ while bit >= 1
   else
     resume
   end
-  meas tran trial_p find v(outp) at=$&read_time
-  meas tran trial_n find v(outn) at=$&read_time
+  meas tran trial_p find v(outp) at=$&read_time > /dev/null
+  meas tran trial_n find v(outn) at=$&read_time > /dev/null
   let trial_residue = trial_p - trial_n
   let trial_mv = 1e3*trial_residue
   echo "trial $&trial residue_mv $&trial_mv" >> trim.log
@@ -83,8 +84,8 @@ end
 let read_time = cycle*1u + 986.5n
 stop when time > $&read_time
 resume
-meas tran other_p find v(outp) at=$&read_time
-meas tran other_n find v(outn) at=$&read_time
+meas tran other_p find v(outp) at=$&read_time > /dev/null
+meas tran other_n find v(outn) at=$&read_time > /dev/null
 let other_residue = other_p - other_n
 let other_mv = 1e3*other_residue
 echo "trial $&other residue_mv $&other_mv" >> trim.log

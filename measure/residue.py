@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import rawfile
+from . import rawfile, trim
 from .waves import crossings
 
 FULL_SCALE = 1.8
@@ -75,13 +75,20 @@ def main(argv=None):
     parser.add_argument("--raw", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "residue.raw"))
     parser.add_argument("--skip", type=int, default=0, help="leading amplifications that only settle the stage")
     parser.add_argument("--expected", type=int, help="held inputs that must be judged")
+    parser.add_argument("--trim", help="log of the offset trim search, relative to $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.trim:
+            log = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.trim)
+            code, trim_mv = trim.judge(log)
         records = cycle_records(rawfile.read(arguments.raw))
         error_pct, worst = judge(records, arguments.skip, arguments.expected)
-    except (rawfile.RawFileError, ResidueError, KeyError) as error:
+    except (rawfile.RawFileError, ResidueError, trim.TrimError, KeyError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
+    if arguments.trim:
+        print(f"trim_code = {code}")
+        print(f"trim_residue_mv = {trim_mv:.4f}")
     for record in records[arguments.skip:]:
         print(f"held {record['vin'] * 1e3:9.2f} mV  code {record['code']:+d}  "
               f"residue {record['residue'] * 1e3:9.2f} mV  error {record['error'] * 1e3:7.3f} mV")
