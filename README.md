@@ -29,6 +29,7 @@ peak-to-peak differential at the stage output, so 0.05 % FS is 0.9 mV.
 | ladder_top, ladder_bottom | in | 1.35, 0.45 V | threshold ladder and vcmi divider, about 45 uA |
 | ibias | in | 10 uA | bias current into a diode-connected NMOS |
 | phi1, phi1a, phi2, phi2a | in | 0 to vdd | 1 MHz non-overlapping phases, the advanced ones fall first |
+| trim0 … trim8 | in | 0 or vdd | OTA offset trim code, trim8 the most significant bit, static |
 | outp, outn | out | 0.9 V ± 0.45 V each | residue into 1 pF a side |
 | t1 … t6 | out | 0 or vdd | comparator decisions (t1 lowest threshold), valid from phi2 to the next phi1 |
 
@@ -36,6 +37,13 @@ The sub-ADC decides as phi1a falls, and its SR latches hold the code through
 phi2. A comparator that resolves late can still change its latch just after
 phi2 rises, so logic that registers t[6:1] must capture it on the falling edge
 of phi2, when the latches and the DAC have long agreed.
+
+The trim pins cancel the OTA offset. Each part is trimmed once, at 27 C and
+1.8 V with the input at 0 V, by a successive-approximation search on the
+residue, and keeps its code over temperature and supply. A rising code lowers
+outp − outn by about 0.11 mV (0.024 mV at the OTA input), over ±6.25 mV at the
+OTA input in all, and code 256 is near zero trim. The trim voltage is a fraction
+of the ladder span, so ladder_top and ladder_bottom also feed the trim DAC.
 
 ## Results
 
@@ -99,9 +107,9 @@ in `signoff/`.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ota, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, loop, common_mode, noise, supply, tgate, clocks, and the fixture around the top |
-| measure/ | residue extraction, threshold search, raw-file reader, gm/ID and delay tables |
+| cells/ | one SPICE subcircuit a block: ota, trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
+| benches/ | ngspice decks: residue, residue_drift, loop, common_mode, noise, supply, tgate, clocks, and the fixture around the top |
+| measure/ | residue extraction, trim search log, threshold search, raw-file reader, gm/ID and delay tables |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, run times and notes on design failures |
