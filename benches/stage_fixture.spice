@@ -46,7 +46,7 @@ xcap_n next_top_n load_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xtop_p next_top_p phi2a next_cm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_n next_top_n phi2a next_cm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* offset trim pins at mid-code; the residue benches alter these sources
+* offset trim pins, at mid-code until a trim search alters the sources
 vtrim0 trim0_source 0 0
 vtrim1 trim1_source 0 0
 vtrim2 trim2_source 0 0

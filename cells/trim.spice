@@ -11,7 +11,8 @@ xp_tailc aux_tail vbpc aux_mid vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.625 a
 
 * auxiliary pair
 * the input pair's device, L and current density at 1/12 of its width, so gm is 1/12 of the
-* pair's at every corner; well on the tail copy's midpoint as the pair's is
+* pair's at every corner; well on the tail copy's midpoint as the pair's is. Its noise power is
+* 1/12 of the pair's too: 9 uV of the 97 uV input noise at ff_hot.
 xp_auxp dp trim_p aux_tail aux_mid sky130_fd_pr__pfet_01v8_lvt w=5.83 l=0.7 ad=1.69 as=1.69 pd=12.24 ps=12.24
 xp_auxn dn trim_n aux_tail aux_mid sky130_fd_pr__pfet_01v8_lvt w=5.83 l=0.7 ad=1.69 as=1.69 pd=12.24 ps=12.24
 
@@ -21,7 +22,7 @@ xtherm3 trim7 trim8 vss vss vdd vdd therm3 sky130_fd_sc_hd__and2_1
 
 * leg drivers
 * Each leg is pulled to ladder_top or ladder_bottom, never to vdd, so the trim voltage is a
-* fraction of the 0.9 V ladder span. Their on-resistance is under 0.2 % of a leg.
+* fraction of the 0.9 V ladder span. The PMOS wells sit on ladder_top against body effect.
 xp_b0 leg0 trim0 ladder_top ladder_top sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_b0 leg0 trim0 ladder_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_b1 leg1 trim1 ladder_top ladder_top sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,7 +37,8 @@ xp_b5 leg5 trim5 ladder_top ladder_top sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad
 xn_b5 leg5 trim5 ladder_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_b6 leg6 trim6 ladder_top ladder_top sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_b6 leg6 trim6 ladder_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* thermometer legs are 1R rather than 2R, so their drivers are twice as wide
+* thermometer legs are 1R rather than 2R, so their drivers are twice as wide and add the same
+* fraction of a leg
 xp_t1 leg_t1 therm1 ladder_top ladder_top sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_t1 leg_t1 therm1 ladder_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_t2 leg_t2 trim8 ladder_top ladder_top sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -87,8 +89,8 @@ xr_ref_down trim_n ladder_bottom vss sky130_fd_pr__res_high_po w=0.35 l=400
 xr_ref_up ladder_top trim_n vss sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * gate decoupling
-* 2 pF each: the DAC and divider noise is then kT/C on the gates, about 4 uV at the input
-* after the 1/12 weight. 33 ns on trim_p, so a new code settles within one search cycle.
+* 2 pF each: the DAC and divider noise is then kT/C on the gates, 5.5 uV of the input noise
+* at ff_hot after the 1/12 weight. 33 ns on trim_p, so a new code settles within a cycle.
 xc_p trim_p vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_n trim_n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
