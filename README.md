@@ -26,7 +26,7 @@ peak-to-peak differential at the stage output, so 0.05 % FS is 0.9 mV.
 | vdd, vss | supply | 1.71 to 1.89 V | the only supply |
 | inp, inn | in | 0.9 V ± 0.45 V each | differential input, 1.8 V peak-to-peak |
 | refp, refc, refn | in | 1.35, 0.9, 0.45 V | DAC references, switched charge only |
-| ladder_top, ladder_bottom | in | 1.35, 0.45 V | threshold ladder and vcmi divider, about 45 uA |
+| ladder_top, ladder_bottom | in | 1.35, 0.45 V | threshold ladder, vcmi divider and trim DAC, about 54 uA |
 | ibias | in | 10 uA | bias current into a diode-connected NMOS |
 | phi1, phi1a, phi2, phi2a | in | 0 to vdd | 1 MHz non-overlapping phases, the advanced ones fall first |
 | trim0 … trim8 | in | 0 or vdd | OTA offset trim code, trim8 the most significant bit, static |
