@@ -1,7 +1,4 @@
-* Offset trim search, included in the .control block of the residue benches
-* The part is trimmed as on a tester, at 27 C and 1.8 V from its own output with the input at
-* 0 V, whatever the corner. The code then goes to the trim pins of the judged transient, which
-* runs at the corner's temperature and supply after a reset (the sample's mismatch is kept).
+* Offset trim search for the .control block of the residue benches, at 27 C and 1.8 V at every corner
 
 * corner of this run
 let corner_vdd = @vdd[dc]
@@ -99,6 +96,7 @@ echo "chosen $&chosen residue_mv $&chosen_mv" >> trim.log
 delete all
 
 * back to the corner with the code on the pins
+* The reset rebuilds the circuit, and with it the pin sources, but the sample keeps its mismatch.
 alterparam vdd = $corner_vdd
 reset
 option temp = $corner_temp
