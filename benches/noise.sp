@@ -40,6 +40,17 @@ rck1b_cmfb high ck1_b_cmfb 50
 rck2_cmfb high ck2_cmfb 50
 rck2b_cmfb low ck2_b_cmfb 50
 
+* offset trim at mid-code
+rtrim0 low trim0 50
+rtrim1 low trim1 50
+rtrim2 low trim2 50
+rtrim3 low trim3 50
+rtrim4 low trim4 50
+rtrim5 low trim5 50
+rtrim6 low trim6 50
+rtrim7 low trim7 50
+rtrim8 high trim8 50
+
 * network held in phase 2
 rinp in_s inp 50
 rinn in_s inn 50
@@ -52,7 +63,8 @@ xcl_p load_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * OTA
-xota top_n top_p outp outn ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 ota
+xota top_n top_p outp outn ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 
 * DC paths of the floating nodes, as in the loop bench, here into the OTA's own CMFB nodes
 btop_p top_p_dc 0 v = v(ladder_bottom) + (v(ladder_top) - v(ladder_bottom))/6 + 0.22*(v(outp) - v(refc))
