@@ -1,13 +1,21 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
 
-.PHONY: all tables test residue-tt signoff runtimes clean
+.PHONY: all tables layout layout-picture test residue-tt signoff runtimes clean
 
-all: tables
+all: tables layout
 
 # gm/ID and delay tables for sizing
 tables:
 	$(PYTHON) -m measure.gmid --out build/tables --jobs 3
+
+# ota_core and ota_cmfb as GDS, for signoff/ota.toml and the extracted stage benches
+layout:
+	$(PYTHON) layout/ota.py --out build/gds
+
+# the picture in doc/, from the GDS above
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/gds/ota_core.gds build/gds/ota_cmfb.gds --out doc/ota_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -38,8 +38,4 @@ xs_2tp first_tp o1p ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
 xs_2bp first_bp cm1 ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
 xs_2tn first_tn o1n ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
 xs_2bn first_bn cm1 ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
-
-* estimated wire loads
-cw_cmo cmo vss 3f
-cw_cm1 cm1 vss 3f
 .ends ota_cmfb

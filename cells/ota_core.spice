@@ -56,13 +56,14 @@ xr_zp o1p zp vss sky130_fd_pr__res_high_po w=1.41 l=4
 xr_zn o1n zn vss sky130_fd_pr__res_high_po w=1.41 l=4
 * 2.4 pF: the first stage's integrated noise goes as kT/(beta Cc), so the capacitance,
 * not the pair's gm, sets it; the crossover falls to 4 MHz at ss_hot, still 10 tau in 400 ns
-xc_cp zp outp sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-xc_cn zn outn sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-
-* estimated wire loads
-cw_o1p o1p vss 3f
-cw_o1n o1n vss 3f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_tail tail vss 3f
+* Drawn as four units of 17.15 um a side, which keep the 2.405 pF of one 34.49 um plate at the
+* typical corner with their longer edge counted in.
+xc_cp1 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cp2 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cp3 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cp4 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cn1 zn outn sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cn2 zn outn sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cn3 zn outn sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
+xc_cn4 zn outn sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
 .ends ota_core
