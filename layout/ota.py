@@ -163,11 +163,11 @@ class Mos:
         # sources and drains
         count = int((w - 0.29) / 0.34 + 1e-6) + 1
         span = 0.17 + (count - 1) * 0.34
-        first = y + (w - span) / 2
+        first = snap(y + (w - span) / 2)
         li_bottom, li_top = first - 0.08, first + span + 0.08
         mcons = int((li_top - li_bottom - 0.33) / 0.36 + 1e-6) + 1
         mcon_span = 0.17 + (mcons - 1) * 0.36
-        mcon_first = (li_bottom + li_top - mcon_span) / 2
+        mcon_first = snap((li_bottom + li_top - mcon_span) / 2)
         for index, net in enumerate(self.nodes):
             center = x + 0.145 + index * self.pitch
             for row in range(count):
@@ -219,13 +219,13 @@ class Resistor:
         for end, sign in ((body + l, 1), (body, -1)):
             outer = end + sign * head
             for slot in range(slots):
-                slot_x = center + (slot - (slots - 1) / 2) * 0.71
+                slot_x = snap(center + (slot - (slots - 1) / 2) * 0.71)
                 drawing.rect(LICON, slot_x - 0.095, end, slot_x + 0.095, end + sign * 2.0)
             drawing.rect(LI, x, end - sign * 0.08, x + w, outer)
             columns = int((w - 0.06 - 0.17) / 0.36 + 1e-6) + 1
             rows = int((head - 0.2 - 0.17) / 0.36 + 1e-6) + 1
             for column in range(columns):
-                mx = center + (column - (columns - 1) / 2) * 0.36
+                mx = snap(center + (column - (columns - 1) / 2) * 0.36)
                 for row in range(rows):
                     my = end + sign * (0.2 + 0.085 + row * 0.36)
                     drawing.square(MCON, mx, my, 0.17)
@@ -251,7 +251,7 @@ class Capacitor:
         drawing.rect(CAPM, cx, cy, cx + side, cy + side)
         drawing.rect(MET4, cx + 0.2, cy + 0.2, cx + side - 0.2, cy + side - 0.2)
         count = int((side - 0.8 - 0.2) / 0.4 + 1e-6) + 1
-        offset = (side - (0.2 + (count - 1) * 0.4)) / 2
+        offset = snap((side - (0.2 + (count - 1) * 0.4)) / 2)
         for column in range(count):
             for row in range(count):
                 drawing.rect(VIA3, cx + offset + column * 0.4, cy + offset + row * 0.4,
@@ -317,7 +317,7 @@ def draw_ring(drawing, kind, x0, y0, x1, y1):
         if horizontal:
             start, end = start + 0.12, end - 0.12
         count = int((end - start - 0.17) / 0.34 + 1e-6) + 1
-        first = (start + end) / 2 - (0.17 + (count - 1) * 0.34) / 2
+        first = snap((start + end) / 2 - (0.17 + (count - 1) * 0.34) / 2)
         for index in range(count):
             low = first + index * 0.34
             if horizontal:
@@ -330,42 +330,68 @@ def draw_ring(drawing, kind, x0, y0, x1, y1):
 
 
 class Layout:
-    """Stacks bands upward, gives every net a met3 trunk on the left, and joins them with met2 tracks."""
+    """Stacks bands upward in two columns, gives every net a met3 trunk on the left, and joins them.
+
+    Bands of the first column reach the trunks on met2 tracks. Those of the second column, right of
+    the first, reach them on met4 tracks, which pass over the first column.
+    """
 
     def __init__(self, name, nets):
         self.name = name
         self.drawing = Drawing(name)
         self.trunk_x = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(nets)}
         self.trunk_span = {}
-        self.left = 1.0 + len(nets) * TRUNK_PITCH + 2.0
-        self.y = 0.0
-        self.right = self.left
+        self.left = {1: 1.0 + len(nets) * TRUNK_PITCH + 2.0}
+        self.y = {1: 0.0, 2: 0.0}
+        self.right = self.left[1]
 
     def reach(self, net, y):
         low, high = self.trunk_span.get(net, (y, y))
         self.trunk_span[net] = (min(low, y), max(high, y))
 
-    def track(self, net, y, x_end):
-        """A met2 track from the net's trunk to x_end at height y."""
+    def track(self, net, y, x_end, column):
+        """A track from the net's trunk to x_end at height y."""
         trunk = self.trunk_x[net]
-        self.drawing.rect(MET2, trunk - 0.2, y - 0.15, x_end + 0.2, y + 0.15)
-        self.drawing.via2(trunk, y)
+        if column == 1:
+            self.drawing.rect(MET2, trunk - 0.2, y - 0.15, x_end + 0.2, y + 0.15)
+            self.drawing.via2(trunk, y)
+        else:
+            self.drawing.rect(MET4, trunk - 0.2, y - 0.2, x_end + 0.25, y + 0.2)
+            self.drawing.via3(trunk, y)
         self.reach(net, y)
 
-    def add(self, band):
+    def land(self, x, y, layer, column):
+        """Takes a met1 or met3 strap at (x, y) onto the column's track layer."""
         d = self.drawing
+        if layer == MET3:
+            if column == 1:
+                d.via2(x, y)
+            else:
+                d.via3(x, y)
+            return
+        d.via1(x, y)
+        if column == 2:
+            d.via2(x, y)
+            d.via3(x, y)
+            d.square(MET3, x, y, 0.5)
+
+    def add(self, band, column=1):
+        d = self.drawing
+        if column not in self.left:
+            self.left[column] = self.right + 4.0
+        pitch = TRACK_PITCH if column == 1 else 0.8
         runs = groups(band)
         ringed = band.kind != "c"
         side, below, above = (1.2, 1.2, 1.2) if band.kind == "r" else (0.5, 1.0, 0.6)
 
         # horizontal placement of islands and rings
-        placed, x = [], self.left + (0.41 + side + 0.2 if ringed else 0.0)
+        placed, x = [], self.left[column] + (0.41 + side + 0.2 if ringed else 0.0)
         boxes = []
         for net, islands in runs:
             start = x
             for island in islands:
                 placed.append((island, x))
-                x += island.width + band.gap
+                x = snap(x + island.width + band.gap)
             x -= band.gap
             boxes.append((net, start, x))
             x += (2 * (0.41 + side) + 2.0 if band.kind == "p" else band.gap)
@@ -389,9 +415,9 @@ class Layout:
         down_nets = list(dict.fromkeys(downs))
 
         # vertical placement
-        base = self.y + BAND_GAP
-        down_tracks = {net: base + 0.15 + index * TRACK_PITCH for index, net in enumerate(down_nets)}
-        top_of_down = base + len(down_nets) * TRACK_PITCH
+        base = snap(self.y[column] + BAND_GAP)
+        down_tracks = {net: base + pitch / 2 + index * pitch for index, net in enumerate(down_nets)}
+        top_of_down = base + len(down_nets) * pitch
         if band.kind == "c":
             bottom = top_of_down + 2.6
         else:
@@ -399,7 +425,7 @@ class Layout:
         top = bottom + height
         ring_top = top + (above if ringed else 0.0)
         up_base = ring_top + (0.41 + 0.6 if ringed else 0.6)
-        up_tracks = {net: up_base + 0.15 + index * TRACK_PITCH for index, net in enumerate(up_nets)}
+        up_tracks = {net: up_base + pitch / 2 + index * pitch for index, net in enumerate(up_nets)}
 
         connections_up, connections_down = [], []
         for island, ix in placed:
@@ -421,27 +447,21 @@ class Layout:
 
         # straps up and down to the tracks
         x_end = {}
-        for cx, cy, net in connections_up:
-            ty = up_tracks[net]
-            d.rect(MET1, cx - 0.115, cy, cx + 0.115, ty)
-            d.via1(cx, ty)
-            x_end[("up", net)] = max(x_end.get(("up", net), cx), cx)
-        for cx, cy, net in connections_down:
-            ty = down_tracks[net]
-            if band.kind == "c":
-                d.rect(MET3, cx - 0.2, cy, cx + 0.2, ty)
-                d.via2(cx, ty)
-            else:
-                d.rect(MET1, cx - 0.115, cy, cx + 0.115, ty)
-                d.via1(cx, ty)
-            x_end[("down", net)] = max(x_end.get(("down", net), cx), cx)
-        for net, ty in up_tracks.items():
-            self.track(net, ty, x_end[("up", net)])
-        for net, ty in down_tracks.items():
-            self.track(net, ty, x_end[("down", net)])
+        strap = MET3 if band.kind == "c" else MET1
+        for direction, connections, tracks in (("up", connections_up, up_tracks), ("down", connections_down, down_tracks)):
+            for cx, cy, net in connections:
+                ty = tracks[net]
+                if strap == MET3:
+                    d.rect(MET3, cx - 0.2, cy, cx + 0.2, ty)
+                else:
+                    d.rect(MET1, cx - 0.115, cy, cx + 0.115, ty)
+                self.land(cx, ty, strap, column)
+                x_end[(direction, net)] = max(x_end.get((direction, net), cx), cx)
+            for net, ty in tracks.items():
+                self.track(net, ty, x_end[(direction, net)], column)
 
         self.right = max(self.right, x + 1.0)
-        self.y = up_base + len(up_nets) * TRACK_PITCH
+        self.y[column] = up_base + len(up_nets) * pitch
 
     def finish(self, ports):
         d = self.drawing
@@ -453,7 +473,7 @@ class Layout:
                 raise SystemExit(f"{self.name}: port {net} is not drawn")
             low, high = self.trunk_span[net]
             d.label(MET3, net, self.trunk_x[net], (low + high) / 2)
-        d.rect(BOUNDARY, 0, 0, self.right, self.y + BAND_GAP)
+        d.rect(BOUNDARY, 0, 0, self.right, max(self.y.values()) + BAND_GAP)
         return d.cell
 
 
@@ -484,22 +504,7 @@ def ota_core():
             "o1p", "o1n", "vbnc", "sp", "sn", "cm1", "degp", "degn", "zp", "zn", "cmo", "outp", "outn"]
     layout = Layout("ota_core", nets)
 
-    # second stages and their Miller capacitors at the bottom
-    for pattern in ("ABBA", "BAAB"):
-        caps = []
-        for letter in pattern:
-            name, top, bottom = ("xc_cp", "zp", "outp") if letter == "A" else ("xc_cn", "zn", "outn")
-            side = CORE[name][1]
-            caps.append(Capacitor(side, top, bottom))
-        layout.add(Band("c", caps, gap=3.0))
-
-    _, w_dp, l_dp, _ = CORE["xr_dp"]
-    _, w_dn, l_dn, _ = CORE["xr_dn"]
-    _, w_zp, l_zp, _ = CORE["xr_zp"]
-    _, w_zn, l_zn, _ = CORE["xr_zn"]
-    layout.add(Band("r", [Resistor(w_dp, l_dp, "degp", "vss"), Resistor(w_dn, l_dn, "degn", "vss"),
-                          Resistor(w_zp, l_zp, "o1p", "zp"), Resistor(w_zn, l_zn, "o1n", "zn")], gap=2.5))
-
+    # second-stage NMOS at the bottom of the first column
     nodes, gates = shared("ABBAABBA", "vss", ("outp", "o1p"), ("outn", "o1n"))
     layout.add(Band("n", [Mos("n", False, CORE["xn_2p"][2], CORE["xn_2p"][1] / CORE["xn_2p"][3], nodes, gates)]))
 
@@ -538,6 +543,22 @@ def ota_core():
     fingers = CORE["xp_tail"][3]
     layout.add(Band("p", [mos("xp_tail", ["vdd", "tail_mid"] * (fingers // 2) + ["vdd"], ["vbt"] * fingers)],
                     wells=["vdd"]))
+    # Miller capacitors and resistors in the second column
+    _, w_dp, l_dp, _ = CORE["xr_dp"]
+    _, w_dn, l_dn, _ = CORE["xr_dn"]
+    _, w_zp, l_zp, _ = CORE["xr_zp"]
+    _, w_zn, l_zn, _ = CORE["xr_zn"]
+    layout.add(Band("r", [Resistor(w_dp, l_dp, "degp", "vss"), Resistor(w_dn, l_dn, "degn", "vss"),
+                          Resistor(w_zp, l_zp, "o1p", "zp"), Resistor(w_zn, l_zn, "o1n", "zn")], gap=2.5), column=2)
+
+    for pattern in ("ABBA", "BAAB"):
+        caps = []
+        for letter in pattern:
+            name, top, bottom = ("xc_cp", "zp", "outp") if letter == "A" else ("xc_cn", "zn", "outn")
+            side = CORE[name][1]
+            caps.append(Capacitor(side, top, bottom))
+        layout.add(Band("c", caps, gap=3.0), column=2)
+
     return layout.finish(PORTS["ota_core"])
 
 
@@ -546,11 +567,12 @@ def ota_cmfb():
             "o1p", "o1n", "cmo", "cm1", "ref_tp", "ref_bp", "ref_tn", "ref_bn",
             "first_tp", "first_bp", "first_tn", "first_bn"]
     layout = Layout("ota_cmfb", nets)
-    layout.add(Band("c", [Capacitor(side, top, bottom) for top, bottom, side in CMFB_CAPS.values()], gap=3.0))
     layout.add(Band("n", [Mos("n", True, SWITCH_L["n"], wn, [a, b], [en])
                           for a, b, en, _, wn, _ in SWITCHES.values()], gap=0.8))
     layout.add(Band("p", [Mos("p", True, SWITCH_L["p"], wp, [a, b], [en_b])
                           for a, b, _, en_b, _, wp in SWITCHES.values()], wells=["vdd"] * len(SWITCHES), gap=0.8))
+    layout.add(Band("c", [Capacitor(side, top, bottom) for top, bottom, side in CMFB_CAPS.values()], gap=3.0),
+               column=2)
     return layout.finish(PORTS["ota_cmfb"])
 
 
