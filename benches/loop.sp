@@ -111,39 +111,18 @@ let ok = 1
 op
 let out_op_p = v(outp)
 let out_op_n = v(outn)
-let m1 = abs(@m.xcore.xp_inp.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xcore.xp_inp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m2 = abs(@m.xcore.xp_inn.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xcore.xp_inn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m3 = abs(@m.xcore.xp_cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xcore.xp_cp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m4 = abs(@m.xcore.xp_cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xcore.xp_cn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m5 = @m.xcore.xn_cp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn_cp.msky130_fd_pr__nfet_01v8[vdsat]
-let m6 = @m.xcore.xn_cn.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn_cn.msky130_fd_pr__nfet_01v8[vdsat]
-let m7 = @m.xcore.xn_lp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn_lp.msky130_fd_pr__nfet_01v8[vdsat]
-let m8 = @m.xcore.xn_ln.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn_ln.msky130_fd_pr__nfet_01v8[vdsat]
-let m9 = abs(@m.xcore.xp_tail.msky130_fd_pr__pfet_01v8[vds]) - @m.xcore.xp_tail.msky130_fd_pr__pfet_01v8[vdsat]
-let m10 = abs(@m.xcore.xp_tailc.msky130_fd_pr__pfet_01v8[vds]) - @m.xcore.xp_tailc.msky130_fd_pr__pfet_01v8[vdsat]
-let pair_mv = 1000*min(m1, m2)
-let cascode_p_mv = 1000*min(m3, m4)
-let cascode_n_mv = 1000*min(m5, m6)
-let load_mv = 1000*min(m7, m8)
-let tail_mv = 1000*min(m9, m10)
-let first_mv = min(min(pair_mv, cascode_p_mv), min(cascode_n_mv, load_mv))
-let tail_ua = 1e6*abs(@m.xcore.xp_tail.msky130_fd_pr__pfet_01v8[id])
-let second_ua = 1e6*abs(@m.xcore.xp_2p.msky130_fd_pr__pfet_01v8[id])
-let ota_ua = tail_ua + 1e6*(abs(@m.xcore.xp_2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xp_2n.msky130_fd_pr__pfet_01v8[id]))
+* first-stage levels
+* Read from nets, because an extracted core keeps the schematic's net names but not its device names.
+let tail_v = v(xcore.tail)
+let drain_v = (v(dp) + v(dn))/2
+let first_v = (v(o1p) + v(o1n))/2
+let load_v = (v(xcore.sp) + v(xcore.sn))/2
 echo "out_op_p_v = $&out_op_p"
 echo "out_op_n_v = $&out_op_n"
-echo "margin_pair_mv = $&pair_mv"
-echo "margin_cascode_p_mv = $&cascode_p_mv"
-echo "margin_cascode_n_mv = $&cascode_n_mv"
-echo "margin_load_mv = $&load_mv"
-echo "margin_tail_mv = $&tail_mv"
-echo "first_stage_margin_mv = $&first_mv"
-echo "tail_ua = $&tail_ua"
-echo "second_stage_ua = $&second_ua"
-echo "ota_supply_ua = $&ota_ua"
-if first_mv < 0
-  echo "note: a first-stage device is out of saturation at the operating point"
-end
+echo "tail_v = $&tail_v"
+echo "drain_v = $&drain_v"
+echo "first_stage_v = $&first_v"
+echo "load_drain_v = $&load_v"
 
 * differential loop, Tian's voltage and current injections at both inputs
 alter vbrk_p ac = 1

@@ -82,10 +82,9 @@ echo "out_op_n_v = $&v(outn)"
 * output noise from 1 Hz to 1 GHz, so 1/f noise and the whole loop band are inside
 noise v(outp,outn) vin dec 20 1 1g 1
 let onoise = onoise_total
-let rz = sqrt(onoise_total_r.xota.xcore.xr_zp.rbody^2 + onoise_total_r.xota.xcore.xr_zn.rbody^2)
-let pair = sqrt(onoise_total.m.xota.xcore.xp_inp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xota.xcore.xp_inn.msky130_fd_pr__pfet_01v8_lvt^2)
-let loads = sqrt(onoise_total.m.xota.xcore.xn_lp.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xn_ln.msky130_fd_pr__nfet_01v8^2)
-let second = sqrt(onoise_total.m.xota.xcore.xn_2p.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xn_2n.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcore.xp_2p.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xota.xcore.xp_2n.msky130_fd_pr__pfet_01v8^2)
+* The extracted core has no device names, so the share of each device is left out and the poly
+* check reads a bias resistor, which stays schematic.
+let rpoly = onoise_total_r.xbias.xr_nc.rbody
 
 * sampling capacitance per side
 ac lin 1 1meg 1meg
@@ -97,22 +96,15 @@ let kb = 1.380649e-23
 let ota_uv = 1e6*noise2.onoise/4
 let ktc_uv = 1e6*sqrt(2*kb*op1.temp_k/cside)
 let input_uv = sqrt(ota_uv^2 + ktc_uv^2)
-let rz_uv = 1e6*noise2.rz/4
-let pair_uv = 1e6*noise2.pair/4
-let loads_uv = 1e6*noise2.loads/4
-let second_uv = 1e6*noise2.second/4
+let rpoly_uv = 1e6*noise2.rpoly/4
 echo "note: estimate from .noise in phase 2 plus the sampling kT/C; ngspice has no periodic noise analysis"
 echo "csample_pf = $&csample_pf"
-echo "pair_uv = $&pair_uv"
-echo "first_loads_uv = $&loads_uv"
-echo "second_stage_uv = $&second_uv"
-echo "nulling_resistors_uv = $&rz_uv"
 echo "ota_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
-if rz_uv > 0
+if rpoly_uv > 0
   echo "input_uv = $&input_uv"
 else
-  echo "note: the res_high_po nulling resistors show no noise, so the estimate is void"
+  echo "note: the res_high_po bias resistor shows no noise, so the estimate is void"
 end
 .endc
 .end

@@ -275,8 +275,9 @@ class Band:
     wells names the body net of each island for "p" bands.
     """
 
-    def __init__(self, kind, islands, wells=None, gap=0.8):
+    def __init__(self, kind, islands, wells=None, gap=0.8, below=None):
         self.kind, self.islands, self.wells, self.gap = kind, islands, wells or [], gap
+        self.below = below
 
 
 def groups(band):
@@ -336,10 +337,11 @@ class Layout:
     the first, reach them on met4 tracks, which pass over the first column.
     """
 
-    def __init__(self, name, nets):
+    def __init__(self, name, nets, right=()):
         self.name = name
         self.drawing = Drawing(name)
         self.trunk_x = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(nets)}
+        self.right_nets, self.pending = list(right), []
         self.trunk_span = {}
         self.left = {1: 1.0 + len(nets) * TRUNK_PITCH + 2.0}
         self.y = {1: 0.0, 2: 0.0}
@@ -349,9 +351,21 @@ class Layout:
         low, high = self.trunk_span.get(net, (y, y))
         self.trunk_span[net] = (min(low, y), max(high, y))
 
-    def track(self, net, y, x_end, column):
-        """A track from the net's trunk to x_end at height y."""
+    def track(self, net, y, x_end, column, x_start=None):
+        """A track from the net's trunk to x_end at height y.
+
+        A net on a trunk right of the bands gets its track from x_start onward once the bands are all placed.
+        """
+        if net in self.right_nets and net not in self.trunk_x:
+            self.pending.append((net, y, x_start, column))
+            return
         trunk = self.trunk_x[net]
+        if trunk > x_end:
+            x_end, trunk = trunk, x_start
+            self.drawing.rect(MET2, trunk - 0.2, y - 0.15, x_end + 0.2, y + 0.15)
+            self.drawing.via2(x_end, y)
+            self.reach(net, y)
+            return
         if column == 1:
             self.drawing.rect(MET2, trunk - 0.2, y - 0.15, x_end + 0.2, y + 0.15)
             self.drawing.via2(trunk, y)
@@ -379,7 +393,7 @@ class Layout:
         d = self.drawing
         if column not in self.left:
             self.left[column] = self.right + 4.0
-        pitch = TRACK_PITCH if column == 1 else 0.8
+        pitch = TRACK_PITCH if column == 1 else 1.2
         runs = groups(band)
         ringed = band.kind != "c"
         side, below, above = (1.2, 1.2, 1.2) if band.kind == "r" else (0.5, 1.0, 0.6)
@@ -413,6 +427,9 @@ class Layout:
                 ups.append(net)
         up_nets = list(dict.fromkeys(ups))
         down_nets = list(dict.fromkeys(downs))
+        if band.below:
+            assert set(down_nets) <= set(band.below)
+            down_nets = band.below
 
         # vertical placement
         base = snap(self.y[column] + BAND_GAP)
@@ -446,7 +463,7 @@ class Layout:
                 self.right = max(self.right, rx1 + 0.41 + 0.18)
 
         # straps up and down to the tracks
-        x_end = {}
+        x_end, x_start = {}, {}
         strap = MET3 if band.kind == "c" else MET1
         for direction, connections, tracks in (("up", connections_up, up_tracks), ("down", connections_down, down_tracks)):
             for cx, cy, net in connections:
@@ -457,14 +474,22 @@ class Layout:
                     d.rect(MET1, cx - 0.115, cy, cx + 0.115, ty)
                 self.land(cx, ty, strap, column)
                 x_end[(direction, net)] = max(x_end.get((direction, net), cx), cx)
+                x_start[(direction, net)] = min(x_start.get((direction, net), cx), cx)
             for net, ty in tracks.items():
-                self.track(net, ty, x_end[(direction, net)], column)
+                self.track(net, ty, x_end.get((direction, net), x), column, x_start.get((direction, net)))
 
         self.right = max(self.right, x + 1.0)
         self.y[column] = up_base + len(up_nets) * pitch
 
     def finish(self, ports):
         d = self.drawing
+        for index, net in enumerate(self.right_nets):
+            self.trunk_x[net] = self.right + 1.0 + index * TRUNK_PITCH
+        for net, y, x_start, column in self.pending:
+            assert column == 1
+            self.track(net, y, x_start, column, x_start)
+        if self.right_nets:
+            self.right = max(self.trunk_x.values()) + 1.0
         for net, (low, high) in self.trunk_span.items():
             x = self.trunk_x[net]
             d.rect(MET3, x - 0.2, low - 0.5, x + 0.2, high + 0.5)
@@ -500,25 +525,30 @@ def shared(pattern, common, first, second):
 
 
 def ota_core():
-    nets = ["vdd", "vss", "vbt", "vbpc", "tail_mid", "tail", "inp", "inn", "dp", "dn", "vcp",
-            "o1p", "o1n", "vbnc", "sp", "sn", "cm1", "degp", "degn", "zp", "zn", "cmo", "outp", "outn"]
+    # Trunks from left to right. A track crosses every trunk right of its own, so the outputs
+    # come first and never pass over cm1.
+    nets = ["outp", "outn", "vdd", "vss", "vbt", "vbpc", "tail_mid", "tail", "inp", "inn", "dp", "dn", "vcp",
+            "o1p", "o1n", "vbnc", "sp", "sn", "cm1", "degp", "degn", "zp", "zn", "cmo"]
     layout = Layout("ota_core", nets)
 
     # second-stage NMOS at the bottom of the first column
     nodes, gates = shared("ABBAABBA", "vss", ("outp", "o1p"), ("outn", "o1n"))
     layout.add(Band("n", [Mos("n", False, CORE["xn_2p"][2], CORE["xn_2p"][1] / CORE["xn_2p"][3], nodes, gates)]))
 
-    # loads and NMOS cascodes, single fingers taken in turn
-    loads = []
-    for index in range(CORE["xn_lp"][3]):
-        loads.append(mos("xn_lp", ["degp", "sp"], ["cm1"]))
-        loads.append(mos("xn_ln", ["degn", "sn"], ["cm1"]))
-    layout.add(Band("n", loads, gap=0.8))
+    # NMOS cascodes, then the loads, single fingers taken in turn
+    # The loads' gate track (cm1) must not lie next to an output track: a fraction of a femtofarad
+    # from the outputs to cm1 closes a positive common-mode loop through the first stage. The
+    # cascode band below it ends in its vss ring track, which shields it.
     cascodes = []
     for index in range(CORE["xn_cp"][3]):
         cascodes.append(mos("xn_cp", ["sp", "o1p"], ["vbnc"]))
         cascodes.append(mos("xn_cn", ["sn", "o1n"], ["vbnc"]))
     layout.add(Band("n", cascodes, gap=0.8))
+    loads = []
+    for index in range(CORE["xn_lp"][3]):
+        loads.append(mos("xn_lp", ["degp", "sp"], ["cm1"]))
+        loads.append(mos("xn_ln", ["degn", "sn"], ["cm1"]))
+    layout.add(Band("n", loads, gap=0.8))
 
     # PMOS cascodes, each in a well on its own source
     fingers = CORE["xp_cp"][3]
@@ -563,16 +593,23 @@ def ota_core():
 
 
 def ota_cmfb():
-    nets = ["vdd", "vss", "ck1", "ck2", "ck1_b", "ck2_b", "refc", "vbp", "vrep", "vbn1", "outp", "outn",
-            "o1p", "o1n", "cmo", "cm1", "ref_tp", "ref_bp", "ref_tn", "ref_bn",
-            "first_tp", "first_bp", "first_tn", "first_bn"]
-    layout = Layout("ota_cmfb", nets)
+    # cm1 sits at the far end, beside the first-stage nodes and away from the output loop
+    # cm1 gets its trunk on the right, beyond the first-stage switches and capacitors, where no
+    # output wire reaches: every crossing with outp, outn or cmo adds to a positive CM loop.
+    nets = ["outp", "outn", "cmo", "vdd", "vss", "ck1", "ck2", "ck1_b", "ck2_b", "refc", "vbp", "vrep", "vbn1",
+            "ref_tp", "ref_bp", "ref_tn", "ref_bn", "first_tp", "first_bp", "first_tn", "first_bn",
+            "o1p", "o1n"]
+    layout = Layout("ota_cmfb", nets, right=["cm1"])
+
+    # capacitor tracks: the output loop's, a vss shield, then the first-stage loop's
+    below = ["outp", "cmo", "outn", "ref_tp", "ref_bp", "ref_tn", "ref_bn", "vss",
+             "first_tp", "first_bp", "first_tn", "first_bn", "o1p", "o1n", "cm1"]
+    layout.add(Band("c", [Capacitor(side, top, bottom) for top, bottom, side in CMFB_CAPS.values()], gap=3.0,
+                    below=below))
     layout.add(Band("n", [Mos("n", True, SWITCH_L["n"], wn, [a, b], [en])
                           for a, b, en, _, wn, _ in SWITCHES.values()], gap=0.8))
     layout.add(Band("p", [Mos("p", True, SWITCH_L["p"], wp, [a, b], [en_b])
                           for a, b, _, en_b, _, wp in SWITCHES.values()], wells=["vdd"] * len(SWITCHES), gap=0.8))
-    layout.add(Band("c", [Capacitor(side, top, bottom) for top, bottom, side in CMFB_CAPS.values()], gap=3.0),
-               column=2)
     return layout.finish(PORTS["ota_cmfb"])
 
 
