@@ -2,18 +2,19 @@
 """Draws the OTA's two leaf cells, ota_core and ota_cmfb, as GDS for sky130A."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import gdstk
 
 # Device sizes: total w and l in um as in the schematics, and the fingers or units drawn
 CORE = {
-    "xp_tail":  ("pfet_01v8",     360,   2,   12),
+    "xp_tail":  ("pfet_01v8",     360,   2,   6),
     "xp_tailc": ("pfet_01v8",     150,   1,   6),
     "xp_inp":   ("pfet_01v8_lvt", 70,    0.7, 4),
     "xp_inn":   ("pfet_01v8_lvt", 70,    0.7, 4),
-    "xp_cp":    ("pfet_01v8_lvt", 120,   1,   6),
-    "xp_cn":    ("pfet_01v8_lvt", 120,   1,   6),
+    "xp_cp":    ("pfet_01v8_lvt", 120,   1,   3),
+    "xp_cn":    ("pfet_01v8_lvt", 120,   1,   3),
     "xn_cp":    ("nfet_01v8",     10,    0.5, 3),
     "xn_cn":    ("nfet_01v8",     10,    0.5, 3),
     "xn_lp":    ("nfet_01v8",     36,    2,   3),
@@ -495,7 +496,11 @@ class Layout:
             d.rect(MET3, x - 0.2, low - 0.5, x + 0.2, high + 0.5)
         for net in ports.split():
             if net not in self.trunk_span:
-                raise SystemExit(f"{self.name}: port {net} is not drawn")
+                # still labelled, so that LVS reports the open port
+                print(f"{self.name}: port {net} has no connection", file=sys.stderr)
+                self.reach(net, 1.0)
+                x = self.trunk_x[net]
+                d.rect(MET3, x - 0.2, 0.5, x + 0.2, 1.5)
             low, high = self.trunk_span[net]
             d.label(MET3, net, self.trunk_x[net], (low + high) / 2)
         d.rect(BOUNDARY, 0, 0, self.right, max(self.y.values()) + BAND_GAP)
@@ -507,6 +512,11 @@ class Layout:
 def mos(name, nodes, gates):
     model, w, l, fingers = CORE[name]
     return Mos("n" if model.startswith("n") else "p", model.endswith("lvt"), l, w / fingers, nodes, gates)
+
+
+def alternate(first, second, fingers):
+    """Source and drain nodes of a plain multi-finger device, first at the ends."""
+    return [(first, second)[index % 2] for index in range(fingers + 1)]
 
 
 def units(pattern, first, second):
@@ -552,8 +562,8 @@ def ota_core():
 
     # PMOS cascodes, each in a well on its own source
     fingers = CORE["xp_cp"][3]
-    layout.add(Band("p", [mos("xp_cp", ["dp", "o1p"] * (fingers // 2) + ["dp"], ["vcp"] * fingers),
-                          mos("xp_cn", ["dn", "o1n"] * (fingers // 2) + ["dn"], ["vcp"] * fingers)],
+    layout.add(Band("p", [mos("xp_cp", alternate("dp", "o1p", fingers), ["vcp"] * fingers),
+                          mos("xp_cn", alternate("dn", "o1n", fingers), ["vcp"] * fingers)],
                     wells=["dp", "dn"]))
 
     # input pair: two rows, AB over BA, a dummy at each end tied to the tail
@@ -568,10 +578,10 @@ def ota_core():
     layout.add(Band("p", [Mos("p", False, CORE["xp_2p"][2], CORE["xp_2p"][1] / CORE["xp_2p"][3], nodes, gates)],
                     wells=["vdd"]))
     fingers = CORE["xp_tailc"][3]
-    layout.add(Band("p", [mos("xp_tailc", ["tail_mid", "tail"] * (fingers // 2) + ["tail_mid"], ["vbpc"] * fingers)],
+    layout.add(Band("p", [mos("xp_tailc", alternate("tail_mid", "tail", fingers), ["vbpc"] * fingers)],
                     wells=["vdd"]))
     fingers = CORE["xp_tail"][3]
-    layout.add(Band("p", [mos("xp_tail", ["vdd", "tail_mid"] * (fingers // 2) + ["vdd"], ["vbt"] * fingers)],
+    layout.add(Band("p", [mos("xp_tail", alternate("vdd", "tail_mid", fingers), ["vbt"] * fingers)],
                     wells=["vdd"]))
     # Miller capacitors and resistors in the second column
     _, w_dp, l_dp, _ = CORE["xr_dp"]
