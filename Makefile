@@ -13,9 +13,9 @@ tables:
 layout:
 	$(PYTHON) layout/ota.py --out build/gds
 
-# the picture in doc/, from the GDS above
+# the picture in doc/, drawn by KLayout from the GDS above
 layout-picture: layout
-	$(PYTHON) layout/picture.py build/gds/ota_core.gds build/gds/ota_cmfb.gds --out doc/ota_layout.png
+	klayout -zz -r layout/picture.py -rd gds="build/gds/ota_core.gds build/gds/ota_cmfb.gds" -rd out=doc/ota_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

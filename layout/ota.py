@@ -573,17 +573,14 @@ def ota_core():
                    ["tail"] + nodes + ["tail"], ["tail"] + gates + ["tail"])
         layout.add(Band("p", [pair], wells=["tail_mid"]))
 
-    # second-stage PMOS, tail and its cascode, all in the vdd well
+    # second-stage PMOS and the tail cascode, each in a vdd well
     nodes, gates = shared("ABBAABBA", "vdd", ("outp", "cmo"), ("outn", "cmo"))
     layout.add(Band("p", [Mos("p", False, CORE["xp_2p"][2], CORE["xp_2p"][1] / CORE["xp_2p"][3], nodes, gates)],
                     wells=["vdd"]))
     fingers = CORE["xp_tailc"][3]
     layout.add(Band("p", [mos("xp_tailc", alternate("tail_mid", "tail", fingers), ["vbpc"] * fingers)],
                     wells=["vdd"]))
-    fingers = CORE["xp_tail"][3]
-    layout.add(Band("p", [mos("xp_tail", alternate("vdd", "tail_mid", fingers), ["vbt"] * fingers)],
-                    wells=["vdd"]))
-    # Miller capacitors and resistors in the second column
+    # second column: resistors, Miller capacitors and the tail
     _, w_dp, l_dp, _ = CORE["xr_dp"]
     _, w_dn, l_dn, _ = CORE["xr_dn"]
     _, w_zp, l_zp, _ = CORE["xr_zp"]
@@ -598,6 +595,11 @@ def ota_core():
             side = CORE[name][1]
             caps.append(Capacitor(side, top, bottom))
         layout.add(Band("c", caps, gap=3.0), column=2)
+
+    # tail above them
+    fingers = CORE["xp_tail"][3]
+    layout.add(Band("p", [mos("xp_tail", alternate("vdd", "tail_mid", fingers), ["vbt"] * fingers)],
+                    wells=["vdd"]), column=2)
 
     return layout.finish(PORTS["ota_core"])
 
