@@ -74,9 +74,71 @@ output_common_mode, as it must. The ladder and vcmi divider draw 45 uA from
 their own pins, beside the supply current. Run times of every bench are in
 doc/runtimes.rst.
 
+## OTA layout
+
+The OTA's two leaf cells, ota_core and ota_cmfb, are drawn by `layout/ota.py`,
+a gdstk script that writes build/gds/ota_core.gds and build/gds/ota_cmfb.gds
+(`make layout`, which `make all` also runs). Every device size is in the tables
+at the top of the script, one line a device, with the schematic's total width
+and length and the number of fingers or units drawn. The GDS is never
+committed.
+
+![ota_core (left) and ota_cmfb (right)](doc/ota_layout.png)
+
+Each row of devices is drawn as a band: the diffusion in its own guard ring,
+its sources and drains taken up to met2 tracks above the ring and its gates
+down to met2 tracks below it. Every net has a vertical met3 trunk at the left
+edge, where the tracks end on a via, and every port is labelled on its trunk.
+The resistors, the Miller capacitors and the tail sit in a second column of
+ota_core and reach the same trunks on met4 tracks. The picture is made by
+`make layout-picture`.
+
+| Devices | Drawn as |
+|---|---|
+| input pair | two rows in a 2 × 2 common centroid (AB over BA), four fingers of 17.5 um each, a dummy tied to the tail at each row end, in one n-well on tail_mid |
+| first-stage loads, NMOS cascodes | single fingers taken in turn (ABABAB) in one vss ring |
+| second stages, NMOS and PMOS | two-finger units in the order ABBAABBA, sharing the source |
+| tail, tail cascode, PMOS cascodes | the schematic's fingers (six of 60 um, six of 25 um, three of 40 um), each PMOS cascode in a well on its own source |
+| degeneration and nulling resistors | straight res_high_po bars, 2.85 × 52 um and 1.41 × 4 um, in one vss ring |
+| Miller capacitors | four cap_mim_m3_1 units of 17.15 um a side, in two rows ABBA over BAAB |
+| CMFB networks | 16 transmission gates as one NMOS row and one PMOS row, 8 MIM units |
+
+Two rules keep the extraction close to the schematic. Mirrored devices keep
+the finger width of their replica in the bias cell, and no wire of outp, outn
+or cmo passes next to or across cm1, the gate of the first-stage loads (see
+the note "OTA layout: output CM loop inverted by 0.8 fF into cm1").
+
+`signoff run signoff/ota.toml` checks the drawn cells alone: KLayout's and
+Magic's DRC, LVS against cells/ota_core.spice and cells/ota_cmfb.spice, the
+extraction (capacitance only) and the row ota_phase_margin, the differential
+phase margin of the extracted OTA in the phase-2 network of benches/ota_loop.sp
+with a 1 pF next-stage load a side. Its last run ended `SIGNOFF PASS`, with the
+margin between 84.4 deg (ff_hot) and 87.5 deg (ss_cold). The planted fault
+`mim_top_via` (the via3 of every MIM top plate left out) is caught by LVS.
+
+In signoff/patvel.toml both cells carry their layout, so every stage bench
+simulates their extraction with the other blocks as schematic. One-corner runs
+at tt (`signoff sim ... --corner tt`) gave:
+
+| Bench | Figure | Extracted | Schematic |
+|---|---|---|---|
+| loop | pm_diff_deg | 85.6 | 86.2 |
+| loop | pm_cmfb_deg | 92.1 | 92.0 |
+| common_mode | error_mv | 4.0 | 3.9 |
+| noise (85 C) | input_uv | 90.8 | 92.1 |
+| supply | current_ma | 0.313 | not run |
+
+The loop bench also gave 87.4 and 84.3 deg (differential) and 91.7 and
+92.1 deg (common mode) on the extracted cells at ss_cold and ff_hot. The
+planted fault `cmfb_reference_swap` is now a slip in the layout script (the
+output CMFB refresh switches drawn to vrep) with `build = "make layout"`. In
+the fault run of `signoff run signoff/patvel.toml --only faults` it gave an
+output common mode error of 207 to 289 mV at the four corners.
+
 ## Use
 
-The tools are ngspice 45, Python 3 with numpy and pytest, and `signoff`, the
+The tools are ngspice 45, Python 3 with numpy, pytest and gdstk, Magic,
+netgen and KLayout for the layout, and `signoff`, the
 project's sign-off command (installed on the design machines under
 /opt/signoff). The project needs `signoff`: every row of the specification is
 judged by it, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF
@@ -91,17 +153,18 @@ Run the tests, which is also what CI runs after building the tables:
 
     make test && signoff run signoff/patvel.toml
 
-`bash .ci/run` does the whole CI job: it installs pytest, builds the gm/ID and
-delay tables (`make tables`), runs the tests and signs off every configuration
-in `signoff/`.
+`bash .ci/run` does the whole CI job: it installs pytest, numpy and gdstk,
+builds the gm/ID and delay tables and the OTA layout (`make all`), runs the
+tests and signs off every configuration in `signoff/`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, loop, common_mode, noise, supply, tgate, clocks, and the fixture around the top |
+| benches/ | ngspice decks: residue, loop, common_mode, noise, supply, tgate, clocks, ota_loop, and the fixture around the top |
+| layout/ | the OTA layout script and the script of its picture |
 | measure/ | residue extraction, threshold search, raw-file reader, gm/ID and delay tables |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, run times and notes on design failures |
+| signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
+| doc/ | design review, run times, the layout picture and notes on design failures |
