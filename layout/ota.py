@@ -205,7 +205,6 @@ class Resistor:
         self.w, self.l, self.top, self.bottom = snap(w), snap(l), top, bottom
         self.width = self.w
         self.height = self.l + 2 * self.HEAD
-        self.kind, self.lvt = "r", False
 
     def draw(self, drawing, x, y):
         w, l, head = self.w, self.l, self.HEAD
@@ -243,7 +242,6 @@ class Capacitor:
         self.side, self.top, self.bottom = snap(side), top, bottom
         self.width = self.side + 0.6
         self.height = self.side + 0.6
-        self.kind, self.lvt = "c", False
 
     def draw(self, drawing, x, y):
         side = self.side
@@ -272,8 +270,9 @@ class Capacitor:
 class Band:
     """A row of islands with its tracks: sources, drains and resistor tops above, gates below.
 
-    kind is "n" (islands in one vss ring), "p" (each well group in its own ring) or "c" (no ring).
-    wells names the body net of each island for "p" bands.
+    kind is "n" or "r" (islands in one vss ring), "p" (each well group in its own ring) or "c"
+    (capacitors, no ring). wells names the body net of each island for "p" bands, and below can
+    set the order of the tracks below, shields included.
     """
 
     def __init__(self, kind, islands, wells=None, gap=0.8, below=None):
@@ -297,10 +296,9 @@ def groups(band):
 
 
 def draw_ring(drawing, kind, x0, y0, x1, y1):
-    """A tap ring of 0.41 um with its inner edge on the box; returns the outer box."""
+    """A tap ring of 0.41 um with its inner edge on the box, in an n-well for kind "p"."""
     t = 0.41
     implant = NSDM if kind == "p" else PSDM
-    outer = (x0 - t, y0 - t, x1 + t, y1 + t)
     for box in ((x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t),
                 (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1)):
         drawing.rect(TAP, *box)
@@ -328,7 +326,6 @@ def draw_ring(drawing, kind, x0, y0, x1, y1):
                 drawing.rect(LICON, fixed - 0.085, low, fixed + 0.085, low + 0.17)
     if kind == "p":
         drawing.rect(NWELL, x0 - t - 0.18, y0 - t - 0.18, x1 + t + 0.18, y1 + t + 0.18)
-    return outer
 
 
 class Layout:
