@@ -57,7 +57,7 @@ xr_zn o1n zn vss sky130_fd_pr__res_high_po w=1.41 l=4
 * 2.4 pF: the first stage's integrated noise goes as kT/(beta Cc), so the capacitance,
 * not the pair's gm, sets it; the crossover falls to 4 MHz at ss_hot, still 10 tau in 400 ns
 * Drawn as four units of 17.15 um a side, which keep the 2.405 pF of one 34.49 um plate at the
-* typical corner with their longer edge counted in.
+* typical corner with their longer edge counted in, and stay within 1 % of it at both cap corners.
 xc_cp1 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
 xc_cp2 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15
 xc_cp3 zp outp sky130_fd_pr__cap_mim_m3_1 w=17.15 l=17.15

@@ -23,7 +23,7 @@ the specification. No limit was eased for any of them.
      - Blocks every row at ss_cold
      - The input pair and the PMOS cascodes are pfet_01v8_lvt.
      - residue and loop at ss_cold. The loop bench prints the first-stage
-       saturation margins from its operating point.
+       levels (tail, drains, first-stage nodes) from its operating point.
    * - R2
      - An lvt pair of about 50 um² has an offset sigma near 2.2 mV. A small
        trim misses samples in most 10-sample runs and leaves several mV at the
@@ -90,7 +90,8 @@ the specification. No limit was eased for any of them.
      - Blocks the drawn-block requirement
      - A second configuration of kind analog for the OTA alone once it is
        drawn.
-     - Not built yet. The OTA layout is on the pending list.
+     - signoff/ota.toml: KLayout and Magic DRC, LVS, extraction and the
+       ota_phase_margin row on the drawn ota_core and ota_cmfb.
    * - S1
      - A trim code found at 27 C is a current, worth I/gm at the input. With a
        fixed bias current gm falls by at least 12 % from 27 to 85 C while a
