@@ -123,7 +123,7 @@ at tt (`signoff sim ... --corner tt`) gave:
 | Bench | Figure | Extracted | Schematic |
 |---|---|---|---|
 | loop | pm_diff_deg | 85.6 | 86.2 |
-| loop | pm_cmfb_deg | 92.1 | 92.0 |
+| loop | pm_cmfb_deg | 92.05 | 92.04 |
 | common_mode | error_mv | 4.0 | 3.9 |
 | noise (85 C) | input_uv | 90.8 | 92.1 |
 | supply | current_ma | 0.313 | not run |

@@ -17,5 +17,5 @@ between the second stage and the loads, so its vss ring track shields the loads'
 the output trunks come first from the left, so no cm1 track crosses them. In ota_cmfb cm1 has its
 trunk on the right of the first-stage switches and capacitors, where no output wire reaches, and
 the capacitor tracks of the two loops are separated by a vss track. The extracted coupling from
-outp, outn and cmo to cm1 is now zero in both cells, and the CM margin at tt is 92.0 deg against
-92.0 deg on the schematic (loop bench, tt).
+outp, outn and cmo to cm1 is now zero in both cells, and the loop bench at tt gives a CM margin of
+92.05 deg on the extracted cells against 92.04 deg on the schematic.
