@@ -1,13 +1,21 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
 
-.PHONY: all tables test residue-tt signoff runtimes crossed crossed-residue clean
+.PHONY: all tables layout layout-picture test residue-tt signoff runtimes crossed crossed-residue clean
 
-all: tables
+all: tables layout
 
 # gm/ID and delay tables for sizing
 tables:
 	$(PYTHON) -m measure.gmid --out build/tables --jobs 3
+
+# ota_core and ota_cmfb as GDS, for signoff/ota.toml and the extracted stage benches
+layout:
+	$(PYTHON) layout/ota.py --out build/gds
+
+# the picture in doc/, drawn by KLayout from the GDS above
+layout-picture: layout
+	klayout -zz -r layout/picture.py -rd gds="build/gds/ota_core.gds build/gds/ota_cmfb.gds" -rd out=doc/ota_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
