@@ -118,10 +118,11 @@ margin between 84.4 deg (ff_hot) and 87.5 deg (ss_cold). The planted fault
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
 simulates their extraction with the other blocks as schematic. One-corner runs
-at tt (`signoff sim ... --corner tt`) gave:
+at tt (`signoff sim ... --corner tt`, residue with `--samples 0`) gave:
 
 | Bench | Figure | Extracted | Schematic |
 |---|---|---|---|
+| residue | error_pct | 0.0161 | 0.0141 |
 | loop | pm_diff_deg | 85.6 | 86.2 |
 | loop | pm_cmfb_deg | 92.05 | 92.04 |
 | common_mode | error_mv | 4.0 | 3.9 |
