@@ -88,7 +88,8 @@ committed.
 Each row of devices is drawn as a band: the diffusion in its own guard ring,
 its sources and drains taken up to met2 tracks above the ring and its gates
 down to met2 tracks below it. Every net has a vertical met3 trunk at the left
-edge, where the tracks end on a via, and every port is labelled on its trunk.
+edge (cm1 of ota_cmfb at the right edge), where the tracks end on a via, and
+every port is labelled on its trunk.
 The resistors, the Miller capacitors and the tail sit in a second column of
 ota_core and reach the same trunks on met4 tracks. The picture is made by
 `make layout-picture`.
