@@ -96,7 +96,8 @@ committed.
 Each row of devices is drawn as a band: the diffusion in its own guard ring,
 its sources and drains taken up to met2 tracks above the ring and its gates
 down to met2 tracks below it. Every net has a vertical met3 trunk at the left
-edge, where the tracks end on a via, and every port is labelled on its trunk.
+edge (cm1 of ota_cmfb at the right edge), where the tracks end on a via, and
+every port is labelled on its trunk.
 The resistors, the Miller capacitors and the tail sit in a second column of
 ota_core and reach the same trunks on met4 tracks. The picture is made by
 `make layout-picture`.
@@ -126,10 +127,11 @@ margin between 84.4 deg (ff_hot) and 87.5 deg (ss_cold). The planted fault
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
 simulates their extraction with the other blocks as schematic. One-corner runs
-at tt (`signoff sim ... --corner tt`) gave:
+at tt (`signoff sim ... --corner tt`, residue with `--samples 0`) gave:
 
 | Bench | Figure | Extracted | Schematic |
 |---|---|---|---|
+| residue | error_pct | 0.0161 | 0.0141 |
 | loop | pm_diff_deg | 85.6 | 86.2 |
 | loop | pm_cmfb_deg | 92.05 | 92.04 |
 | common_mode | error_mv | 4.0 | 3.9 |
