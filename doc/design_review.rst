@@ -5,7 +5,10 @@ The plan was attacked before any circuit was drawn. Each finding below is a
 failing case worked by hand against the kit's model files, with the fix that
 went into the plan and the run that now covers it. Findings R1 to R10 come from
 the first review of the plan, S1 and S2 from a second reading of the plan and
-the specification. No limit was eased for any of them.
+the specification, T1 to T5 from the review of the plan change for the trim and
+the drawn OTA. L1 to L4 come from reading the netlists, benches and waveforms of
+the first landing, and C1 from the crossed corners. No limit was eased for any
+of them.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +142,17 @@ the specification. No limit was eased for any of them.
        cell carries the trim pair's share too.
      - residue at ss_cold and ss_hot (1.71 V) with the code found at 27 C and
        1.8 V, and the 1.71 V corners of residue_mismatch_temperature.
+   * - T3
+     - Once the drawn cells carry their layout key, every stage bench simulates
+       the extraction of the GDS. A fault patched into the OTA's schematic
+       then changes nothing that the stage benches see, and the faults check
+       fails.
+     - Blocks the faults check
+     - cmfb_reference_swap is a patch of layout/ota.py that draws the output
+       CMFB's refresh switches to vrep, rebuilt by make layout. The layout
+       fault of the drawn OTA (mim_top_via) is a patch of the same script.
+     - The faults group of signoff/patvel.toml (output_common_mode) and of
+       signoff/ota.toml (LVS).
    * - T4
      - Residue runs grow from 14 to about 38, each with a trim search, and CI
        could reach 16 to 40 minutes before the flow.
@@ -158,3 +172,46 @@ the specification. No limit was eased for any of them.
      - residue_typical and residue_mismatch, whose post step replays the
        search from its log and prints trim_code and trim_residue_mv;
        tests/test_trim.py; trim_monotonic over ten samples (trim_dac bench).
+   * - L1
+     - The OTA tail (L = 2) was mirrored from the L = 0.5 diode of the
+       second-stage loads, so it moved from 43.5 uA at ff_hot to 52.8 uA at
+       ss_cold, and the ff_hot gain sat on its 86 dB budget.
+     - Degrades margin
+     - Every source mirrors from a reference of its own length. The tail and
+       its n1 replica hang from a cascoded L = 2 diode (vbt) in the bias cell.
+     - loop at every corner prints tail_v and the OTA gain; the tail current
+       is 49.3 to 51.0 uA on the schematic (doc/notes/ota-tail-reference.md).
+   * - L2
+     - The noise estimate at 85 C read 106.6 uV at ff_hot against 110 uV, and
+       extraction lowers the feedback factor, which raises the OTA's share.
+     - Degrades margin
+     - The Miller capacitors went from 1.2 to 2.4 pF, since the first stage's
+       integrated noise goes as kT/(beta Cc). The design target is 100 uV at
+       every corner on the extracted core.
+     - noise at every corner on the extracted core, with a poly-resistor
+       witness whose noise must come out within 10 % of kT/C.
+   * - L3
+     - The ladder tap capacitors balanced the comparators' gate kick against a
+       100 ohm input driver. Driven through the stage's own sampling network,
+       the outer thresholds moved by 92 mV between 25 and 400 ohm and missed
+       the 60 mV limit at 400 ohm.
+     - Blocks thresholds with another driver
+     - The sub-ADC holds its input on 4.5 pF a side behind switches that open
+       with the top plates at phi1a, so the kick lands on fixed capacitance.
+     - thresholds through the MDAC's sampling network, and the own row
+       threshold_driver_shift (at most 10 mV between 25 and 400 ohm, tt).
+   * - L4
+     - The threshold search loaded libngspice from a fixed path, so it failed
+       on any machine that installs ngspice elsewhere.
+     - Blocks CI on another machine
+     - The library is found by name, and a missing one stops the bench with a
+       clear message. .ci/run checks for it like the other tools.
+     - tests/test_thresholds.py and the library check in .ci/run.
+   * - C1
+     - At the crossed corner fs_hot (1.71 V, 85 C) the residue at -0.9 V
+       input reads 0.061 % FS on the schematic, over the 0.05 % FS stretch
+       row, while every binding row holds at all eight crossings.
+     - Misses a stretch row outside the locked corners
+     - None yet. The stretch row gates nothing, and the crossings run outside
+       CI, so the case is kept in doc/crossed_corners_residue.rst.
+     - make crossed-residue.
