@@ -10,12 +10,12 @@ peak-to-peak differential at the stage output, so 0.05 % FS is 0.9 mV.
 ```
  inp,inn ──┬───────────────► mdac ────────────► ota ──────────► outp,outn
            │        (4 × 0.5 pF a side, bottom-  (two-stage, two   (1 pF next
-           │         plate lvt switches, top      SC CMFB loops)    stage a side)
-           │         plates at vcmi = 0.6 V)  ▲         ▲
-           │                  ▲ DAC selects   │ phases  │ bias nodes
-           ▼                  │               │         │
-  subadc: ladder + 6 StrongARM ─► daclogic ───┘       bias ◄── ibias 10 uA
-          latches ──► t[6:1]
+           │         plate lvt switches, top      SC CMFB loops,    stage a side)
+           │         plates at vcmi = 0.6 V)      drawn core)
+           │                  ▲ DAC selects   ▲ phases  ▲ bias   ▲ trim pair
+           ▼                  │               │         │        │
+  subadc: hold (4.5 pF a side) ─► ladder + 6 StrongARM ─► daclogic    bias ◄── ibias 10 uA
+          latches ──► t[6:1]                                     trim DAC ◄── trim0 … trim8
   phi1, phi1a, phi2, phi2a ──► clocks (kit standard cells) ──► every switch and strobe
 ```
 
