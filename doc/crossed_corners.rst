@@ -1,11 +1,12 @@
 Crossed corners
 ===============
 
-Figures from the schematic, written by ``python3 -m measure.crossed`` from
-the run folder of ``make crossed`` (commit e640fa8). The crossings are the extra
+Figures from the extracted layout of ota_cmfb and ota_core with the other
+blocks as schematic, written by ``python3 -m measure.crossed`` from the run
+folder of ``make crossed`` (commit 6473128). The crossings are the extra
 corners of ``crossed/patvel_crossed.toml``. They lie inside the
-specification's ranges of supply and temperature, are run once outside CI,
-and gate nothing. Mismatch samples were not run.
+specification's ranges of supply and temperature, are run once outside CI, and
+gate nothing. Mismatch samples were not run.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -71,34 +72,34 @@ and gate nothing. Mismatch samples were not run.
      - fs_hot
    * - phase_margin_differential
      - ≥ 60 deg
-     - 87.95 met
-     - 84.96 met
-     - 85.8 met
-     - 87.29 met
-     - 87.12 met
-     - 85.97 met
-     - 86.41 met
-     - 87.15 met
+     - 87.47 met
+     - 84.47 met
+     - 85.12 met
+     - 87.02 met
+     - 86.57 met
+     - 85.45 met
+     - 85.93 met
+     - 86.99 met
    * - phase_margin_common_mode
      - ≥ 50 deg
-     - 92.07 met
-     - 92.03 met
-     - 91.4 met
-     - 92.72 met
-     - 91.88 met
-     - 92.24 met
-     - 91.84 met
-     - 92.02 met
+     - 92.04 met
+     - 92.1 met
+     - 91.26 met
+     - 92.8 met
+     - 91.9 met
+     - 92.3 met
+     - 91.77 met
+     - 91.99 met
    * - output_common_mode
      - ≤ 30 mV
-     - 3.404 met
-     - 3.979 met
-     - 3.839 met
-     - 4.497 met
-     - 5.993 met
-     - 5.365 met
-     - 0.6897 met
-     - 1.023 met
+     - 5.052 met
+     - 4.043 met
+     - 4.575 met
+     - 5.151 met
+     - 8.486 met
+     - 7.907 met
+     - 1.61 met
+     - 0.1834 met
    * - thresholds
      - ≤ 60 mV
      - 1.03 met
@@ -111,14 +112,14 @@ and gate nothing. Mismatch samples were not run.
      - 6.01 met
    * - noise
      - ≤ 110 uV, at temp 85
-     - 87.48 met
-     - 97.55 met
-     - 99.9 met
-     - 86.37 met
-     - 92.9 met
-     - 92.9 met
-     - 94.65 met
-     - 94.65 met
+     - 86.74 met
+     - 96.92 met
+     - 98.66 met
+     - 85.94 met
+     - 92.03 met
+     - 92.03 met
+     - 93.8 met
+     - 93.8 met
    * - switch_resistance
      - ≤ 2000 ohm
      - 539.7 met
@@ -162,4 +163,4 @@ and gate nothing. Mismatch samples were not run.
 
 Every row shown is met at every crossing.
 
-Not run at the crossings: encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), model_agreement, model_sndr, residue, residue_mismatch (mismatch), residue_stretch, residue_typical (set at tt only), supply_current (set at tt only), threshold_driver_shift (set at tt only), thresholds_mismatch (mismatch).
+Not run at the crossings: encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), model_agreement, model_sndr, residue, residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_stretch, residue_typical (set at tt only), supply_current (set at tt only), threshold_driver_shift (set at tt only), thresholds_mismatch (mismatch), trim_monotonic (mismatch).

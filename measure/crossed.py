@@ -5,6 +5,7 @@ import csv
 import math
 import pathlib
 import sys
+import textwrap
 import tomllib
 
 
@@ -59,6 +60,22 @@ def values(path):
     return found
 
 
+def views(folder):
+    """Cells simulated from their extracted layout, from the netlists of a run folder."""
+    netlists = sorted(pathlib.Path(folder, "netlists").glob("*.spice"))
+    if not netlists:
+        raise TableError(f"no netlists in {folder}")
+    return sorted(path.name.removesuffix(".spice") for path in netlists
+                  if not path.name.endswith(".schematic.spice"))
+
+
+def source(extracted):
+    if not extracted:
+        return "Figures from the schematic"
+    cells = " and ".join(extracted)
+    return f"Figures from the extracted layout of {cells} with the other blocks as schematic"
+
+
 def verdict(row, value):
     if value is None:
         return "no figure"
@@ -79,7 +96,8 @@ def limit(row):
     return ", ".join(bounds) + (" (stretch)" if row.get("stretch") else "")
 
 
-def render(corners, rows, found, crossed, benches, run, left_out, title="Crossed corners"):
+def render(corners, rows, found, crossed, benches, run, left_out, title="Crossed corners",
+           extracted=()):
     """One row a specification row, one column a crossed corner."""
     missing = [name for name in crossed if name not in corners]
     if missing:
@@ -87,12 +105,11 @@ def render(corners, rows, found, crossed, benches, run, left_out, title="Crossed
     shown = [name for name in rows if rows[name]["figure"].split(".")[0] in benches]
     if not any((name, corner) in found for name in shown for corner in crossed):
         raise TableError("no row has a figure at the crossed corners")
-    lines = [title, "=" * len(title), "",
-             "Figures from the schematic, written by ``python3 -m measure.crossed`` from",
-             f"the run folder of ``make crossed`` ({run}). The crossings are the extra",
-             "corners of ``crossed/patvel_crossed.toml``. They lie inside the",
-             "specification's ranges of supply and temperature, are run once outside CI,",
-             "and gate nothing. Mismatch samples were not run.", "",
+    about = (f"{source(extracted)}, written by ``python3 -m measure.crossed`` from the run folder "
+             f"of ``make crossed`` ({run}). The crossings are the extra corners of "
+             "``crossed/patvel_crossed.toml``. They lie inside the specification's ranges of supply "
+             "and temperature, are run once outside CI, and gate nothing. Mismatch samples were not run.")
+    lines = [title, "=" * len(title), "", *textwrap.wrap(about, 78), "",
              ".. list-table:: Corners", "   :header-rows: 1", "",
              "   * - Corner", "     - Process", "     - Supply (V)", "     - Temperature (C)",
              "     - Resistors and capacitors"]
@@ -141,8 +158,9 @@ def main(argv=None):
                     if "corners" in row] + [f"{name} (mismatch)" for name, row in rows.items()
                                             if "samples" in row]
         found = values(pathlib.Path(options.folder) / "spec" / "values.csv")
+        extracted = views(options.folder)
         text = render(corners, everything, found, options.corners.split(","),
-                      options.benches.split(","), options.run, left_out, options.title)
+                      options.benches.split(","), options.run, left_out, options.title, extracted)
     except TableError as problem:
         print(f"crossed: {problem}", file=sys.stderr)
         return 1

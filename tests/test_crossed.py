@@ -115,3 +115,23 @@ def test_main_fails_without_run_folder(project, capsys):
     assert crossed.main([str(project / "none"), "--config", str(project / "crossed.toml"),
                          "--root", str(project), "--corners", "sf_cold", "--benches", "clocks"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_extracted_cells_are_named(project):
+    netlists = project / "run" / "netlists"
+    netlists.mkdir()
+    (netlists / "ota_core.spice").write_text("* ota_core, extracted by Magic\n")
+    (netlists / "bias.schematic.spice").write_text("* bias\n")
+    assert crossed.views(project / "run") == ["ota_core"]
+    write_values(project, ["gap,sf_cold,10,ns,schematic", "gap,fs_hot,10,ns,schematic",
+                           "ohm,sf_cold,1,ohm,schematic", "ohm,fs_hot,1,ohm,schematic"])
+    corners_found, rows = crossed.configuration(project / "crossed.toml", project)
+    found = crossed.values(project / "run" / "spec" / "values.csv")
+    text = crossed.render(corners_found, crossed.judged(rows), found, ["sf_cold", "fs_hot"],
+                          ["clocks", "tgate"], "test run", [], extracted=["ota_core"])
+    assert text.startswith("Crossed corners\n===============\n\nFigures from the extracted layout of ota_core")
+
+
+def test_run_folder_without_netlists_fails(project):
+    with pytest.raises(crossed.TableError, match="no netlists"):
+        crossed.views(project / "run")
