@@ -137,7 +137,9 @@ the specification. No limit was eased for any of them.
        with mid-code at vcmi, never tied to vdd. The loads' replica in the bias
        cell carries the trim pair's share too.
      - residue at ss_cold and ss_hot (1.71 V) with the code found at 27 C and
-       1.8 V, and the 1.71 V corners of residue_mismatch_temperature.
+       1.8 V: 0.0068 and 0.0102 % FS on the schematic, both on code 265 as at
+       tt (signoff sim of residue, no mismatch). The ss_cold half of
+       residue_mismatch_temperature runs at 1.71 V as well.
    * - T4
      - Residue runs grow from 14 to about 38, each with a trim search, and CI
        could reach 16 to 40 minutes before the flow.
@@ -145,7 +147,9 @@ the specification. No limit was eased for any of them.
      - The temperature row runs a short deck (the search, then 0 V and ±0.9 V
        only), and the search takes one cycle a bit plus one, 16 us with its
        settling cycles.
-     - Run times in doc/runtimes.rst from the CI run.
+     - Run times in doc/runtimes.rst from the next CI run. On a shared machine
+       the search took 69 to 84 s of a 225 to 263 s residue run, and a
+       residue_drift run took about 2 to 4 minutes (signoff sim, schematic).
    * - T5
      - Nine sign decisions leave the null between codes c and c+1 and keep c,
        up to a whole step at the output. A binary DAC with a 0.4 % top-bit
@@ -155,5 +159,9 @@ the specification. No limit was eased for any of them.
        better of the two. The DAC's top two bits drive three equal
        thermometer legs and the low seven bits an R-2R ladder of equal units.
      - residue_typical and residue_mismatch, whose post step replays the
-       search from its log and prints trim_code and trim_residue_mv;
-       tests/test_trim.py; trim_monotonic over ten samples (trim_dac bench).
+       search from its log and prints trim_code and trim_residue_mv, and
+       tests/test_trim.py. At tt the search ends on code 265 with 0.0001 mV
+       left at the output, and the mismatch samples end 0.007 to 0.052 mV
+       from zero. The trim_monotonic row (trim_dac bench, ten samples) reads
+       a smallest step of 86 uV against 299 uV nominal at the trim pair's
+       gates, on the schematic.
