@@ -125,8 +125,10 @@ the specification. No limit was eased for any of them.
        area, so the part of the offset that no gm-tracking trim follows stays
        small.
      - residue_mismatch_temperature: each seed trimmed at 27 C and 1.8 V, then
-       0 V and ±0.9 V at ss_cold and ff_hot (residue_drift bench). Samples 1
-       and 2 read 0.011 to 0.029 % FS on the schematic.
+       0 V and ±0.9 V at ss_cold and ff_hot (residue_drift bench). The ten
+       seeds read 0.003 to 0.013 % FS at ss_cold and 0.010 to 0.037 % FS at
+       ff_hot, where the 0 V residue moved from within 0.05 mV to at most
+       0.36 mV (signoff sim of residue_drift, ten samples, schematic).
    * - T2
      - The trim pair's gm, and so the trim weight, depends on its gate level.
        A trim voltage taken from vdd moves 30 mV at 1.71 V and overcorrects a

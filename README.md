@@ -108,7 +108,7 @@ in `signoff/`.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota, trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, residue_drift, loop, common_mode, noise, supply, tgate, clocks, and the fixture around the top |
+| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), trim_dac, loop, common_mode, noise, supply, tgate, clocks, and the fixture around the top |
 | measure/ | residue extraction, trim search log, threshold search, raw-file reader, gm/ID and delay tables |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
