@@ -1,11 +1,12 @@
 Crossed corners, residue
 ========================
 
-Figures from the schematic, written by ``python3 -m measure.crossed`` from
-the run folder of ``make crossed`` (commit a3d169f). The crossings are the extra
-corners of ``crossed/patvel_crossed.toml``. They lie inside the
-specification's ranges of supply and temperature, are run once outside CI,
-and gate nothing. Mismatch samples were not run.
+Figures from the extracted layout of ota_cmfb and ota_core with the other
+blocks as schematic, written by ``python3 -m measure.crossed`` from the run
+folder of ``make crossed`` (commit 53e753b with local changes). The crossings
+are the extra corners of ``crossed/patvel_crossed.toml``. They lie inside the
+specification's ranges of supply and temperature, are run once outside CI, and
+gate nothing. Mismatch samples were not run.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -71,25 +72,25 @@ and gate nothing. Mismatch samples were not run.
      - fs_hot
    * - residue
      - ≤ 0.1 %FS
-     - 0.01592 met
-     - 0.00807 met
-     - 0.01142 met
-     - 0.00948 met
-     - 0.01791 met
-     - 0.01877 met
-     - 0.01204 met
-     - 0.06135 met
+     - 0.02023 met
+     - 0.01943 met
+     - 0.01728 met
+     - 0.01357 met
+     - 0.02094 met
+     - 0.0179 met
+     - 0.01744 met
+     - 0.0727 met
    * - residue_stretch
      - ≤ 0.05 %FS (stretch)
-     - 0.01592 met
-     - 0.00807 met
-     - 0.01142 met
-     - 0.00948 met
-     - 0.01791 met
-     - 0.01877 met
-     - 0.01204 met
-     - 0.06135 missed
+     - 0.02023 met
+     - 0.01943 met
+     - 0.01728 met
+     - 0.01357 met
+     - 0.02094 met
+     - 0.0179 met
+     - 0.01744 met
+     - 0.0727 missed
 
 Not met: residue_stretch at fs_hot.
 
-Not run at the crossings: clock_advance, clock_gap, dac_selects, encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), model_agreement, model_sndr, noise, output_common_mode, phase_margin_common_mode, phase_margin_differential, residue_mismatch (mismatch), residue_typical (set at tt only), supply_current (set at tt only), switch_resistance, threshold_driver_shift (set at tt only), thresholds, thresholds_mismatch (mismatch).
+Not run at the crossings: clock_advance, clock_gap, dac_selects, encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), model_agreement, model_sndr, noise, output_common_mode, phase_margin_common_mode, phase_margin_differential, residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_typical (set at tt only), supply_current (set at tt only), switch_resistance, threshold_driver_shift (set at tt only), thresholds, thresholds_mismatch (mismatch), trim_monotonic (mismatch).

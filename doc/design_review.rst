@@ -32,10 +32,11 @@ of them.
        trim misses samples in most 10-sample runs and leaves several mV at the
        output.
      - Blocks residue_mismatch
-     - A 9-bit trim of ±12.8 mV in 0.05 mV steps, the code nearest to zero
-       offset, and a run that fails when the search ends on an end code.
-     - Not built yet. The trim is on the pending list, and residue_mismatch
-       runs untrimmed until then.
+     - A 9-bit trim, the code nearest to zero offset, and a run that fails
+       when the search ends on an end code. Sized from the measured offsets,
+       it spans ±6.25 mV at the OTA input in 0.024 mV steps.
+     - residue_mismatch, ten samples each trimmed in its own run. The residue
+       post step prints each sample's code.
    * - R3
      - The typical budget had no line for the trim residue, and the mismatch
        budget understated capacitor mismatch.
@@ -106,7 +107,8 @@ of them.
      - The trim must track the input pair (a voltage on a small pair whose gm
        follows the input pair's), and each mismatch sample must be trimmed at
        27 C and measured at -20 C and 85 C with that code.
-     - Not built yet. It stands on the pending list as trim_over_temperature.
+     - residue_mismatch_temperature: the ten seeds trimmed at 27 C and 1.8 V,
+       then judged at ss_cold and ff_hot with that code (T1, T2).
    * - S2
      - If the encoder registers t on the rising edge of phi2, a comparator
        that resolves late can still hold its old decision at that edge. The
@@ -129,8 +131,10 @@ of them.
        area, so the part of the offset that no gm-tracking trim follows stays
        small.
      - residue_mismatch_temperature: each seed trimmed at 27 C and 1.8 V, then
-       0 V and ±0.9 V at ss_cold and ff_hot (residue_drift bench). Samples 1
-       and 2 read 0.011 to 0.029 % FS on the schematic.
+       0 V and ±0.9 V at ss_cold and ff_hot (residue_drift bench). The ten
+       seeds read 0.003 to 0.013 % FS at ss_cold and 0.010 to 0.037 % FS at
+       ff_hot, where the 0 V residue moved from within 0.05 mV to at most
+       0.36 mV (signoff sim of residue_drift, ten samples, schematic).
    * - T2
      - The trim pair's gm, and so the trim weight, depends on its gate level.
        A trim voltage taken from vdd moves 30 mV at 1.71 V and overcorrects a
@@ -141,7 +145,9 @@ of them.
        with mid-code at vcmi, never tied to vdd. The loads' replica in the bias
        cell carries the trim pair's share too.
      - residue at ss_cold and ss_hot (1.71 V) with the code found at 27 C and
-       1.8 V, and the 1.71 V corners of residue_mismatch_temperature.
+       1.8 V: 0.0068 and 0.0102 % FS on the schematic, both on code 265 as at
+       tt (signoff sim of residue, no mismatch). The ss_cold half of
+       residue_mismatch_temperature runs at 1.71 V as well.
    * - T3
      - Once the drawn cells carry their layout key, every stage bench simulates
        the extraction of the GDS. A fault patched into the OTA's schematic
@@ -160,7 +166,9 @@ of them.
      - The temperature row runs a short deck (the search, then 0 V and ±0.9 V
        only), and the search takes one cycle a bit plus one, 16 us with its
        settling cycles.
-     - Run times in doc/runtimes.rst from the CI run.
+     - Run times in doc/runtimes.rst from the next CI run. On a shared machine
+       the search took 69 to 84 s of a 225 to 263 s residue run, and a
+       residue_drift run took about 2 to 4 minutes (signoff sim, schematic).
    * - T5
      - Nine sign decisions leave the null between codes c and c+1 and keep c,
        up to a whole step at the output. A binary DAC with a 0.4 % top-bit
@@ -170,8 +178,12 @@ of them.
        better of the two. The DAC's top two bits drive three equal
        thermometer legs and the low seven bits an R-2R ladder of equal units.
      - residue_typical and residue_mismatch, whose post step replays the
-       search from its log and prints trim_code and trim_residue_mv;
-       tests/test_trim.py; trim_monotonic over ten samples (trim_dac bench).
+       search from its log and prints trim_code and trim_residue_mv, and
+       tests/test_trim.py. At tt the search ends on code 265 with 0.0001 mV
+       left at the output, and the mismatch samples end 0.007 to 0.052 mV
+       from zero. The trim_monotonic row (trim_dac bench, ten samples) reads
+       a smallest step of 86 uV against 299 uV nominal at the trim pair's
+       gates, on the schematic.
    * - L1
      - The OTA tail (L = 2) was mirrored from the L = 0.5 diode of the
        second-stage loads, so it moved from 43.5 uA at ff_hot to 52.8 uA at

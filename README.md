@@ -172,7 +172,7 @@ tests and signs off every configuration in `signoff/`.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, residue_drift, loop, common_mode, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
+| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), loop, common_mode, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
 | layout/ | the OTA layout script and the script of its picture |
 | measure/ | residue extraction, trim search log, threshold search, crossed-corner table, raw-file reader, gm/ID and delay tables |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
