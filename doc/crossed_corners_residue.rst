@@ -3,8 +3,8 @@ Crossed corners, residue
 
 Figures from the extracted layout of ota_cmfb and ota_core with the other
 blocks as schematic, written by ``python3 -m measure.crossed`` from the run
-folder of ``make crossed`` (commit 53e753b with local changes). The crossings
-are the extra corners of ``crossed/patvel_crossed.toml``. They lie inside the
+folder of ``make crossed`` (commit 6473128). The crossings are the extra
+corners of ``crossed/patvel_crossed.toml``. They lie inside the
 specification's ranges of supply and temperature, are run once outside CI, and
 gate nothing. Mismatch samples were not run.
 
@@ -93,4 +93,6 @@ gate nothing. Mismatch samples were not run.
 
 Not met: residue_stretch at fs_hot.
 
-Not run at the crossings: clock_advance, clock_gap, dac_selects, encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), model_agreement, model_sndr, noise, output_common_mode, phase_margin_common_mode, phase_margin_differential, residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_typical (set at tt only), supply_current (set at tt only), switch_resistance, threshold_driver_shift (set at tt only), thresholds, thresholds_mismatch (mismatch), trim_monotonic (mismatch).
+Rows of other benches, not in this table: clock_advance, clock_gap, dac_selects, model_agreement, model_sndr, noise, output_common_mode, phase_margin_common_mode, phase_margin_differential, switch_resistance, thresholds.
+
+Not run at the crossings: encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_typical (set at tt only), supply_current (set at tt only), threshold_driver_shift (set at tt only), thresholds_mismatch (mismatch), trim_monotonic (mismatch).

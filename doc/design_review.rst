@@ -220,9 +220,10 @@ of them.
        clear message. .ci/run checks for it like the other tools.
      - tests/test_thresholds.py and the library check in .ci/run.
    * - C1
-     - At the crossed corner fs_hot (1.71 V, 85 C) the residue at -0.9 V
-       input reads 0.061 % FS on the schematic, over the 0.05 % FS stretch
-       row, while every binding row holds at all eight crossings.
+     - At the crossed corner fs_hot (1.71 V, 85 C) the residue reads
+       0.073 % FS with the extracted OTA core (0.061 % FS on the schematic),
+       over the 0.05 % FS stretch row, while every binding row holds at all
+       eight crossings.
      - Misses a stretch row outside the locked corners
      - None yet. The stretch row gates nothing, and the crossings run outside
        CI, so the case is kept in doc/crossed_corners_residue.rst.

@@ -135,9 +135,11 @@ def render(corners, rows, found, crossed, benches, run, left_out, title="Crossed
         lines += [f"Not met: {', '.join(misses)}.", ""]
     else:
         lines += ["Every row shown is met at every crossing.", ""]
-    not_run = [name for name in rows if name not in shown] + list(left_out)
-    if not_run:
-        lines += ["Not run at the crossings: " + ", ".join(sorted(not_run)) + ".", ""]
+    other_benches = [name for name in rows if name not in shown]
+    if other_benches:
+        lines += ["Rows of other benches, not in this table: " + ", ".join(sorted(other_benches)) + ".", ""]
+    if left_out:
+        lines += ["Not run at the crossings: " + ", ".join(sorted(left_out)) + ".", ""]
     return "\n".join(lines)
 
 
