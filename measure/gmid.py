@@ -14,7 +14,7 @@ import numpy as np
 
 from .waves import crossings
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 KIT_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 CELL_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -372,6 +372,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables", type=Path)
     parser.add_argument("--jobs", default=3, type=int)
     args = parser.parse_args(argv)
+    if not os.environ.get("PDK_ROOT") or not KIT_LIB.is_file():
+        print(f"gmid: the kit's models are not at {KIT_LIB}; set PDK_ROOT", file=sys.stderr)
+        return 1
 
     work = args.out / "work"
     work.mkdir(parents=True, exist_ok=True)

@@ -102,3 +102,10 @@ def test_missing_standard_cell_fails(tmp_path):
     assert "inv_1" in gmid.cell_subcircuits(["inv_1"], library)
     with pytest.raises(ValueError, match="nand2_1"):
         gmid.cell_subcircuits(["inv_1", "nand2_1"], library)
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert gmid.main(["--out", str(tmp_path / "tables")]) == 1
+    assert "set PDK_ROOT" in capsys.readouterr().err
+    assert not (tmp_path / "tables" / "gmid.csv").exists()
