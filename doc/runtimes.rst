@@ -2,7 +2,7 @@ Run times
 =========
 
 This page is written by ``python3 -m measure.runtimes`` from the run folders of
-one ``signoff run`` (the CI run of 2026-12-19 on commit b0110fe, 930 s for the whole of .ci/run). Each run is one single-threaded ngspice process
+one ``signoff run`` (the CI run of 2026-12-20 in a fresh clone of commit 8ee87fb, 2071 s for the whole of .ci/run). Each run is one single-threaded ngspice process
 and signoff ran eight at a time on eight cores, so the seconds from a run's
 launch to its last log line stand for its CPU time.
 
@@ -16,52 +16,64 @@ launch to its last log line stand for its CPU time.
      - ff_hot
      - Mismatch samples
    * - clocks
-     - 46
-     - 45
-     - 42
-     - 40
+     - 39
+     - 54
+     - 43
+     - 44
      - 
    * - common_mode
-     - 30
-     - 25
-     - 30
-     - 31
+     - 75
+     - 75
+     - 78
+     - 80
      - 
    * - loop
-     - 72
-     - 72
-     - 57
-     - 71
+     - 214
+     - 202
+     - 169
+     - 177
      - 
    * - noise
-     - 3 (temp 85)
-     - 2 (temp 85)
-     - 2 (temp 85)
-     - 3 (temp 85)
+     - 12 (temp 85)
+     - 10 (temp 85)
+     - 12 (temp 85)
+     - 8 (temp 85)
      - 
    * - residue
-     - 323
-     - 331
-     - 307
-     - 342
-     - 10 runs, 305 to 342
+     - 465
+     - 447
+     - 458
+     - 480
+     - 10 runs, 430 to 502
+   * - residue_drift
+     - 
+     - 
+     - 
+     - 
+     - 20 runs, 189 to 254
    * - supply
-     - 44
+     - 50
      - 
      - 
      - 
      - 
    * - tgate
-     - 1
      - 0
      - 0
-     - 1
+     - 0
+     - 0
      - 
    * - thresholds
-     - 60
-     - 79
-     - 66
-     - 81
-     - 10 runs, 57 to 75
+     - 272
+     - 96
+     - 98
+     - 107
+     - 10 runs, 94 to 122
+   * - trim_dac
+     - 
+     - 
+     - 
+     - 
+     - 10 runs, 4 to 5
 
-The runs add up to 102.2 minutes of simulation.
+The runs add up to 232.1 minutes of simulation.

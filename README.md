@@ -47,40 +47,62 @@ of the ladder span, so ladder_top and ladder_bottom also feed the trim DAC.
 
 ## Results
 
-Figures from the schematic (no layout is extracted yet), made by `signoff run
-signoff/patvel.toml` inside `.ci/run` in a fresh clone (CI run of 2026-12-19,
-930 s on 8 cores), which ended `SIGNOFF OPEN`. Corners: tt (1.8 V, 27 C),
-ss_cold (1.71 V, −20 C), ss_hot (1.71 V, 85 C), ff_hot (1.89 V, 85 C), with
-resistors and capacitors at their high (ss) or low (ff) corner. The mismatch
-rows are ten fixed-seed samples at tt. The noise is an estimate from `.noise`
-in the amplification phase plus the sampling kT/C, because ngspice has no
-periodic noise analysis.
+Figures from `signoff run` inside `.ci/run` in a fresh clone of commit 8ee87fb
+(CI run of 2026-12-20, 2071 s on 8 cores). The OTA's core and CMFB networks
+are simulated from their extracted layout (capacitance only), every other block
+from its schematic. `signoff/ota.toml` ended `SIGNOFF PASS` and
+`signoff/patvel.toml` ended `SIGNOFF OPEN`, with only the model, the encoder
+and its flow open. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −20 C), ss_hot
+(1.71 V, 85 C), ff_hot (1.89 V, 85 C), with resistors and capacitors at their
+high (ss) or low (ff) corner. The mismatch rows are ten fixed-seed samples,
+each trimmed in its own run at 27 C and 1.8 V. The noise is an estimate from
+`.noise` in the amplification phase plus the sampling kT/C, because ngspice has
+no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.0151 %FS | tt | | met, schematic |
-| residue | ≤ 0.1 %FS | 0.0175 %FS | ff_hot | 0.0058 to 0.0175 | met, schematic |
-| residue_mismatch | ≤ 0.1 %FS | 0.454 %FS | tt sample 5 | 0.043 to 0.454 | missed, pending (no trim yet) |
-| residue_stretch | ≤ 0.05 %FS | 0.0175 %FS | ff_hot | | met (stretch), schematic |
-| phase_margin_differential | ≥ 60° | 78.8° | ff_hot | 78.8 to 81.7 | met, schematic |
-| phase_margin_common_mode | ≥ 50° | 91.2° | ss_cold | 91.2 to 91.8 | met, schematic |
-| output_common_mode | ≤ 30 mV | 6.3 mV | ff_hot | 1.9 to 6.3 | met, schematic |
-| thresholds | ≤ 60 mV | 8.8 mV | ff_hot | 6.5 to 8.8 | met, schematic |
-| thresholds_mismatch | ≤ 60 mV | 29.9 mV | tt sample 7 | 8.9 to 29.9 | met, schematic |
-| noise (85 C) | ≤ 110 uV | 106.6 uV | ff_hot | 97.3 to 106.6 | met, schematic estimate |
-| supply_current | ≤ 0.8 mA | 0.294 mA | tt | | met, schematic |
+| residue_typical | ≤ 0.05 %FS | 0.0213 %FS | tt | | met, extracted core |
+| residue | ≤ 0.1 %FS | 0.0213 %FS | tt | 0.0109 to 0.0213 | met, extracted core |
+| residue_mismatch | ≤ 0.1 %FS | 0.0469 %FS | tt sample 5 | 0.0201 to 0.0469 | met, extracted core |
+| residue_stretch | ≤ 0.05 %FS | 0.0213 %FS | tt | | met (stretch), extracted core |
+| phase_margin_differential | ≥ 60° | 84.5° | ff_hot | 84.5 to 87.6 | met, extracted core |
+| phase_margin_common_mode | ≥ 50° | 91.7° | ss_cold | 91.7 to 92.2 | met, extracted core |
+| output_common_mode | ≤ 30 mV | 6.7 mV | ff_hot | 2.5 to 6.7 | met, extracted core |
+| thresholds | ≤ 60 mV | 5.0 mV | ff_hot | 1.5 to 5.0 | met, schematic |
+| thresholds_mismatch | ≤ 60 mV | 20.0 mV | tt sample 1 | 5.9 to 20.0 | met, schematic |
+| noise (85 C) | ≤ 110 uV | 96.2 uV | ff_hot | 89.1 to 96.2 | met, extracted core, estimate |
+| supply_current | ≤ 0.8 mA | 0.319 mA | tt | | met, extracted core |
 | model_agreement, model_sndr | ≤ 0.02 %FS, ≥ 70 dB | | | | not built, pending |
 | encoder_bench, encoder_reset, flow_* | | | | | not built, pending |
 
-The project adds four rows of its own, all met on the schematic in the same
-run: the smallest transmission gate's on-resistance at 0.9 V (1702 ohm at
-ss_cold against 2000), the non-overlap of the buffered phases (10.35 ns at
-least), the lead of the buffered phi1a over phi1 (2.8 ns at least, against
-1 ns) and the DAC selects over every code (no error). The planted fault
-`cmfb_reference_swap` (the output CMFB refreshed from the wrong reference) fails
-output_common_mode, as it must. The ladder and vcmi divider draw 45 uA from
-their own pins, beside the supply current. Run times of every bench are in
+The project adds rows of its own, all met in the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0385 %FS | ff_hot sample 1 | met, extracted core (0.0069 to 0.0177 at ss_cold) |
+| trim_monotonic, smallest step of the trim DAC over 512 codes | ≥ 0 | 85.7 uV | tt sample 3 | met, schematic (nominal 299 uV) |
+| threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.1 mV | tt | met, schematic |
+| switch_resistance, smallest transmission gate at 0.9 V | ≤ 2000 ohm | 1702 ohm | ss_cold | met, schematic |
+| clock_gap, non-overlap of the buffered phases | ≥ 5 ns | 10.37 ns | ss_cold | met, schematic |
+| clock_advance, buffered phi1a ahead of phi1 | ≥ 1 ns | 2.77 ns | tt | met, schematic |
+| dac_selects, wrong selects over codes −3 to +3 | ≤ 0 | 0 | every corner | met, schematic |
+
+The trim search ended on code 265 at every corner without mismatch, and on
+codes 90 to 342 in the ten samples, each within 0.054 mV of zero offset at the
+output. The planted faults were caught: `cmfb_reference_swap` (the output CMFB
+refreshed from vrep, drawn into the layout) fails output_common_mode, and
+`mim_top_via` (the via3 of every MIM top plate left out) fails LVS of the drawn
+OTA. The ladder, the vcmi divider and the trim DAC draw 53.7 uA from the ladder
+pins, beside the supply current. Run times of every bench are in
 doc/runtimes.rst.
+
+The crossed corners (slow and cold at 1.89 V, fast and hot at 1.71 V, passives
+against transistors, sf and fs at both temperature ends) were run once outside
+CI with `make crossed` and `make crossed-residue`, on the same circuits (commit
+6473128). Every binding row held at all eight crossings. The residue at fs_hot
+read 0.073 %FS, over the 0.05 %FS stretch row (see doc/crossed_corners.rst,
+doc/crossed_corners_residue.rst and the note "Residue: stretch row missed at
+the crossed corner fs_hot").
 
 ## OTA layout
 
@@ -121,8 +143,8 @@ the note "OTA layout: output CM loop inverted by 0.8 fF into cm1").
 Magic's DRC, LVS against cells/ota_core.spice and cells/ota_cmfb.spice, the
 extraction (capacitance only) and the row ota_phase_margin, the differential
 phase margin of the extracted OTA in the phase-2 network of benches/ota_loop.sp
-with a 1 pF next-stage load a side. Its last run ended `SIGNOFF PASS`, with the
-margin between 84.4 deg (ff_hot) and 87.5 deg (ss_cold). The planted fault
+with a 1 pF next-stage load a side. In the CI run above it ended `SIGNOFF PASS`,
+with the margin between 82.4 deg (ff_hot) and 84.4 deg (ss_cold). The planted fault
 `mim_top_via` (the via3 of every MIM top plate left out) is caught by LVS.
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
