@@ -149,7 +149,8 @@ with the margin between 82.4 deg (ff_hot) and 84.4 deg (ss_cold). The planted fa
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
 simulates their extraction with the other blocks as schematic. One-corner runs
-at tt (`signoff sim ... --corner tt`, residue with `--samples 0`) gave:
+at tt on the drawn cells before the trim and the sub-ADC's input hold were added
+(`signoff sim ... --corner tt`, residue with `--samples 0`) gave:
 
 | Bench | Figure | Extracted | Schematic |
 |---|---|---|---|
