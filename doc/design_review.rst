@@ -134,7 +134,9 @@ of them.
        0 V and ±0.9 V at ss_cold and ff_hot (residue_drift bench). The ten
        seeds read 0.003 to 0.013 % FS at ss_cold and 0.010 to 0.037 % FS at
        ff_hot, where the 0 V residue moved from within 0.05 mV to at most
-       0.36 mV (signoff sim of residue_drift, ten samples, schematic).
+       0.36 mV (signoff sim of residue_drift, ten samples, schematic). On the
+       extracted core in the CI run of commit 8ee87fb they read 0.007 to
+       0.018 % FS at ss_cold and 0.015 to 0.039 % FS at ff_hot.
    * - T2
      - The trim pair's gm, and so the trim weight, depends on its gate level.
        A trim voltage taken from vdd moves 30 mV at 1.71 V and overcorrects a
@@ -166,9 +168,9 @@ of them.
      - The temperature row runs a short deck (the search, then 0 V and ±0.9 V
        only), and the search takes one cycle a bit plus one, 16 us with its
        settling cycles.
-     - Run times in doc/runtimes.rst from the next CI run. On a shared machine
-       the search took 69 to 84 s of a 225 to 263 s residue run, and a
-       residue_drift run took about 2 to 4 minutes (signoff sim, schematic).
+     - doc/runtimes.rst, from the CI run of commit 8ee87fb: residue runs of
+       430 to 502 s, residue_drift runs of 189 to 254 s, and 2071 s for the
+       whole of .ci/run on 8 cores, over the 30 minutes aimed at.
    * - T5
      - Nine sign decisions leave the null between codes c and c+1 and keep c,
        up to a whole step at the output. A binary DAC with a 0.4 % top-bit
@@ -177,6 +179,9 @@ of them.
      - A tenth cycle reads the other neighbour of the null and keeps the
        better of the two. The DAC's top two bits drive three equal
        thermometer legs and the low seven bits an R-2R ladder of equal units.
+       The top bits are monotonic by construction. The R-2R part is monotonic
+       by matching (0.17 % sigma a unit against about 0.8 % that would reverse
+       a step), which trim_monotonic checks in every sample.
      - residue_typical and residue_mismatch, whose post step replays the
        search from its log and prints trim_code and trim_residue_mv, and
        tests/test_trim.py. At tt the search ends on code 265 with 0.0001 mV
