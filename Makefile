@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
 
-.PHONY: all tables layout layout-picture test residue-tt signoff runtimes crossed crossed-residue clean
+.PHONY: all tables layout layout-picture test residue-tt encoder-bench flow signoff runtimes crossed crossed-residue clean
 
 all: tables layout
 
@@ -23,6 +23,13 @@ test:
 # the whole stage at the typical corner, residue error printed last
 residue-tt:
 	signoff sim $(CONFIG) residue --corner tt --samples 0
+
+# encoder bench and reset test, then the encoder through the OpenROAD flow
+encoder-bench:
+	mkdir -p build/encoder && cd build/encoder && ../../rtl/bench.sh
+
+flow:
+	mkdir -p build/flow && cd build/flow && ../../flow/run.sh
 
 signoff:
 	signoff run $(CONFIG)
