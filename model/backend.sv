@@ -1,7 +1,4 @@
-// Ideal 10-bit back end for the benches. It quantises vres at every falling
-// edge of phi2 and shifts the code down LATENCY registers, so the code of the
-// residue taken at falling edge n is on `code` from edge n + LATENCY - 1 to edge
-// n + LATENCY, where the encoder (same LATENCY) registers it.
+// Ideal 10-bit back end for the benches, LATENCY falling edges of phi2 from residue to code
 
 module backend_ideal #(
   parameter int  LATENCY = 4,

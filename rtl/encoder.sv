@@ -1,14 +1,13 @@
-// The encoder merges the stage's 2.5-bit decision with the back end's 10-bit
-// code into the 12-bit output, out = 512*(D + 3) + B. D is the number of ones
-// in t[6:1] minus three, which is also what the DAC subtracts: daclogic drives
-// unit k up on t[3+k] and down on not t[4-k], so each unit adds
-// t[3+k] + t[4-k] - 1 reference steps, and in a bubble both its selects close
-// and its plate sits midway between refp and refn, which gives the same sum.
-// Sample n's t is captured on falling edge n of phi2, when the SR latches and
-// the DAC have long agreed. Its count goes down a delay line of LATENCY stages
-// and meets the back end's code for sample n, which must be on `backend` for
-// falling edge n + LATENCY, and the merged code is on `code` from just after
-// that edge until edge n + LATENCY + 1.
+// The encoder merges the stage's decision with the back end's 10-bit code into
+// out = 512*(D + 3) + B, where D is the number of ones in t[6:1] minus three.
+// That is the step the DAC takes too: daclogic drives mdac's unit k up on
+// t[3+k] and down on not t[4-k], so each unit adds t[3+k] + t[4-k] - 1
+// reference steps, and in a bubble a unit with both selects closed sits
+// between refp and refn, near refc, which keeps the same sum. Sample n's t is
+// captured on falling edge n of phi2 and its count goes down a delay line of
+// LATENCY stages, to be merged with the back end's code for sample n, which
+// must be on `backend` at edge n + LATENCY. The result is on `code` from just
+// after that edge until the next one.
 
 module encoder #(
   parameter int LATENCY = 4

@@ -15,6 +15,6 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# about 30 registers; the die leaves room for two straps of the kit's grid each way
+# 24 registers, on a die with room for two straps of the kit's grid each way
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70

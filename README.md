@@ -168,6 +168,74 @@ output CMFB refresh switches drawn to vrep) with `build = "make layout"`. In
 the fault run of `signoff run signoff/patvel.toml --only faults` it gave an
 output common mode error of 207 to 289 mV at the four corners.
 
+## Encoder
+
+The encoder (`rtl/encoder.sv`) merges the stage's decision with the 10-bit
+code of the back end into the 12-bit output code = 512·(D + 3) + B, which
+spans 0 to 4095 with no overflow. D is the number of ones in t[6:1] minus
+three. The DAC's charge follows the same sum (each unit of daclogic adds
+t[3+k] + t[4−k] − 1 steps), so a bubble in the thermometer code gives the code
+of the residue that the stage really made. Every register is clocked on the
+falling edge of phi2, when the SR latches and the DAC have agreed for the whole
+amplification phase.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| phi2 | in | 1 | clock, every register on its falling edge |
+| rst_n | in | 1 | asynchronous reset, active low, released while phi1 is high |
+| t | in | 6 | thermometer code t[6:1] from the sub-ADC |
+| backend | in | 10 | the back end's code of the same sample |
+| code | out | 12 | merged output code |
+
+The parameter LATENCY (4 by default) is shared with the back end. Sample n's t
+is captured at falling edge n, its back-end code must be valid at edge
+n + LATENCY, and its output code is on `code` from just after that edge until
+the next one (the table is in rtl/README.md). With an ideal stage the output
+is floor(2048·Vin/0.9 V + 2048), clipped to 0…4095, whatever D the comparators
+chose, as long as each threshold stays within ±112.5 mV of ideal.
+
+`make encoder-bench` runs `rtl/bench.sh` in build/encoder. It compiles two
+Icarus benches. `tests/rtl/encoder_tb.sv` drives the stage model, the ideal
+10-bit back end of `model/backend.sv` and the encoder at 1 MHz, with the
+input at the centre of an output code, so every code has a known answer. Its
+cases are the whole range with ideal thresholds, every threshold moved by
+±100 mV (together, alternating and at random), each threshold alone at
+±110 mV, and each comparator in turn deciding 20 ns after phi2 rises while its
+decision toggles every sample. A second encoder gets all 64 values of t,
+bubbles included, straight from the bench. The bench stops with an error if
+an offset case never moved a decision or a late case never flipped after
+phi2 rose. `tests/rtl/encoder_reset_tb.sv` holds rst_n low for one falling
+edge with t and backend unknown, then releases it and counts the unknown bits
+of `code` at every phi2 edge. Until `model/patvel.sv` is in the tree the bench
+uses an ideal stand-in, `tests/rtl/patvel_stage_standin.sv`, and the log's
+first line names the model that ran.
+
+`make flow` runs `flow/run.sh` in build/flow. It takes the encoder through the
+stock OpenROAD flow in $FLOW_HOME on sky130hd (`flow/encoder/config.mk`), on
+an 80 × 80 um die, with the ss_100C_1v60 and ff_n40C_1v95 libraries as the
+slow and fast corners, a 5 % derate and the input delays of t, backend and
+rst_n counted from the falling edge of phi2 (`flow/encoder/constraint.sdc`).
+`make lvs` is left out because it fails as installed. `measure/flow.py` reads
+the routing DRC report, the last antenna check, the final timing report and
+the flow's metrics, fails if they disagree, and prints the figures below. The
+final reports show phi2 falling at 500 ns, not 988 ns (see the note "Encoder
+flow: the clock loses its waveform at global routing").
+
+| Figure | Row | Value |
+|---|---|---|
+| failures | encoder_bench | 0 of 2868 stage samples and 256 direct codes |
+| unknown_outputs | encoder_reset | 0 bits over 36 phi2 edges |
+| violations | flow_violations | 0 (0 DRC markers, 0 antenna nets) |
+| setup_slack_ns | flow_setup_slack | 435.438 ns |
+| hold_slack_ns | flow_hold_slack | 0.305 ns |
+
+These come from `make encoder-bench` (13 s, with the stand-in stage model) and
+`make flow` (207 s on one core, 24 registers and 1244 um² of cells at 36 % of
+the core) on commit 43b6ca0, outside CI. The planted fault `capture_rising_edge`
+registers t as phi2 rises and keeps the alignment with the back end. It gave
+239 failures, all in the late-comparator cases, where every toggled decision
+was taken from the previous sample and the code was 512 off.
+
 ## Use
 
 The tools are ngspice 45, Python 3 with numpy, pytest and gdstk, Magic,
@@ -199,6 +267,9 @@ tests and signs off every configuration in `signoff/`.
 | layout/ | the OTA layout script and the script of its picture |
 | measure/ | residue extraction, trim search log, threshold search, crossed-corner table, raw-file reader, gm/ID and delay tables |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
+| model/ | the ideal back end used by the encoder bench |
+| flow/ | the encoder's OpenROAD configuration, constraints and run script |
+| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/, the encoder benches in tests/rtl/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
 | doc/ | design review, run times, the layout picture and notes on design failures |
