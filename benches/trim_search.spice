@@ -11,6 +11,15 @@ reset
 option temp = 27
 alter vsource_p pwl = [ 0 0.9 1 0.9 ]
 alter vsource_n pwl = [ 0 0.9 1 0.9 ]
+* a bench that sets the decisions itself holds them at code 0 through the search
+if $?forced_decisions
+  alter vt1_source pwl = [ 0 1.8 1 1.8 ]
+  alter vt2_source pwl = [ 0 1.8 1 1.8 ]
+  alter vt3_source pwl = [ 0 1.8 1 1.8 ]
+  alter vt4_source pwl = [ 0 0 1 0 ]
+  alter vt5_source pwl = [ 0 0 1 0 ]
+  alter vt6_source pwl = [ 0 0 1 0 ]
+end
 echo "trim search at 27 C and 1.8 V, input at 0 V" > trim.log
 
 * successive approximation, one cycle a bit after six settling cycles

@@ -30,7 +30,7 @@ module patvel_stage (
   real threshold [1:6];
   real latch_delay_ns [1:6];
   real latch_tau_ns = 0.05;
-  real tick_ns = 5.0;
+  real tick_ns = 50.0;
 
   localparam real LATCH_SWING = 1.8;
   localparam real SMALLEST_OVERDRIVE = 1e-18;
@@ -78,25 +78,23 @@ module patvel_stage (
       fields = $sscanf(line, "%s %f", name, value);
       if (fields != 2) $fatal(1, "model: garbled line in %s: %s", path, line);
       index = name.len() > 0 ? name[name.len() - 1] - "0" : 0;
-      case (name)
-        "gain": gain = value;
-        "dac_gain": dac_gain = value;
-        "cubic": cubic = value;
-        "vref": vref = value;
-        "offset": offset = value;
-        "tau_ns": tau_ns = value;
-        "slew_v_per_ns": slew_v_per_ns = value;
-        "noise_uv": noise_uv = value;
-        "seed": seed = int'(value);
-        "latch_tau_ns": latch_tau_ns = value;
-        "tick_ns": tick_ns = value;
-        "threshold1", "threshold2", "threshold3", "threshold4", "threshold5", "threshold6":
-          threshold[index] = value;
-        "latch_delay_ns1", "latch_delay_ns2", "latch_delay_ns3",
-        "latch_delay_ns4", "latch_delay_ns5", "latch_delay_ns6":
-          latch_delay_ns[index] = value;
-        default: $fatal(1, "model: unknown parameter %s in %s", name, path);
-      endcase
+      // if chains, because Icarus mis-compares strings in a case
+      if (name == "gain") gain = value;
+      else if (name == "dac_gain") dac_gain = value;
+      else if (name == "cubic") cubic = value;
+      else if (name == "vref") vref = value;
+      else if (name == "offset") offset = value;
+      else if (name == "tau_ns") tau_ns = value;
+      else if (name == "slew_v_per_ns") slew_v_per_ns = value;
+      else if (name == "noise_uv") noise_uv = value;
+      else if (name == "seed") seed = int'(value);
+      else if (name == "latch_tau_ns") latch_tau_ns = value;
+      else if (name == "tick_ns") tick_ns = value;
+      else if (name.len() == 10 && name.substr(0, 8) == "threshold" && index >= 1 && index <= 6)
+        threshold[index] = value;
+      else if (name.len() == 15 && name.substr(0, 13) == "latch_delay_ns" && index >= 1 && index <= 6)
+        latch_delay_ns[index] = value;
+      else $fatal(1, "model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
     if (tau_ns <= 0.0 || slew_v_per_ns <= 0.0 || tick_ns <= 0.0 || latch_tau_ns < 0.0)
@@ -162,10 +160,12 @@ module patvel_stage (
     since = $realtime;
     target = residue_target(sampled, dac_code(t));
     vres = settled;
-    while (phi2) begin
-      #(tick_ns);
-      if (phi2) vres = settle(settled, target, $realtime - since);
-    end
+  end
+
+  // the output as it settles, every tick_ns
+  always begin
+    #(tick_ns);
+    if (phi2) vres = settle(settled, target, $realtime - since);
   end
 
   always @(t) begin

@@ -1,0 +1,165 @@
+* Patvel amplification network step for the model: the stage with its decisions set by the bench
+.include $ROOT/cells/mdac.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/subadc.spice
+.options reltol=1e-4 method=gear klu
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias_leak ibias 0 100meg
+
+* references, 10 ohm and 1 nF at each pin
+vrefp refp_source 0 1.35
+vrefc refc_source 0 0.9
+vrefn refn_source 0 0.45
+vtop top_source 0 1.35
+vbottom bottom_source 0 0.45
+rrefp refp_source refp 10
+rrefc refc_source refc 10
+rrefn refn_source refn 10
+rtop top_source ladder_top 10
+rbottom bottom_source ladder_bottom 10
+crefp refp 0 1n
+crefc refc 0 1n
+crefn refn 0 1n
+ctop ladder_top 0 1n
+cbottom ladder_bottom 0 1n
+
+* clocks: 1 MHz, 10 ns gaps, advanced phases fall 3 ns early
+vphi1 phi1_source 0 pulse(0 {vdd} 0 1n 1n 488n 1u)
+vphi1a phi1a_source 0 pulse(0 {vdd} 0 1n 1n 485n 1u)
+vphi2 phi2_source 0 pulse(0 {vdd} 500n 1n 1n 488n 1u)
+vphi2a phi2a_source 0 pulse(0 {vdd} 500n 1n 1n 485n 1u)
+rphi1 phi1_source phi1 50
+rphi1a phi1a_source phi1a 50
+rphi2 phi2_source phi2 50
+rphi2a phi2a_source phi2a 50
+
+* next stage: 1 pF per side, sampled on phi2, top plate opened at phi2a, reset to 0.9 V in phi1
+vnext1_b next1_b 0 pulse({vdd} 0 0 1n 1n 488n 1u)
+vnext2_b next2_b 0 pulse({vdd} 0 500n 1n 1n 488n 1u)
+vnext_cm next_cm 0 0.6
+xload_p outp load_p phi2 next2_b vdd 0 tgate
+xload_n outn load_n phi2 next2_b vdd 0 tgate
+xreset_p load_p refc phi1 next1_b vdd 0 tgate
+xreset_n load_n refc phi1 next1_b vdd 0 tgate
+xcap_p next_top_p load_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcap_n next_top_n load_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xtop_p next_top_p phi2a next_cm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtop_n next_top_n phi2a next_cm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* offset trim pins, at mid-code until the trim search alters the sources
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 0
+vtrim3 trim3_source 0 0
+vtrim4 trim4_source 0 0
+vtrim5 trim5_source 0 0
+vtrim6 trim6_source 0 0
+vtrim7 trim7_source 0 0
+vtrim8 trim8_source 0 {vdd}
+rtrim0 trim0_source trim0 50
+rtrim1 trim1_source trim1 50
+rtrim2 trim2_source trim2 50
+rtrim3 trim3_source trim3 50
+rtrim4 trim4_source trim4 50
+rtrim5 trim5_source trim5 50
+rtrim6 trim6_source trim6 50
+rtrim7 trim7_source trim7 50
+rtrim8 trim8_source trim8 50
+
+* held inputs and forced decisions
+* written by benches/residue_inputs.py --step: 6 settling cycles at 0 V and code 0, then 11 held inputs with forced codes, 17 us in all
+vsource_p source_p 0 pwl
++ 0n 0.90000 600n 0.90000 602n 0.90000 1600n 0.90000 1602n 0.90000 2600n 0.90000
++ 2602n 0.90000 3600n 0.90000 3602n 0.90000 4600n 0.90000 4602n 0.90000 5600n 0.90000
++ 5602n 0.90000 6600n 0.90000 6602n 1.01250 7600n 1.01250 7602n 0.78750 8600n 0.78750
++ 8602n 0.95625 9600n 0.95625 9602n 0.84375 10600n 0.84375 10602n 1.35000 11600n 1.35000
++ 11602n 0.45000 12600n 0.45000 12602n 1.23750 13600n 1.23750 13602n 0.56250 14600n 0.56250
++ 14602n 1.06875 15600n 1.06875 15602n 0.73125
+vsource_n source_n 0 pwl
++ 0n 0.90000 600n 0.90000 602n 0.90000 1600n 0.90000 1602n 0.90000 2600n 0.90000
++ 2602n 0.90000 3600n 0.90000 3602n 0.90000 4600n 0.90000 4602n 0.90000 5600n 0.90000
++ 5602n 0.90000 6600n 0.90000 6602n 0.78750 7600n 0.78750 7602n 1.01250 8600n 1.01250
++ 8602n 0.84375 9600n 0.84375 9602n 0.95625 10600n 0.95625 10602n 0.45000 11600n 0.45000
++ 11602n 1.35000 12600n 1.35000 12602n 0.56250 13600n 0.56250 13602n 1.23750 14600n 1.23750
++ 14602n 0.73125 15600n 0.73125 15602n 1.06875
+vt1_source t1_source 0 pwl
++ 0n {vdd} 1490n {vdd} 1491n {vdd} 2490n {vdd} 2491n {vdd} 3490n {vdd}
++ 3491n {vdd} 4490n {vdd} 4491n {vdd} 5490n {vdd} 5491n {vdd} 6490n {vdd}
++ 6491n {vdd} 7490n {vdd} 7491n {vdd} 8490n {vdd} 8491n {vdd} 9490n {vdd}
++ 9491n {vdd} 10490n {vdd} 10491n {vdd} 11490n {vdd} 11491n {vdd} 12490n {vdd}
++ 12491n 0 13490n 0 13491n {vdd} 14490n {vdd} 14491n 0 15490n 0
++ 15491n {vdd} 16490n {vdd} 16491n {vdd}
+vt2_source t2_source 0 pwl
++ 0n {vdd} 1490n {vdd} 1491n {vdd} 2490n {vdd} 2491n {vdd} 3490n {vdd}
++ 3491n {vdd} 4490n {vdd} 4491n {vdd} 5490n {vdd} 5491n {vdd} 6490n {vdd}
++ 6491n {vdd} 7490n {vdd} 7491n {vdd} 8490n {vdd} 8491n {vdd} 9490n {vdd}
++ 9491n {vdd} 10490n {vdd} 10491n {vdd} 11490n {vdd} 11491n {vdd} 12490n {vdd}
++ 12491n 0 13490n 0 13491n {vdd} 14490n {vdd} 14491n 0 15490n 0
++ 15491n {vdd} 16490n {vdd} 16491n {vdd}
+vt3_source t3_source 0 pwl
++ 0n {vdd} 1490n {vdd} 1491n {vdd} 2490n {vdd} 2491n {vdd} 3490n {vdd}
++ 3491n {vdd} 4490n {vdd} 4491n {vdd} 5490n {vdd} 5491n {vdd} 6490n {vdd}
++ 6491n {vdd} 7490n {vdd} 7491n {vdd} 8490n {vdd} 8491n {vdd} 9490n {vdd}
++ 9491n {vdd} 10490n {vdd} 10491n {vdd} 11490n {vdd} 11491n {vdd} 12490n {vdd}
++ 12491n 0 13490n 0 13491n {vdd} 14490n {vdd} 14491n 0 15490n 0
++ 15491n {vdd} 16490n {vdd} 16491n 0
+vt4_source t4_source 0 pwl
++ 0n 0 1490n 0 1491n 0 2490n 0 2491n 0 3490n 0
++ 3491n 0 4490n 0 4491n 0 5490n 0 5491n 0 6490n 0
++ 6491n 0 7490n 0 7491n 0 8490n 0 8491n 0 9490n 0
++ 9491n 0 10490n 0 10491n 0 11490n 0 11491n {vdd} 12490n {vdd}
++ 12491n 0 13490n 0 13491n {vdd} 14490n {vdd} 14491n 0 15490n 0
++ 15491n {vdd} 16490n {vdd} 16491n 0
+vt5_source t5_source 0 pwl
++ 0n 0 1490n 0 1491n 0 2490n 0 2491n 0 3490n 0
++ 3491n 0 4490n 0 4491n 0 5490n 0 5491n 0 6490n 0
++ 6491n 0 7490n 0 7491n 0 8490n 0 8491n 0 9490n 0
++ 9491n 0 10490n 0 10491n 0 11490n 0 11491n {vdd} 12490n {vdd}
++ 12491n 0 13490n 0 13491n {vdd} 14490n {vdd} 14491n 0 15490n 0
++ 15491n 0 16490n 0 16491n 0
+vt6_source t6_source 0 pwl
++ 0n 0 1490n 0 1491n 0 2490n 0 2491n 0 3490n 0
++ 3491n 0 4490n 0 4491n 0 5490n 0 5491n 0 6490n 0
++ 6491n 0 7490n 0 7491n 0 8490n 0 8491n 0 9490n 0
++ 9491n 0 10490n 0 10491n 0 11490n 0 11491n {vdd} 12490n {vdd}
++ 12491n 0 13490n 0 13491n {vdd} 14490n {vdd} 14491n 0 15490n 0
++ 15491n 0 16490n 0 16491n 0
+rdrive_p source_p inp 100
+rdrive_n source_n inn 100
+
+* The stage as in cells/patvel.spice, except that the DAC logic takes its code from
+* the bench through 50 ohm, as from the latches; the sub-ADC still loads the input.
+rt1 t1_source t1 50
+rt2 t2_source t2 50
+rt3 t3_source t3 50
+rt4 t4_source t4 50
+rt5 t5_source t5 50
+rt6 t6_source t6 50
+xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
+xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b free1 free2 free3 free4 free5 free6 vdd 0 subadc
+cfree1 free1 0 20f
+cfree2 free2 0 20f
+cfree3 free3 0 20f
+cfree4 free4 0 20f
+cfree5 free5 0 20f
+cfree6 free6 0 20f
+xdaclogic t1 t2 t3 t4 t5 t6 ck2 up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b
++ up3 up3_b dn3 dn3_b mid3 mid3_b vdd 0 daclogic
+xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
++ up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b up3 up3_b dn3 dn3_b mid3 mid3_b vdd 0 mdac
+xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xota top_n top_p outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
+
+.save v(vdd) v(phi1a) v(phi2a) v(source_p) v(source_n) v(refp_source) v(refn_source) v(outp) v(outn)
++ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+.control
+set forced_decisions
+.include $ROOT/benches/trim_search.spice
+tran 0.5n 17u 0 2n
+write step.raw v(vdd) v(phi1a) v(phi2a) v(source_p) v(source_n) v(refp_source) v(refn_source) v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+.endc
+.end
