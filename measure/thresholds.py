@@ -15,7 +15,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY_NAMES = ("libngspice.so", "libngspice.so.0", "libngspice.dylib", "ngspice.dll")
 
 IDEAL_MV = (-562.5, -337.5, -112.5, 112.5, 337.5, 562.5)
-WINDOW_MV = 100.0
+# A threshold far outside its 60 mV limit must be measured, not lost to a
+# bracket error, so each comparator is searched 250 mV either side of its ideal.
+# The window may reach past a neighbour's threshold, because each search reads
+# only its own comparator's output.
+WINDOW_MV = 250.0
 RESOLUTION_MV = 0.1
 DELAY_OVERDRIVE_MV = 1.0
 DRIVER_OHM = 100.0

@@ -1,4 +1,5 @@
 import json
+import math
 import pathlib
 
 import numpy
@@ -53,7 +54,8 @@ def test_search_finds_all_six_within_resolution():
     decisions, calls = fake_subadc(target)
     found = thresholds.search(decisions)
     assert numpy.allclose(found, target, atol=thresholds.RESOLUTION_MV / 2)
-    assert len(calls) == 6 * 13
+    steps = math.ceil(math.log2(2 * thresholds.WINDOW_MV / thresholds.RESOLUTION_MV))
+    assert len(calls) == 6 * (2 + steps)
 
 
 def test_search_fails_on_swapped_comparator():
