@@ -170,7 +170,7 @@ output common mode error of 207 to 289 mV at the four corners.
 
 ## Use
 
-The tools are ngspice 45, Python 3 with numpy, pytest and gdstk, Magic,
+The tools are ngspice 45, Python 3 with numpy, pytest, gdstk and matplotlib, Magic,
 netgen and KLayout for the layout, and `signoff`, the
 project's sign-off command (installed on the design machines under
 /opt/signoff). The project needs `signoff`: every row of the specification is
@@ -186,9 +186,55 @@ Run the tests, which is also what CI runs after building the tables:
 
     make test && signoff run signoff/patvel.toml
 
-`bash .ci/run` does the whole CI job: it installs pytest, numpy and gdstk,
+`bash .ci/run` does the whole CI job: it installs pytest, numpy, gdstk and matplotlib,
 builds the gm/ID and delay tables and the OTA layout (`make all`), runs the
 tests and signs off every configuration in `signoff/`.
+
+## Spectrum and linearity
+
+The stage model drives an ideal 10-bit back end and writes its 12-bit output
+codes one to a line. Two modules judge such a record. Both fail with a message
+and a non-zero exit on a missing, empty, garbled or short record. Both take
+`--skip N` to drop the codes written before the pipeline fills, and
+`--plot FILE.png` for an 800 × 500 picture drawn with matplotlib.
+
+    python3 -m measure.spectrum codes.txt --fs 1e6
+    python3 -m measure.linearity codes.txt --bits 12
+
+| Module | Prints | Input |
+|---|---|---|
+| measure.spectrum | sndr_db, sfdr_db, thd_db (dBc, negative), snr_db, enob, signal_dbfs, tone_hz, hd2_dbc … hd10_dbc, spur_harmonic (0 for a spur that is no harmonic), and a line `record: coherent, 65536 samples, tone in bin 65` | at least 256 samples of a sine, codes (`--full-scale 4096`, the default) or volts |
+| measure.linearity | dnl_max_lsb, dnl_min_lsb, inl_max_lsb, inl_min_lsb with the code of each, missing_codes, samples, hits_per_code | a sine (`--input sine`) or ramp that overdrives both end codes, at least 16 hits a code on average |
+
+The spectrum is read coherently when the record holds a whole number of
+cycles. The tone is then one bin and no window is applied. We judge this from
+the record itself: if the bins beside the tone hold more than the noise floor,
+the record is taken as windowed with a 7-term Blackman-Harris window, and the
+tone and each harmonic are bands of 15 bins. The harmonics up to the tenth are
+folded into the first Nyquist zone before they are looked up. Note that a
+1 kHz tone is not coherent at 1 MS/s in 65,536 samples (65.536 cycles). A
+record for SNDR should hold 65 cycles (991.8212890625 Hz). That count is odd
+and so prime to the record length, and every sample then falls on a phase of
+its own. Exactly 1 kHz is read
+through the window, and in the tests it agrees with the 65-cycle record within
+0.2 dB. The 4-term window (`--window blackmanharris4`) leaves about −87 dBc of
+the tone outside its band and reads an ideal 12-bit converter up to 0.2 dB
+low. Where no spur stands above the noise, a windowed SFDR reads the noise of
+15 bins and comes out several dB below a coherent one.
+
+INL and DNL come from the code density. The transition levels follow from the
+cumulative hits through the inverse of the sine's distribution, so the
+record's own amplitude and offset drop out, and the two end codes, which hold
+the over-range, are left out. The INL of a code is the error of its upper
+transition against the line through the first and last transitions, that is
+the running sum of the DNL. The DNL of one code scatters by about one over the
+square root of its hits. A sine of a whole number of cycles prime to the
+record length holds every count within two of its expectation, so 2^20 samples
+(about 160 hits at mid-scale) read an ideal 12-bit converter within ±0.01 LSB,
+while 65,536 samples read it only to about ±0.2 LSB.
+
+The malformed records in tests/cases are written by
+tests/cases/make_record_cases.py.
 
 ## Layout of the repository
 
@@ -197,7 +243,7 @@ tests and signs off every configuration in `signoff/`.
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
 | benches/ | ngspice decks: residue, residue_drift (with the trim search they share), loop, common_mode, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
 | layout/ | the OTA layout script and the script of its picture |
-| measure/ | residue extraction, trim search log, threshold search, crossed-corner table, raw-file reader, gm/ID and delay tables |
+| measure/ | residue extraction, trim search log, threshold search, crossed-corner table, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
