@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
 
-.PHONY: all tables layout layout-picture test residue-tt signoff runtimes crossed crossed-residue clean
+.PHONY: all tables layout layout-picture test residue-tt signoff runtimes datasheet-plots crossed crossed-residue clean
 
 all: tables layout
 
@@ -31,6 +31,11 @@ signoff:
 RUN ?= local run
 runtimes:
 	$(PYTHON) -m measure.runtimes build/signoff/patvel/spec --run "$(RUN)" > doc/runtimes.rst
+
+# datasheet plots from the same run, drawn with matplotlib
+RUN_FOLDER ?= build/signoff/patvel
+datasheet-plots:
+	$(PYTHON) -m measure.datasheet $(RUN_FOLDER) --out doc/plots --run "$(RUN)"
 
 # crossed corners, once and outside CI; each writes its table into doc/
 CROSSED := crossed/patvel_crossed.toml

@@ -154,6 +154,10 @@ let t = -1/(1 - 1/(2*(ac1.iv*(v(top_p) - v(top_n))/2 - ac1.vv*(i(vbrk_p) - i(vbr
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
+* differential loop gain into the run folder, for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tmag tph
 let gain_loop = db(t[0])
 let ugf_diff_hz = -1
 let phase_diff = -1000

@@ -1,0 +1,146 @@
+import math
+import pathlib
+import shutil
+
+import pytest
+
+from measure import datasheet
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def make_tree(root, corners=("tt",), cells="datasheet_cells_extracted.spice"):
+    """A run tree as signoff leaves it, with the two-cycle residue waves at every corner."""
+    for corner in corners:
+        files = {
+            ("residue", corner): {"residue.raw": "residue_two_cycles.txt"},
+            ("loop", corner): {"loop_gain.txt": "datasheet_loop_gain.txt", "run.log": "datasheet_loop_run.log"},
+            ("noise", f"{corner}_temp_85"): {"run.log": "datasheet_noise_run.log"},
+        }
+        for (bench, run), copies in files.items():
+            folder = root / "spec" / bench / run
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / cells, folder / "cells.spice")
+            for name, case in copies.items():
+                shutil.copy(CASES / case, folder / name)
+    return root
+
+
+@pytest.fixture
+def two_cycles(monkeypatch):
+    monkeypatch.setattr(datasheet, "SETTLING_CYCLES", 0)
+    monkeypatch.setattr(datasheet, "HELD_INPUTS", 2)
+
+
+def test_noise_figures_by_exact_name():
+    values = datasheet.noise_figures(CASES / "datasheet_noise_run.log")
+    assert values == {"ota_uv": 58.3119, "ktc_uv": 70.3254, "input_uv": 91.3561}
+
+
+def test_noise_missing_garbled_or_inconsistent_fails(tmp_path):
+    for case in ("datasheet_noise_void.log", "datasheet_noise_garbled.log"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.noise_figures(CASES / case)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.noise_figures(tmp_path / "absent.log")
+    good = (CASES / "datasheet_noise_run.log").read_text()
+    twice = tmp_path / "twice.log"
+    twice.write_text(good + "ota_uv = 58.3119\n")
+    added = tmp_path / "added.log"
+    added.write_text(good.replace("input_uv = 91.3561", "input_uv = 128.6373"))
+    for path in (twice, added):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.noise_figures(path)
+
+
+def test_printed_value_from_measure_and_echo_lines():
+    log = CASES / "datasheet_loop_run.log"
+    assert datasheet.printed(log, "pm_diff_deg") == pytest.approx(85.7412)
+    assert datasheet.printed(log, "phase_diff") == pytest.approx(-94.25879)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(log, "pm_diff")
+
+
+def test_loop_gain_known_answer():
+    data = datasheet.loop_gain(CASES / "datasheet_loop_gain.txt")
+    assert len(data["frequency"]) == 141
+    assert data["gain_db"][0] == pytest.approx(80 - 10 * math.log10(1.04), abs=1e-3)
+    assert data["phase_deg"][0] == pytest.approx(-math.degrees(math.atan(0.2)), abs=1e-3)
+    assert data["gain_db"][-1] < -60
+
+
+def test_loop_gain_truncated_or_short_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.loop_gain(CASES / "datasheet_loop_gain_truncated.txt")
+    lines = (CASES / "datasheet_loop_gain.txt").read_text().splitlines(keepends=True)
+    for name, kept in (("short", lines[:-1]), ("headless", lines[1:]), ("gap", lines[:50] + lines[51:])):
+        path = tmp_path / f"{name}.txt"
+        path.write_text("".join(kept))
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.loop_gain(path)
+
+
+def test_residue_records_known_error(tmp_path, two_cycles):
+    tree = make_tree(tmp_path)
+    data = datasheet.read_transfer(tree, ["tt"])
+    assert list(data["vin"]) == pytest.approx([0.3, 0.0])
+    assert list(data["residue"]) == pytest.approx([4 * 0.3 - 0.9 + 0.9e-3, 0.0], abs=1e-9)
+    vin, error = datasheet.read_residue_error(tree, ["tt"])["series"]["tt"]
+    assert 100 * error[0] / 1.8 == pytest.approx(0.05, abs=1e-6)
+    assert error[1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_residue_count_and_missing_raw_fail(tmp_path, monkeypatch):
+    tree = make_tree(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_transfer(tree, ["tt"])
+    monkeypatch.setattr(datasheet, "SETTLING_CYCLES", 0)
+    monkeypatch.setattr(datasheet, "HELD_INPUTS", 2)
+    (tree / "spec" / "residue" / "tt" / "residue.raw").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_transfer(tree, ["tt"])
+
+
+def test_every_corner_must_be_there(tmp_path, two_cycles):
+    tree = make_tree(tmp_path, corners=("tt", "ss_cold", "ss_hot"))
+    assert set(datasheet.read_noise(tree, ["tt", "ss_hot"])["series"]) == {"tt", "ss_hot"}
+    for reader in (datasheet.read_residue_error, datasheet.read_loop, datasheet.read_noise):
+        with pytest.raises(datasheet.DatasheetError):
+            reader(tree, list(datasheet.CORNERS))
+
+
+def test_source_of_the_runs(tmp_path):
+    extracted = make_tree(tmp_path / "extracted")
+    schematic = make_tree(tmp_path / "schematic", cells="datasheet_cells_schematic.spice")
+    assert datasheet.read_noise(extracted, ["tt"])["source"] == "extracted OTA core and CMFB, rest schematic"
+    assert datasheet.read_noise(schematic, ["tt"])["source"] == "schematic"
+    mixed = [extracted / "spec" / "loop" / "tt", schematic / "spec" / "loop" / "tt"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source(mixed)
+    (extracted / "spec" / "loop" / "tt" / "cells.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_loop(extracted, ["tt"])
+
+
+def test_command_fails_before_drawing(tmp_path, two_cycles):
+    out = tmp_path / "plots"
+    assert datasheet.main([str(tmp_path / "absent"), "--out", str(out), "--run", "test"]) == 1
+    tree = make_tree(tmp_path / "tree")
+    (tree / "spec" / "noise" / "tt_temp_85" / "run.log").write_text("ota_uv = 58.3\n")
+    assert datasheet.main([str(tree), "--out", str(out), "--run", "test", "--corners", "tt"]) == 1
+    assert not out.exists()
+
+
+def test_plots_are_drawn(tmp_path, two_cycles):
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        pytest.skip("matplotlib is not installed, so only the reading is tested")
+    tree = make_tree(tmp_path / "tree", corners=datasheet.CORNERS)
+    out = tmp_path / "plots"
+    assert datasheet.main([str(tree), "--out", str(out), "--run", "test run"]) == 0
+    for name, _, _ in datasheet.PLOTS:
+        data = (out / name).read_bytes()
+        assert data[:8] == b"\x89PNG\r\n\x1a\n"
+        assert (int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")) == (800, 500)
+        assert len(data) < 150_000

@@ -190,6 +190,12 @@ Run the tests, which is also what CI runs after building the tables:
 builds the gm/ID and delay tables and the OTA layout (`make all`), runs the
 tests and signs off every configuration in `signoff/`.
 
+The datasheet's plots (residue transfer and error, loop gain, noise) are drawn
+into doc/plots/ by `make datasheet-plots` from the folder of a sign-off run
+(RUN_FOLDER, build/signoff/patvel by default), and every plot names the run
+given in RUN. CI does not install matplotlib, so the target needs
+`python3 -m pip install matplotlib` first.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -197,7 +203,7 @@ tests and signs off every configuration in `signoff/`.
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
 | benches/ | ngspice decks: residue, residue_drift (with the trim search they share), loop, common_mode, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
 | layout/ | the OTA layout script and the script of its picture |
-| measure/ | residue extraction, trim search log, threshold search, crossed-corner table, raw-file reader, gm/ID and delay tables |
+| measure/ | residue extraction, trim search log, threshold search, crossed-corner table, datasheet plots, raw-file reader, gm/ID and delay tables |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
