@@ -9,7 +9,7 @@ import textwrap
 
 import numpy as np
 
-from . import rawfile, residue
+from . import plots, rawfile, record, residue, spectrum
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 VREF = 0.9
@@ -27,6 +27,10 @@ LOOP_START_HZ = 100.0
 LOOP_STOP_HZ = 1e9
 LOOP_POINTS_PER_DECADE = 20
 LOOP_COLUMNS = ["frequency", "tmag", "tph"]
+
+# the tone run of measure/model.py
+MODEL_RATE_HZ = 1e6
+MODEL_FULL_SCALE = 4096.0
 
 VIEWS = {
     (): "schematic",
@@ -274,11 +278,39 @@ def draw_noise(data, run):
 
 # The datasheet's plots in order: file, reader of the run tree, drawing.
 # The model's spectrum and its INL and DNL are added here once the model bench exists.
+# model, tt: the tone record of the model bench
+
+class Drawn:
+    """A plot of measure/plots.py, which draws and saves in one call."""
+
+    def __init__(self, draw, result, note):
+        self.draw, self.result, self.note = draw, result, note
+
+    def savefig(self, path, dpi=None):
+        self.draw(self.result, path, self.note)
+
+
+def read_model_spectrum(tree, corners):
+    folder = run_folder(tree, "model", "tt")
+    try:
+        result = spectrum.analyse(record.read(folder / "codes.txt"), MODEL_RATE_HZ, MODEL_FULL_SCALE, "coherent")
+    except (record.RecordError, spectrum.SpectrumError) as problem:
+        raise DatasheetError(f"model run {folder}: {problem}") from None
+    return {"result": result,
+            "source": f"real-number model, parameters from the tt block runs ({source([folder])})"}
+
+
+def draw_model_spectrum(data, run):
+    note = f"Model output into an ideal 10-bit back end. Source: {data['source']}. Run: {run}."
+    return Drawn(plots.spectrum, data["result"], note)
+
+
 PLOTS = [
     ("residue_transfer.png", read_transfer, draw_transfer),
     ("residue_error.png", read_residue_error, draw_residue_error),
     ("loop_gain.png", read_loop, draw_loop),
     ("noise.png", read_noise, draw_noise),
+    ("model_spectrum.png", read_model_spectrum, draw_model_spectrum),
 ]
 
 

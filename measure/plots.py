@@ -14,14 +14,18 @@ def figure(rows=1):
     return pyplot, *pyplot.subplots(rows, 1, figsize=SIZE_INCHES, dpi=DPI, sharex=True, squeeze=False)
 
 
-def save(pyplot, drawing, path):
-    drawing.tight_layout()
+def save(pyplot, drawing, path, note=None):
+    if note:
+        drawing.text(0.01, 0.01, note, fontsize=7.5, color="0.3")
+        drawing.tight_layout(rect=(0, 0.04, 1, 1))
+    else:
+        drawing.tight_layout()
     drawing.savefig(path, dpi=DPI)
     pyplot.close(drawing)
 
 
-def spectrum(result, path):
-    """dBFS against frequency with the tone and its harmonics marked."""
+def spectrum(result, path, note=None):
+    """dBFS against frequency with the tone and its harmonics marked; note is a caption line."""
     pyplot, drawing, axes = figure()
     axes = axes[0, 0]
     kilohertz = result.frequency / 1e3
@@ -59,11 +63,11 @@ def spectrum(result, path):
     axes.set_title(f"SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB, "
                    f"{result.tone_hz / 1e3:.4g} kHz at {result.signal_dbfs:.1f} dBFS, "
                    f"{result.samples} samples, {where}", fontsize=10)
-    save(pyplot, drawing, path)
+    save(pyplot, drawing, path, note)
 
 
-def linearity(result, path):
-    """DNL above INL, both in LSB against code."""
+def linearity(result, path, note=None):
+    """DNL above INL, both in LSB against code; note is a caption line."""
     pyplot, drawing, axes = figure(2)
     for row, (name, values) in enumerate((("DNL", result.dnl), ("INL", result.inl))):
         panel = axes[row, 0]
@@ -77,4 +81,4 @@ def linearity(result, path):
     missing = result.missing.size
     drawing.suptitle(f"{result.bits} bits, {result.shape} input, {result.samples} samples, "
                      f"{missing} missing code{'' if missing == 1 else 's'}", fontsize=10)
-    save(pyplot, drawing, path)
+    save(pyplot, drawing, path, note)

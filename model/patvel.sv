@@ -3,9 +3,10 @@
 // The stage samples vin as phi1 falls, and each of the six comparators decides
 // after a delay that grows as its overdrive shrinks, so a decision can land
 // after phi2 rises. While phi2 is high the residue slews, then settles
-// exponentially toward offset + gain*vin - dac_gain*D*vref + cubic*x^3, where
-// x = 4*vin - D*vref and D follows the latches through the DAC's select rule.
-// The residue holds after phi2 falls, and the output is shorted during phi1.
+// exponentially toward offset + gain*vin - dac_gain*D*vref + cubic*x^3 +
+// memory*previous, where x = 4*vin - D*vref, D follows the latches through the
+// DAC's select rule and previous is the last residue. The residue holds after
+// phi2 falls, and the output is shorted during phi1.
 
 `timescale 1ns / 1ps
 
@@ -21,6 +22,7 @@ module patvel_stage (
   real gain = 4.0;
   real dac_gain = 1.0;
   real cubic = 0.0;
+  real memory = 0.0;
   real vref = 0.9;
   real offset = 0.0;
   real tau_ns = 5.0;
@@ -39,6 +41,7 @@ module patvel_stage (
   real target;
   real settled;
   real since;
+  real previous = 0.0;
   int  noise_state;
 
   initial begin
@@ -82,6 +85,7 @@ module patvel_stage (
       if (name == "gain") gain = value;
       else if (name == "dac_gain") dac_gain = value;
       else if (name == "cubic") cubic = value;
+      else if (name == "memory") memory = value;
       else if (name == "vref") vref = value;
       else if (name == "offset") offset = value;
       else if (name == "tau_ns") tau_ns = value;
@@ -116,7 +120,7 @@ module patvel_stage (
   function automatic real residue_target(input real input_v, input int code);
     real ideal;
     ideal = 4.0 * input_v - code * vref;
-    return offset + gain * input_v - dac_gain * code * vref + cubic * ideal * ideal * ideal;
+    return offset + gain * input_v - dac_gain * code * vref + cubic * ideal * ideal * ideal + memory * previous;
   endfunction
 
   // slew at slew_v_per_ns until the error is slew*tau, then exponential
@@ -177,7 +181,10 @@ module patvel_stage (
     end
   end
 
-  always @(negedge phi2) vres = settle(settled, target, $realtime - since);
+  always @(negedge phi2) begin
+    vres = settle(settled, target, $realtime - since);
+    previous = vres;
+  end
 
   // shorted output in phi1
   always @(posedge phi1) vres = 0.0;

@@ -2,6 +2,7 @@ import math
 import pathlib
 import shutil
 
+import numpy as np
 import pytest
 
 from measure import datasheet
@@ -23,6 +24,14 @@ def make_tree(root, corners=("tt",), cells="datasheet_cells_extracted.spice"):
             shutil.copy(CASES / cells, folder / "cells.spice")
             for name, case in copies.items():
                 shutil.copy(CASES / case, folder / name)
+
+    # model tone at tt: an ideal 12-bit sine, 127 cycles in 4096 samples
+    folder = root / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / cells, folder / "cells.spice")
+    phase = 2 * np.pi * 127 * np.arange(4096) / 4096
+    codes = np.clip(np.floor(2048 + 2047.5 * np.sin(phase)), 0, 4095).astype(int)
+    (folder / "codes.txt").write_text("".join(f"{code}\n" for code in codes))
     return root
 
 
