@@ -20,6 +20,7 @@ SETTLING_CYCLES = 6
 STEP_HELD = 11
 RESIDUE_HELD = 27
 READ_AFTER_RISE = 485e-9
+KICK_GUARD = 5e-9
 OVERDRIVES_MV = (1.0, 10.0)
 LATCH_SWING = 1.8
 TONE_CYCLES = 65
@@ -103,12 +104,15 @@ def step_response(waves, record):
     """Slew rate and settling time constant of one amplification, from the differential output."""
     time = waves["time"]
     start = record["read"] - READ_AFTER_RISE
-    inside = (time >= start) & (time <= record["read"])
+    # The next stage's top plate opens at the read and kicks the output, so the
+    # settling is judged on the output just before it.
+    end = record["read"] - KICK_GUARD
+    inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 20:
         raise ModelError(f"too few points in the amplification at {start:.4g} s")
     moment = time[inside]
     output = waves["v(outp)"][inside] - waves["v(outn)"][inside]
-    final = record["residue"]
+    final = float(np.interp(end, time, waves["v(outp)"] - waves["v(outn)"]))
     if abs(final) < 0.3:
         raise ModelError(f"the step to {final:.3f} V is too small to show slewing")
     slope = np.abs(np.diff(output) / np.diff(moment))
@@ -125,6 +129,12 @@ def step_response(waves, record):
     tau = (crossed[1] - crossed[0]) / math.log(10)
     if not tau > 0:
         raise ModelError("the output does not settle exponentially")
+
+    # the read value stands for the final one only if little is left to settle
+    last = moment >= moment[-1] - 20e-9
+    drift = abs(np.polyfit(moment[last], output[last], 1)[0])
+    if drift * tau > 0.1e-3:
+        raise ModelError(f"the output still settles at the read, {drift * tau * 1e3:.2f} mV to go")
     return slew, tau
 
 
