@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
 
-.PHONY: all tables layout layout-picture test residue-tt signoff runtimes datasheet-plots crossed crossed-residue clean
+.PHONY: all tables layout layout-picture test residue-tt signoff runtimes datasheet-plots linearity crossed crossed-residue clean
 
 all: tables layout
 
@@ -36,6 +36,20 @@ runtimes:
 RUN_FOLDER ?= build/signoff/patvel
 datasheet-plots:
 	$(PYTHON) -m measure.datasheet $(RUN_FOLDER) --out doc/plots --run "$(RUN)"
+
+# INL and DNL of the model, too long for CI: 2^20 samples of a 1 kHz sine (1049 cycles,
+# prime to the record) at 0.05 dB over full scale, so that both end codes fill
+MODEL_PARAMETERS ?= build/signoff/patvel/spec/model/tt/model_parameters.txt
+LINEARITY_OUT ?= build/linearity
+linearity:
+	test -f $(MODEL_PARAMETERS) || { echo "linearity: no $(MODEL_PARAMETERS); run the model bench first"; exit 1; }
+	mkdir -p $(LINEARITY_OUT) doc/plots
+	iverilog -g2012 -o $(LINEARITY_OUT)/model.vvp model/patvel.sv model/patvel_tb.sv
+	vvp -n $(LINEARITY_OUT)/model.vvp +model_params=$(abspath $(MODEL_PARAMETERS)) +samples=1048576 \
+		+tone_cycles=1049 +amplitude=0.90519 +out=$(abspath $(LINEARITY_OUT))/codes.txt
+	$(PYTHON) -m measure.linearity $(LINEARITY_OUT)/codes.txt --bits 12 --input sine \
+		--plot doc/plots/model_linearity.png \
+		--note "Real-number model, parameters from $(MODEL_PARAMETERS). Run: $(RUN)." | tee $(LINEARITY_OUT)/figures.txt
 
 # crossed corners, once and outside CI; each writes its table into doc/
 CROSSED := crossed/patvel_crossed.toml

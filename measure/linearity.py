@@ -95,6 +95,7 @@ def main(argv=None):
     parser.add_argument("--input", default="sine", choices=("sine", "ramp"))
     parser.add_argument("--skip", type=int, default=0, help="leading codes to drop")
     parser.add_argument("--plot", help="PNG of DNL and INL to write (needs matplotlib)")
+    parser.add_argument("--note", help="caption line of the plot, such as its source and run")
     options = parser.parse_args(argv)
     try:
         codes = record.read(options.record)
@@ -122,7 +123,7 @@ def main(argv=None):
     if options.plot:
         try:
             from . import plots
-            plots.linearity(result, options.plot)
+            plots.linearity(result, options.plot, options.note)
         except (ImportError, OSError) as problem:
             print(f"linearity: no plot written: {problem}", file=sys.stderr)
             return 1
