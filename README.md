@@ -195,6 +195,41 @@ into doc/plots/ by `make datasheet-plots` from the folder of a sign-off run
 (RUN_FOLDER, build/signoff/patvel by default), and every plot names the run
 given in RUN. It needs matplotlib, which `.ci/run` installs.
 
+## Model
+
+`model/patvel.sv` is a real-number SystemVerilog model of the stage. As phi1
+falls it samples the input, with a seeded Gaussian noise term, and each
+comparator decides after a delay that grows as its overdrive shrinks
+(latch_delay + latch_tau · ln(1.8 V / overdrive)), so an input on a threshold
+decides late, as in the circuit. The DAC code follows the latches through the
+same select rule as `daclogic`. While phi2 is high the residue slews, then
+settles with one time constant toward
+
+    offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref
+
+where previous is the residue of the last cycle. It holds after phi2 falls.
+
+The model bench (`python3 -m measure.model`, the `model` bench of
+signoff/patvel.toml) sets every figure from block runs at the corner it runs
+at, with the OTA core and CMFB extracted:
+
+| Parameters | Block run |
+|---|---|
+| threshold1 … threshold6, latch_delay_ns1 … 6, latch_tau_ns | the sub-ADC threshold search of measure.thresholds, and each comparator's delay at 1 and 10 mV overdrive |
+| offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 11 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares |
+| slew_v_per_ns, tau_ns | the same run: the steepest slope and the last decade of settling (10 to 1 mV) of the two full-scale steps at code 0 |
+| noise_uv | benches/noise.sp, `.noise` in phase 2 plus kT/C, at the corner's temperature (an estimate) |
+
+It then runs benches/residue.sp, the stage on the residue bench's held inputs,
+and the model in Icarus on the same inputs with the noise term off, because
+ngspice's devices are silent in transient. It prints the table of both
+residues for every held input and agreement_pct, the largest difference in
+% of 1.8 V. Last, the model with its noise term drives an ideal 10-bit back
+end with a −1 dBFS tone of 65 cycles in 65,536 samples (991.8 Hz, coherent)
+for sndr_db. `make linearity` runs the model for INL and DNL on 2^20 samples,
+with the parameters of a model run (MODEL_PARAMETERS, the tt run of the last
+`signoff run` by default).
+
 ## Spectrum and linearity
 
 The stage model drives an ideal 10-bit back end and writes its 12-bit output
