@@ -4,9 +4,9 @@
 // after a delay that grows as its overdrive shrinks, so a decision can land
 // after phi2 rises. While phi2 is high the residue slews, then settles
 // exponentially toward offset + gain*vin - dac_gain*D*vref + cubic*x^3 +
-// memory*previous, where x = 4*vin - D*vref, D follows the latches through the
-// DAC's select rule and previous is the last residue. The residue holds after
-// phi2 falls, and the output is shorted during phi1.
+// memory*previous, where x = 4*vin - D*vref, D is the count of ones in the
+// latches less three, as the DAC takes it, and previous is the last residue.
+// The residue holds after phi2 falls, and the output is shorted during phi1.
 
 `timescale 1ns / 1ps
 
@@ -105,16 +105,11 @@ module patvel_stage (
       $fatal(1, "model: tau_ns, slew_v_per_ns and tick_ns must be positive in %s", path);
   endtask
 
-  // DAC units as daclogic selects them: up on the upper bit, down on a low
-  // lower bit, mid otherwise, so a bubble moves D as the charge does
+  // DAC units as daclogic selects them: unit k adds t[3+k] + t[4-k] - 1 steps,
+  // and in a bubble both its selects close and it sits near refc, so D is the
+  // count of ones less three for any pattern
   function automatic int dac_code(input logic [6:1] bits);
-    int code;
-    code = 0;
-    for (int unit = 1; unit <= 3; unit++) begin
-      if (bits[unit + 3]) code += 1;
-      else if (!bits[4 - unit]) code -= 1;
-    end
-    return code;
+    return $countones(bits) - 3;
   endfunction
 
   function automatic real residue_target(input real input_v, input int code);

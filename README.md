@@ -201,8 +201,9 @@ given in RUN. It needs matplotlib, which `.ci/run` installs.
 falls it samples the input, with a seeded Gaussian noise term, and each
 comparator decides after a delay that grows as its overdrive shrinks
 (latch_delay + latch_tau · ln(1.8 V / overdrive)), so an input on a threshold
-decides late, as in the circuit. The DAC code follows the latches through the
-same select rule as `daclogic`. While phi2 is high the residue slews, then
+decides late, as in the circuit. The DAC code is the count of ones in the
+latches less three, which is what `daclogic` and the MDAC make of any pattern,
+bubbles included. While phi2 is high the residue slews, then
 settles with one time constant toward
 
     offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref
