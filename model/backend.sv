@@ -25,7 +25,10 @@ module backend_ideal #(
     return 10'($rtoi(steps));
   endfunction
 
+  // The stage model sets its final residue on this same edge, so the read waits
+  // one delta cycle to take that value, not the one before it.
   always @(negedge phi2) begin
+    #0;
     pipe[0] <= quantise(vres);
     for (int stage = 1; stage < LATENCY; stage++) pipe[stage] <= pipe[stage - 1];
   end

@@ -9,13 +9,8 @@ for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "bench: $tool is not installed on this machine" >&2; exit 1; }
 done
 
-# The stand-in is used only until model/patvel.sv is in the tree, and the log says which one ran.
-stage=model/patvel.sv
-[ -f "$root/$stage" ] || stage=tests/rtl/patvel_stage_standin.sv
-echo "stage model: $stage"
-
 # compile
-iverilog -g2012 -o encoder_tb.vvp "$root/tests/rtl/encoder_tb.sv" "$root/$stage" \
+iverilog -g2012 -o encoder_tb.vvp "$root/tests/rtl/encoder_tb.sv" "$root/model/patvel.sv" \
   "$root/model/backend.sv" "$root/rtl/encoder.sv"
 iverilog -g2012 -o encoder_reset_tb.vvp "$root/tests/rtl/encoder_reset_tb.sv" "$root/rtl/encoder.sv"
 

@@ -206,9 +206,7 @@ bubbles included, straight from the bench. The bench stops with an error if
 an offset case never moved a decision or a late case never flipped after
 phi2 rose. `tests/rtl/encoder_reset_tb.sv` holds rst_n low for one falling
 edge with t and backend unknown, then releases it and counts the unknown bits
-of `code` at every phi2 edge. Until `model/patvel.sv` is in the tree the bench
-uses an ideal stand-in, `tests/rtl/patvel_stage_standin.sv`, and the log's
-first line names the model that ran.
+of `code` at every phi2 edge.
 
 `make flow` runs `flow/run.sh` in build/flow. It takes the encoder through the
 stock OpenROAD flow in $FLOW_HOME on sky130hd (`flow/encoder/config.mk`), on
@@ -238,7 +236,7 @@ was taken from the previous sample and the code was 512 off.
 
 ## Use
 
-The tools are ngspice 45, Python 3 with numpy, pytest and gdstk, Magic,
+The tools are ngspice 45, Python 3 with numpy, pytest, gdstk and matplotlib, Magic,
 netgen and KLayout for the layout, and `signoff`, the
 project's sign-off command (installed on the design machines under
 /opt/signoff). The project needs `signoff`: every row of the specification is
@@ -254,9 +252,96 @@ Run the tests, which is also what CI runs after building the tables:
 
     make test && signoff run signoff/patvel.toml
 
-`bash .ci/run` does the whole CI job: it installs pytest, numpy and gdstk,
+`bash .ci/run` does the whole CI job: it installs pytest, numpy, gdstk and matplotlib,
 builds the gm/ID and delay tables and the OTA layout (`make all`), runs the
 tests and signs off every configuration in `signoff/`.
+
+The datasheet's plots (residue transfer and error, loop gain, noise) are drawn
+into doc/plots/ by `make datasheet-plots` from the folder of a sign-off run
+(RUN_FOLDER, build/signoff/patvel by default), and every plot names the run
+given in RUN. It needs matplotlib, which `.ci/run` installs.
+
+## Model
+
+`model/patvel.sv` is a real-number SystemVerilog model of the stage. As phi1
+falls it samples the input, with a seeded Gaussian noise term, and each
+comparator decides after a delay that grows as its overdrive shrinks
+(latch_delay + latch_tau · ln(1.8 V / overdrive)), so an input on a threshold
+decides late, as in the circuit. The DAC code is the count of ones in the
+latches less three, which is what `daclogic` and the MDAC make of any pattern,
+bubbles included. While phi2 is high the residue slews, then
+settles with one time constant toward
+
+    offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref
+
+where previous is the residue of the last cycle. It holds after phi2 falls.
+
+The model bench (`python3 -m measure.model`, the `model` bench of
+signoff/patvel.toml) sets every figure from block runs at the corner it runs
+at, with the OTA core and CMFB extracted:
+
+| Parameters | Block run |
+|---|---|
+| threshold1 … threshold6, latch_delay_ns1 … 6, latch_tau_ns | the sub-ADC threshold search of measure.thresholds, and each comparator's delay at 1 and 10 mV overdrive |
+| offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 11 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares |
+| slew_v_per_ns, tau_ns | the same run: the steepest slope and the last decade of settling (10 to 1 mV) of the two full-scale steps at code 0 |
+| noise_uv | benches/noise.sp, `.noise` in phase 2 plus kT/C, at the corner's temperature (an estimate) |
+
+It then runs benches/residue.sp, the stage on the residue bench's held inputs,
+and the model in Icarus on the same inputs with the noise term off, because
+ngspice's devices are silent in transient. It prints the table of both
+residues for every held input and agreement_pct, the largest difference in
+% of 1.8 V. Last, the model with its noise term drives an ideal 10-bit back
+end with a −1 dBFS tone of 65 cycles in 65,536 samples (991.8 Hz, coherent)
+for sndr_db. `make linearity` runs the model for INL and DNL on 2^20 samples,
+with the parameters of a model run (MODEL_PARAMETERS, the tt run of the last
+`signoff run` by default).
+
+## Spectrum and linearity
+
+The stage model drives an ideal 10-bit back end and writes its 12-bit output
+codes one to a line. Two modules judge such a record. Both fail with a message
+and a non-zero exit on a missing, empty, garbled or short record. Both take
+`--skip N` to drop the codes written before the pipeline fills, and
+`--plot FILE.png` for an 800 × 500 picture drawn with matplotlib.
+
+    python3 -m measure.spectrum codes.txt --fs 1e6
+    python3 -m measure.linearity codes.txt --bits 12
+
+| Module | Prints | Input |
+|---|---|---|
+| measure.spectrum | sndr_db, sfdr_db, thd_db (dBc, negative), snr_db, enob, signal_dbfs, tone_hz, hd2_dbc … hd10_dbc, spur_harmonic (0 for a spur that is no harmonic), and a line `record: coherent, 65536 samples, tone in bin 65` | at least 256 samples of a sine, codes (`--full-scale 4096`, the default) or volts |
+| measure.linearity | dnl_max_lsb, dnl_min_lsb, inl_max_lsb, inl_min_lsb with the code of each, missing_codes, samples, hits_per_code | a sine (`--input sine`) or ramp that overdrives both end codes, at least 16 hits a code on average |
+
+The spectrum is read coherently when the record holds a whole number of
+cycles. The tone is then one bin and no window is applied. We judge this from
+the record itself: if the bins beside the tone hold more than the noise floor,
+the record is taken as windowed with a 7-term Blackman-Harris window, and the
+tone and each harmonic are bands of 15 bins. The harmonics up to the tenth are
+folded into the first Nyquist zone before they are looked up. Note that a
+1 kHz tone is not coherent at 1 MS/s in 65,536 samples (65.536 cycles). A
+record for SNDR should hold 65 cycles (991.8212890625 Hz). That count is odd
+and so prime to the record length, and every sample then falls on a phase of
+its own. Exactly 1 kHz is read
+through the window, and in the tests it agrees with the 65-cycle record within
+0.2 dB. The 4-term window (`--window blackmanharris4`) leaves about −87 dBc of
+the tone outside its band and reads an ideal 12-bit converter up to 0.2 dB
+low. Where no spur stands above the noise, a windowed SFDR reads the noise of
+15 bins and comes out several dB below a coherent one.
+
+INL and DNL come from the code density. The transition levels follow from the
+cumulative hits through the inverse of the sine's distribution, so the
+record's own amplitude and offset drop out, and the two end codes, which hold
+the over-range, are left out. The INL of a code is the error of its upper
+transition against the line through the first and last transitions, that is
+the running sum of the DNL. The DNL of one code scatters by about one over the
+square root of its hits. A sine of a whole number of cycles prime to the
+record length holds every count within two of its expectation, so 2^20 samples
+(about 160 hits at mid-scale) read an ideal 12-bit converter within ±0.01 LSB,
+while 65,536 samples read it only to about ±0.2 LSB.
+
+The malformed records in tests/cases are written by
+tests/cases/make_record_cases.py.
 
 ## Layout of the repository
 
@@ -265,10 +350,10 @@ tests and signs off every configuration in `signoff/`.
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
 | benches/ | ngspice decks: residue, residue_drift (with the trim search they share), loop, common_mode, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
 | layout/ | the OTA layout script and the script of its picture |
-| measure/ | residue extraction, trim search log, threshold search, crossed-corner table, raw-file reader, gm/ID and delay tables |
+| measure/ | residue extraction, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
-| model/ | the ideal back end used by the encoder bench |
+| model/ | the real-number stage model with its bench, and the ideal back end of the encoder bench |
 | flow/ | the encoder's OpenROAD configuration, constraints and run script |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/, the encoder benches in tests/rtl/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
