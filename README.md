@@ -227,9 +227,9 @@ flow: the clock loses its waveform at global routing").
 | setup_slack_ns | flow_setup_slack | 435.438 ns |
 | hold_slack_ns | flow_hold_slack | 0.305 ns |
 
-These come from `make encoder-bench` (16 s, with the stand-in stage model) and
-`make flow` (220 s on one core, 24 registers and 1244 um² of cells at 36 % of
-the core) in a fresh clone of commit 1b9c560, outside CI. The planted fault `capture_rising_edge`
+These come from `make encoder-bench` (1 s) and `make flow` (203 s on one
+core, 24 registers and 1244 um² of cells at 36 % of the core) in a fresh clone
+of commit edc1269, outside CI. The planted fault `capture_rising_edge`
 registers t as phi2 rises and keeps the alignment with the back end. It gave
 239 failures, all in the late-comparator cases, where every toggled decision
 was taken from the previous sample and the code was 512 off.
