@@ -1,0 +1,127 @@
+"""Results table of the datasheet, from the values.csv of one signoff run."""
+
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+
+from .crossed import TableError, configuration, limit
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BEGIN = "<!-- results table: written by python3 -m measure.results, do not edit by hand -->"
+END = "<!-- end of results table -->"
+WHERE = re.compile(r"^(?P<corner>\w+?)(?: sample (?P<sample>\d+))?(?: (?P<condition>\w+=\S+))?$")
+
+# what each bench simulates, besides the cells that a run names as extracted
+LOGIC = {"encoder": "logic, Icarus", "flow": "routed layout, OpenROAD"}
+
+
+def read_values(path):
+    """{row: {corner: value}} and {row: [sample values]}, from values.csv."""
+    path = pathlib.Path(path)
+    try:
+        with path.open(newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as problem:
+        raise TableError(f"can't read {path}: {problem}") from None
+    corners, samples = {}, {}
+    for number, record in enumerate(records, 2):
+        try:
+            found = WHERE.match(record["where"].strip())
+            value = float(record["value"])
+            name = record["row"].strip()
+        except (KeyError, AttributeError, TypeError, ValueError):
+            raise TableError(f"{path} line {number} is not row,where,value: {record}") from None
+        if not found or not name:
+            raise TableError(f"{path} line {number}: can't read where {record.get('where')!r}")
+        if not math.isfinite(value):
+            raise TableError(f"{path} line {number} holds {record['value']}")
+        if found["sample"]:
+            samples.setdefault(name, []).append(value)
+        else:
+            corners.setdefault(name, {})[found["corner"]] = value
+    if not corners and not samples:
+        raise TableError(f"{path} holds no figures")
+    return corners, samples
+
+
+def extracted(folder):
+    """Cells that the runs of one bench simulated from their extraction."""
+    names = set()
+    for netlist in sorted(pathlib.Path(folder).glob("*/cells.spice")):
+        names |= set(re.findall(r"(?m)^\* (\S+), extracted by ", netlist.read_text()))
+    return sorted(names)
+
+
+def source(spec_folder, bench):
+    if bench in LOGIC:
+        return LOGIC[bench]
+    folder = pathlib.Path(spec_folder, bench)
+    if not folder.is_dir():
+        raise TableError(f"{folder} is missing: bench {bench} was not run")
+    cells = extracted(folder)
+    view = "extracted OTA core and CMFB" if cells == ["ota_cmfb", "ota_core"] else (
+        "extracted " + " and ".join(cells) if cells else "schematic")
+    return f"model against the stage, {view}" if bench == "model" else view
+
+
+def verdict(row, values):
+    meets = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+                for value in values)
+    status = "met" if meets else "missed"
+    return status + (" (stretch)" if row.get("stretch") else "")
+
+
+def render(rows, corners, samples, spec_folder):
+    header = ["Row", "Limit", *CORNERS, "Mismatch samples", "Status", "Source"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for name, row in rows.items():
+        at_corners = corners.get(name, {})
+        in_samples = samples.get(name, [])
+        if not at_corners and not in_samples:
+            raise TableError(f"row {name} has no figure in the run")
+        cells = [f"{at_corners[corner]:.4g}" if corner in at_corners else "" for corner in CORNERS]
+        spread = ""
+        if in_samples:
+            spread = f"{min(in_samples):.4g} to {max(in_samples):.4g} ({len(in_samples)})"
+        every = [*at_corners.values(), *in_samples]
+        bench = row["figure"].split(".")[0]
+        lines.append("| " + " | ".join([name, limit(row), *cells, spread, verdict(row, every),
+                                        source(spec_folder, bench)]) + " |")
+    return "\n".join(lines)
+
+
+def replace(document, table, run):
+    text = pathlib.Path(document).read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError(f"{document} has no single results table to replace")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    block = f"{BEGIN}\nFigures of {run}.\n\n{table}\n{END}"
+    pathlib.Path(document).write_text(head + block + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.results", description=__doc__)
+    parser.add_argument("run_folder", help="folder of the signoff run, e.g. build/signoff/patvel")
+    parser.add_argument("--config", default="signoff/patvel.toml")
+    parser.add_argument("--document", default="doc/datasheet.md")
+    parser.add_argument("--run", required=True, help="which run made the figures")
+    parser.add_argument("--root", default=".")
+    options = parser.parse_args(argv)
+    try:
+        _, rows = configuration(options.config, options.root)
+        spec = pathlib.Path(options.run_folder, "spec")
+        corners, samples = read_values(spec / "values.csv")
+        replace(options.document, render(rows, corners, samples, spec), options.run)
+    except TableError as problem:
+        print(f"results: {problem}", file=sys.stderr)
+        return 1
+    print(f"wrote the results table of {options.document}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+import pathlib
+import shutil
+
+import pytest
+
+from measure import results
+from measure.crossed import TableError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROWS = {
+    "residue": {"figure": "residue.error_pct", "max": 0.1, "unit": "%FS"},
+    "noise": {"figure": "noise.input_uv", "max": 110, "unit": "uV", "at": {"temp": 85}},
+    "residue_mismatch": {"figure": "residue.error_pct", "max": 0.1, "unit": "%FS", "samples": 2},
+    "phase_margin_differential": {"figure": "loop.pm_diff_deg", "min": 60, "unit": "deg"},
+}
+
+
+def spec_tree(root, extracted=True):
+    for bench in ("residue", "noise", "loop"):
+        folder = root / bench / "tt"
+        folder.mkdir(parents=True)
+        text = "* The cells of bench x\n"
+        if extracted and bench != "noise":
+            text += "* ota_core, extracted by Magic\n* ota_cmfb, extracted by Magic\n"
+        (folder / "cells.spice").write_text(text)
+    return root
+
+
+def test_values_by_corner_sample_and_condition():
+    corners, samples = results.read_values(CASES / "results_values.csv")
+    assert corners["residue"] == {"tt": 0.0213, "ss_cold": 0.0109, "ss_hot": 0.0150, "ff_hot": 0.12}
+    assert corners["noise"] == {"tt": 91.36, "ff_hot": 96.2}
+    assert samples["residue_mismatch"] == [0.0201, 0.0469]
+    assert "residue_mismatch" not in corners
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(TableError):
+        results.read_values(CASES / "results_garbled.csv")
+    with pytest.raises(TableError):
+        results.read_values(tmp_path / "values.csv")
+
+
+def test_table_judges_max_and_min_rows_at_every_corner(tmp_path):
+    corners, samples = results.read_values(CASES / "results_values.csv")
+    table = results.render(ROWS, corners, samples, spec_tree(tmp_path))
+    lines = {line.split(" | ")[0].strip("| "): line for line in table.splitlines()[2:]}
+    assert "| missed |" in lines["residue"]
+    assert "| 0.12 |" in lines["residue"]
+    assert "| met |" in lines["noise"]
+    assert "0.0201 to 0.0469 (2)" in lines["residue_mismatch"]
+    assert "| missed |" in lines["phase_margin_differential"]
+    assert lines["residue"].endswith("| extracted OTA core and CMFB |")
+    assert lines["noise"].endswith("| schematic |")
+
+
+def test_row_without_a_figure_fails(tmp_path):
+    corners, samples = results.read_values(CASES / "results_values.csv")
+    rows = dict(ROWS, supply_current={"figure": "supply.current_ma", "max": 0.8})
+    with pytest.raises(TableError, match="supply_current"):
+        results.render(rows, corners, samples, spec_tree(tmp_path))
+
+
+def test_replace_needs_one_marked_table(tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"# Patvel\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
+    results.replace(document, "| new |", "the run")
+    text = document.read_text()
+    assert "| new |" in text and "old" not in text and text.endswith("after\n")
+    assert "Figures of the run." in text
+    document.write_text("# Patvel\n\nno markers\n")
+    with pytest.raises(TableError):
+        results.replace(document, "| new |", "the run")
