@@ -7,7 +7,7 @@ went into the plan and the run that now covers it. Findings R1 to R10 come from
 the first review of the plan, S1 and S2 from a second reading of the plan and
 the specification, T1 to T5 from the review of the plan change for the trim and
 the drawn OTA. L1 to L4 come from reading the netlists, benches and waveforms of
-the first landing, and C1 from the crossed corners. No limit was eased for any
+the first landing, C1 from the crossed corners and M1 from the model bench. No limit was eased for any
 of them.
 
 .. list-table::
@@ -236,3 +236,13 @@ of them.
      - None yet. The stretch row gates nothing, and the crossings run outside
        CI, so the case is kept in doc/crossed_corners_residue.rst.
      - make crossed-residue.
+   * - M1
+     - A model fitted with offset, input gain, DAC gain and a cubic term
+       agreed with the stage within 0.0167 % FS at tt, close to the 0.02 % FS
+       row. Its worst inputs follow a full-scale residue, which the stage
+       carries over the phase-1 reset by about 3e-4 of the last residue.
+     - Puts model_agreement at risk at other corners
+     - The model has a memory term, fitted from the same step run. The tt
+       files refitted and replayed give 0.0082 % FS (note "Model: residue
+       memory of the last cycle").
+     - model_agreement at every corner.
