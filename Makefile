@@ -34,19 +34,22 @@ flow:
 signoff:
 	signoff run $(CONFIG)
 
-# run times of the last sign-off run, for doc/runtimes.rst
+# run times, plots and results table of one sign-off run (the last one by default)
 RUN ?= local run
-runtimes:
-	$(PYTHON) -m measure.runtimes build/signoff/patvel/spec --run "$(RUN)" > doc/runtimes.rst
-
-# datasheet plots from the same run, drawn with matplotlib
 RUN_FOLDER ?= build/signoff/patvel
+runtimes:
+	mkdir -p build
+	$(PYTHON) -m measure.runtimes $(RUN_FOLDER)/spec --run "$(RUN)" > build/runtimes.rst
+	mv build/runtimes.rst doc/runtimes.rst
+
+# datasheet plots and its results table, drawn with matplotlib
 datasheet-plots:
 	$(PYTHON) -m measure.datasheet $(RUN_FOLDER) --out doc/plots --run "$(RUN)"
+	$(PYTHON) -m measure.results $(RUN_FOLDER) --run "$(RUN)"
 
 # INL and DNL of the model, too long for CI: 2^20 samples of a 1 kHz sine (1049 cycles,
 # prime to the record) at 0.05 dB over full scale, so that both end codes fill
-MODEL_PARAMETERS ?= build/signoff/patvel/spec/model/tt/model_parameters.txt
+MODEL_PARAMETERS ?= $(RUN_FOLDER)/spec/model/tt/model_parameters.txt
 LINEARITY_OUT ?= build/linearity
 linearity:
 	test -f $(MODEL_PARAMETERS) || { echo "linearity: no $(MODEL_PARAMETERS); run the model bench first"; exit 1; }

@@ -21,6 +21,8 @@ STEP_HELD = 11
 RESIDUE_HELD = 27
 READ_AFTER_RISE = 485e-9
 KICK_GUARD = 5e-9
+SLEW_SKIP = 10e-9
+SLEW_SPAN = 5e-9
 OVERDRIVES_MV = (1.0, 10.0)
 LATCH_SWING = 1.8
 TONE_CYCLES = 65
@@ -115,7 +117,13 @@ def step_response(waves, record):
     final = float(np.interp(end, time, waves["v(outp)"] - waves["v(outn)"]))
     if abs(final) < 0.3:
         raise ModelError(f"the step to {final:.3f} V is too small to show slewing")
-    slope = np.abs(np.diff(output) / np.diff(moment))
+    # The switches kick the output for a few ns as the phase starts, so the slope
+    # is read from SLEW_SKIP on, over SLEW_SPAN at a time.
+    grid = np.arange(start + SLEW_SKIP, end - SLEW_SPAN, SLEW_SPAN / 10)
+    if grid.size < 10:
+        raise ModelError("the amplification is too short to read a slew rate")
+    differential = waves["v(outp)"] - waves["v(outn)"]
+    slope = np.abs(np.interp(grid + SLEW_SPAN, time, differential) - np.interp(grid, time, differential)) / SLEW_SPAN
     slew = float(np.max(slope))
     error = np.abs(output - final)
     crossed = []

@@ -1,5 +1,7 @@
 """Spectrum and INL/DNL pictures for the datasheet, as small PNGs."""
 
+import textwrap
+
 import numpy as np
 
 SIZE_INCHES = (8, 5)
@@ -16,8 +18,9 @@ def figure(rows=1):
 
 def save(pyplot, drawing, path, note=None):
     if note:
-        drawing.text(0.01, 0.01, note, fontsize=7.5, color="0.3")
-        drawing.tight_layout(rect=(0, 0.04, 1, 1))
+        lines = textwrap.wrap(note, 150)
+        drawing.text(0.01, 0.01, "\n".join(lines), fontsize=7.5, color="0.3")
+        drawing.tight_layout(rect=(0, 0.02 + 0.025 * len(lines), 1, 1))
     else:
         drawing.tight_layout()
     drawing.savefig(path, dpi=DPI)

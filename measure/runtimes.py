@@ -69,9 +69,10 @@ def render(runs, title, run="unnamed run"):
         rows.append([bench, *cells, spread])
     lines = [title, "=" * len(title), "",
              "This page is written by ``python3 -m measure.runtimes`` from the run folders of",
-             f"one ``signoff run`` ({run}). Each run is one single-threaded ngspice process",
-             "and signoff ran eight at a time on eight cores, so the seconds from a run's",
-             "launch to its last log line stand for its CPU time.", "",
+             f"one ``signoff run`` ({run}). Each run is one single-threaded process",
+             "(ngspice, and for the model ngspice then Icarus, for the encoder Icarus, for the",
+             "flow OpenROAD on one core), and signoff ran eight at a time on eight cores, so",
+             "the seconds from a run's launch to its last log line stand for its CPU time.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")

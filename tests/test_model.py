@@ -52,39 +52,41 @@ def test_fit_needs_enough_distinct_steps():
 # step response
 
 def step_waves(final, slew, tau, start=500e-9, read=985e-9, points=4000):
-    """One amplification: slewing, then exponential, read 485 ns after it starts."""
+    """One amplification: slewing, then exponential, read 485 ns after it starts, with a
+    switching kick in its first 2 ns that the slew rate must not take."""
     time = np.linspace(0, 1e-6, points)
     knee = slew * tau
     linear = (abs(final) - knee) / slew
     elapsed = np.clip(time - start, 0, None)
     output = np.where(elapsed < linear, np.sign(final) * slew * elapsed,
                       final - np.sign(final) * knee * np.exp(-(elapsed - linear) / tau))
+    output = output + np.where((elapsed > 0) & (elapsed < 2e-9), -0.05 * np.sign(final), 0.0)
     return {"time": time, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2}, \
         {"read": read, "residue": float(final - np.sign(final) * knee * np.exp(-(read - start - linear) / tau))}
 
 
 @pytest.mark.parametrize("final", [0.9, -0.9])
 def test_step_gives_slew_and_tau(final):
-    waves, record = step_waves(final, 0.12e9, 3e-9)
+    waves, record = step_waves(final, 0.02e9, 30e-9)
     slew, tau = model.step_response(waves, record)
-    assert slew == pytest.approx(0.12e9, rel=0.02)
-    assert tau == pytest.approx(3e-9, rel=0.05)
+    assert slew == pytest.approx(0.02e9, rel=0.02)
+    assert tau == pytest.approx(30e-9, rel=0.05)
 
 
 def test_step_tau_is_not_slew_time():
-    slow, fast = (model.step_response(*step_waves(0.9, 0.12e9, tau)) for tau in (6e-9, 3e-9))
+    slow, fast = (model.step_response(*step_waves(0.9, 0.01e9, tau)) for tau in (40e-9, 20e-9))
     assert slow[1] == pytest.approx(2 * fast[1], rel=0.05)
     assert slow[0] == pytest.approx(fast[0], rel=0.02)
 
 
 def test_step_that_never_settles_fails():
-    waves, record = step_waves(0.9, 0.12e9, 100e-9)
+    waves, record = step_waves(0.9, 0.02e9, 100e-9)
     with pytest.raises(model.ModelError, match="still settles"):
         model.step_response(waves, record)
 
 
 def test_small_step_fails():
-    waves, record = step_waves(0.1, 0.12e9, 3e-9)
+    waves, record = step_waves(0.1, 0.02e9, 30e-9)
     with pytest.raises(model.ModelError, match="too small"):
         model.step_response(waves, record)
 

@@ -275,6 +275,10 @@ settles with one time constant toward
     offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref
 
 where previous is the residue of the last cycle. It holds after phi2 falls.
+The model starts each amplification from zero. The stage starts it from the
+level that its outputs reach in the non-overlap gap, when the OTA runs open
+loop (up to about 0.7 V differential), so the two differ early in the phase
+and agree once both have settled.
 
 The model bench (`python3 -m measure.model`, the `model` bench of
 signoff/patvel.toml) sets every figure from block runs at the corner it runs
@@ -284,7 +288,7 @@ at, with the OTA core and CMFB extracted:
 |---|---|
 | threshold1 … threshold6, latch_delay_ns1 … 6, latch_tau_ns | the sub-ADC threshold search of measure.thresholds, and each comparator's delay at 1 and 10 mV overdrive |
 | offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 11 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares |
-| slew_v_per_ns, tau_ns | the same run: the steepest slope and the last decade of settling (10 to 1 mV) of the two full-scale steps at code 0 |
+| slew_v_per_ns, tau_ns | the same run: the steepest slope over 5 ns, from 10 ns into the phase when the switches have settled, and the last decade of settling (10 to 1 mV, before the next stage's kick at the read) of the two full-scale steps at code 0 |
 | noise_uv | benches/noise.sp, `.noise` in phase 2 plus kT/C, at the corner's temperature (an estimate) |
 
 It then runs benches/residue.sp, the stage on the residue bench's held inputs,
