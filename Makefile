@@ -59,7 +59,9 @@ linearity:
 		+tone_cycles=1049 +amplitude=0.90519 +out=$(abspath $(LINEARITY_OUT))/codes.txt
 	$(PYTHON) -m measure.linearity $(LINEARITY_OUT)/codes.txt --bits 12 --input sine \
 		--plot doc/plots/model_linearity.png \
-		--note "Real-number model with the parameters of its tt block runs (extracted OTA core and CMFB, rest schematic). Run: $(RUN)." | tee $(LINEARITY_OUT)/figures.txt
+		--note "Real-number model with the parameters of its tt block runs (extracted OTA core and CMFB, rest schematic). Run: $(RUN)." \
+		> $(LINEARITY_OUT)/figures.txt || { cat $(LINEARITY_OUT)/figures.txt; exit 1; }
+	cat $(LINEARITY_OUT)/figures.txt
 
 # crossed corners, once and outside CI; each writes its table into doc/
 CROSSED := crossed/patvel_crossed.toml
