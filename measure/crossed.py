@@ -37,16 +37,22 @@ def judged(rows):
             if "corners" not in row and "samples" not in row}
 
 
-def values(path):
-    """{(row, corner): value} from a run's values.csv."""
+def records(path):
+    """The rows of a run's values.csv as dictionaries."""
     path = pathlib.Path(path)
     try:
         with path.open(newline="") as handle:
-            records = list(csv.DictReader(handle))
+            return list(csv.DictReader(handle))
     except OSError as problem:
         raise TableError(f"can't read {path}: {problem}") from None
+
+
+def values(path):
+    """{(row, corner): value} from a run's values.csv."""
+    path = pathlib.Path(path)
+    lines = records(path)
     found = {}
-    for number, record in enumerate(records, 2):
+    for number, record in enumerate(lines, 2):
         try:
             where = record["where"].split()[0]
             value = float(record["value"])

@@ -1,17 +1,23 @@
 """Results table of the datasheet, from the values.csv of one signoff run."""
 
 import argparse
-import csv
 import math
 import pathlib
 import re
 import sys
 
-from .crossed import TableError, configuration, limit
+from .crossed import TableError, configuration, limit, records
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- results table: written by python3 -m measure.results, do not edit by hand -->"
 END = "<!-- end of results table -->"
+MODEL_BEGIN = "<!-- model parameters: written by python3 -m measure.results, do not edit by hand -->"
+MODEL_END = "<!-- end of model parameters -->"
+
+# model parameters as the datasheet shows them: name, unit, scale, digits
+PARAMETERS = (("gain", "", 1, 6), ("dac_gain", "", 1, 6), ("cubic", "1/V²", 1, 3), ("memory", "", 1, 3),
+              ("offset", "mV", 1e3, 3), ("slew_v_per_ns", "V/ns", 1, 4), ("tau_ns", "ns", 1, 3),
+              ("latch_tau_ns", "ns", 1, 3), ("noise_uv", "uV", 1, 3))
 WHERE = re.compile(r"^(?P<corner>\w+?)(?: sample (?P<sample>\d+))?(?: (?P<condition>\w+=\S+))?$")
 
 # what each bench simulates, besides the cells that a run names as extracted
@@ -20,14 +26,8 @@ LOGIC = {"encoder": "logic, Icarus", "flow": "routed layout, OpenROAD"}
 
 def read_values(path):
     """{row: {corner: value}} and {row: [sample values]}, from values.csv."""
-    path = pathlib.Path(path)
-    try:
-        with path.open(newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as problem:
-        raise TableError(f"can't read {path}: {problem}") from None
     corners, samples = {}, {}
-    for number, record in enumerate(records, 2):
+    for number, record in enumerate(records(path), 2):
         try:
             found = WHERE.match(record["where"].strip())
             value = float(record["value"])
@@ -93,13 +93,48 @@ def render(rows, corners, samples, spec_folder):
     return "\n".join(lines)
 
 
-def replace(document, table, run):
+def read_parameters(path):
+    """{name: value} of a model_parameters.txt, thresholds and latch delays as lists."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as problem:
+        raise TableError(f"can't read {path}: {problem}") from None
+    values = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            name, text = line.split()
+            values[name] = float(text)
+        except ValueError:
+            raise TableError(f"{path} line {number} is not 'name value': {line!r}") from None
+    values["thresholds_mv"] = [1e3 * values.pop(f"threshold{k}", math.nan) for k in range(1, 7)]
+    missing = [name for name, *_ in PARAMETERS if name not in values]
+    if missing or any(math.isnan(value) for value in values["thresholds_mv"]):
+        raise TableError(f"{path} lacks {', '.join(missing) or 'a threshold'}")
+    return values
+
+
+def render_parameters(spec_folder):
+    found = {corner: read_parameters(pathlib.Path(spec_folder, "model", corner, "model_parameters.txt"))
+             for corner in CORNERS}
+    lines = ["| Parameter | Unit | " + " | ".join(CORNERS) + " |", "|" + "---|" * (len(CORNERS) + 2)]
+    for name, unit, scale, digits in PARAMETERS:
+        lines.append(f"| {name} | {unit} | " + " | ".join(f"{scale * found[corner][name]:.{digits}g}"
+                                                         for corner in CORNERS) + " |")
+    lines.append("| thresholds | mV | " + " | ".join(
+        " ".join(f"{value:.1f}" for value in found[corner]["thresholds_mv"]) for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def replace(document, table, run, begin=BEGIN, end=END):
     text = pathlib.Path(document).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError(f"{document} has no single results table to replace")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    block = f"{BEGIN}\nFigures of {run}.\n\n{table}\n{END}"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"{document} has no single marked table to replace")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    block = f"{begin}\nFigures of {run}.\n\n{table}\n{end}"
     pathlib.Path(document).write_text(head + block + tail)
 
 
@@ -116,10 +151,11 @@ def main(argv=None):
         spec = pathlib.Path(options.run_folder, "spec")
         corners, samples = read_values(spec / "values.csv")
         replace(options.document, render(rows, corners, samples, spec), options.run)
+        replace(options.document, render_parameters(spec), options.run, MODEL_BEGIN, MODEL_END)
     except TableError as problem:
         print(f"results: {problem}", file=sys.stderr)
         return 1
-    print(f"wrote the results table of {options.document}")
+    print(f"wrote the results and model tables of {options.document}")
     return 0
 
 

@@ -71,3 +71,36 @@ def test_replace_needs_one_marked_table(tmp_path):
     document.write_text("# Patvel\n\nno markers\n")
     with pytest.raises(TableError):
         results.replace(document, "| new |", "the run")
+
+
+def parameter_file(path, **changes):
+    values = {"gain": 4.002, "dac_gain": 1.00045, "cubic": -2.45e-4, "memory": 3.1e-4, "offset": -3.9e-5,
+              "slew_v_per_ns": 0.017, "tau_ns": 29.7, "latch_tau_ns": 0.096, "noise_uv": 83.36}
+    values.update({f"threshold{k}": value for k, value in
+                   enumerate((-0.5603, -0.3344, -0.1103, 0.1103, 0.3344, 0.5603), 1)})
+    values.update(changes)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("# model parameters\n" + "".join(f"{name} {value}\n" for name, value in values.items()
+                                                     if value is not None))
+
+
+def test_model_parameters_by_corner(tmp_path):
+    for index, corner in enumerate(results.CORNERS):
+        parameter_file(tmp_path / "model" / corner / "model_parameters.txt", tau_ns=29.0 + index)
+    table = results.render_parameters(tmp_path)
+    tau = next(line for line in table.splitlines() if line.startswith("| tau_ns"))
+    assert tau == "| tau_ns | ns | 29 | 30 | 31 | 32 |"
+    offset = next(line for line in table.splitlines() if line.startswith("| offset"))
+    assert "| -0.039 |" in offset
+    assert "-560.3 -334.4 -110.3 110.3 334.4 560.3" in table
+
+
+def test_model_parameters_missing_or_garbled_fail(tmp_path):
+    for corner in results.CORNERS:
+        parameter_file(tmp_path / "model" / corner / "model_parameters.txt")
+    parameter_file(tmp_path / "model" / "ss_hot" / "model_parameters.txt", memory=None)
+    with pytest.raises(TableError, match="memory"):
+        results.render_parameters(tmp_path)
+    (tmp_path / "model" / "ss_hot" / "model_parameters.txt").write_text("gain four\n")
+    with pytest.raises(TableError, match="line 1"):
+        results.render_parameters(tmp_path)
