@@ -2,9 +2,10 @@ Run times
 =========
 
 This page is written by ``python3 -m measure.runtimes`` from the run folders of
-one ``signoff run`` (the CI run of 2026-12-20 in a fresh clone of commit 8ee87fb, 2071 s for the whole of .ci/run). Each run is one single-threaded ngspice process
-and signoff ran eight at a time on eight cores, so the seconds from a run's
-launch to its last log line stand for its CPU time.
+one ``signoff run`` (the CI run of 2026-12-20 in a fresh clone of commit d1f7f82, 3449 s for the whole of .ci/run). Each run is one single-threaded process
+(ngspice, and for the model ngspice then Icarus, for the encoder Icarus, for the
+flow OpenROAD on one core), and signoff ran eight at a time on eight cores, so
+the seconds from a run's launch to its last log line stand for its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -16,64 +17,82 @@ launch to its last log line stand for its CPU time.
      - ff_hot
      - Mismatch samples
    * - clocks
-     - 39
-     - 54
-     - 43
-     - 44
+     - 58
+     - 58
+     - 58
+     - 57
      - 
    * - common_mode
-     - 75
-     - 75
-     - 78
-     - 80
+     - 97
+     - 92
+     - 96
+     - 98
+     - 
+   * - encoder
+     - 1
+     - 
+     - 
+     - 
+     - 
+   * - flow
+     - 292
+     - 
+     - 
+     - 
      - 
    * - loop
-     - 214
-     - 202
-     - 169
-     - 177
+     - 248
+     - 245
+     - 213
+     - 225
+     - 
+   * - model
+     - 1159
+     - 1134
+     - 1133
+     - 1134
      - 
    * - noise
      - 12 (temp 85)
-     - 10 (temp 85)
-     - 12 (temp 85)
-     - 8 (temp 85)
+     - 13 (temp 85)
+     - 14 (temp 85)
+     - 18 (temp 85)
      - 
    * - residue
-     - 465
-     - 447
-     - 458
-     - 480
-     - 10 runs, 430 to 502
+     - 550
+     - 541
+     - 528
+     - 536
+     - 10 runs, 541 to 573
    * - residue_drift
      - 
      - 
      - 
      - 
-     - 20 runs, 189 to 254
+     - 20 runs, 240 to 284
    * - supply
-     - 50
+     - 93
      - 
      - 
      - 
      - 
    * - tgate
-     - 0
-     - 0
-     - 0
+     - 1
+     - 1
+     - 1
      - 0
      - 
    * - thresholds
-     - 272
-     - 96
-     - 98
-     - 107
-     - 10 runs, 94 to 122
+     - 489
+     - 150
+     - 150
+     - 178
+     - 10 runs, 162 to 218
    * - trim_dac
      - 
      - 
      - 
      - 
-     - 10 runs, 4 to 5
+     - 10 runs, 6 to 7
 
-The runs add up to 232.1 minutes of simulation.
+The runs add up to 373.6 minutes of simulation.

@@ -47,41 +47,47 @@ of the ladder span, so ladder_top and ladder_bottom also feed the trim DAC.
 
 ## Results
 
-Figures from `signoff run` inside `.ci/run` in a fresh clone of commit 8ee87fb
-(CI run of 2026-12-20, 2071 s on 8 cores). The OTA's core and CMFB networks
+Figures from `signoff run` inside `.ci/run` in a fresh clone of commit d1f7f82
+(CI run of 2026-12-20, 3449 s on 8 cores). The OTA's core and CMFB networks
 are simulated from their extracted layout (capacitance only), every other block
-from its schematic. `signoff/ota.toml` ended `SIGNOFF PASS` and
-`signoff/patvel.toml` ended `SIGNOFF OPEN`, with only the model, the encoder
-and its flow open. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −20 C), ss_hot
-(1.71 V, 85 C), ff_hot (1.89 V, 85 C), with resistors and capacitors at their
-high (ss) or low (ff) corner. The mismatch rows are ten fixed-seed samples,
-each trimmed in its own run at 27 C and 1.8 V. The noise is an estimate from
-`.noise` in the amplification phase plus the sampling kT/C, because ngspice has
-no periodic noise analysis.
+from its schematic. Both `signoff/ota.toml` and `signoff/patvel.toml` ended
+`SIGNOFF PASS`, and the pending list is empty. Corners: tt (1.8 V, 27 C),
+ss_cold (1.71 V, −20 C), ss_hot (1.71 V, 85 C), ff_hot (1.89 V, 85 C), with
+resistors and capacitors at their high (ss) or low (ff) corner. The mismatch
+rows are ten fixed-seed samples, each trimmed in its own run at 27 C and
+1.8 V. The noise is an estimate from `.noise` in the amplification phase plus
+the sampling kT/C, because ngspice has no periodic noise analysis. The
+datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner
+with its plots.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | residue_typical | ≤ 0.05 %FS | 0.0213 %FS | tt | | met, extracted core |
 | residue | ≤ 0.1 %FS | 0.0213 %FS | tt | 0.0109 to 0.0213 | met, extracted core |
-| residue_mismatch | ≤ 0.1 %FS | 0.0469 %FS | tt sample 5 | 0.0201 to 0.0469 | met, extracted core |
+| residue_mismatch | ≤ 0.1 %FS | 0.0469 %FS | tt sample | 0.0201 to 0.0469 | met, extracted core |
 | residue_stretch | ≤ 0.05 %FS | 0.0213 %FS | tt | | met (stretch), extracted core |
 | phase_margin_differential | ≥ 60° | 84.5° | ff_hot | 84.5 to 87.6 | met, extracted core |
 | phase_margin_common_mode | ≥ 50° | 91.7° | ss_cold | 91.7 to 92.2 | met, extracted core |
-| output_common_mode | ≤ 30 mV | 6.7 mV | ff_hot | 2.5 to 6.7 | met, extracted core |
-| thresholds | ≤ 60 mV | 5.0 mV | ff_hot | 1.5 to 5.0 | met, schematic |
-| thresholds_mismatch | ≤ 60 mV | 20.0 mV | tt sample 1 | 5.9 to 20.0 | met, schematic |
+| output_common_mode | ≤ 30 mV | 6.7 mV | ff_hot | 2.6 to 6.7 | met, extracted core |
+| thresholds | ≤ 60 mV | 5.1 mV | ff_hot | 1.5 to 5.1 | met, schematic |
+| thresholds_mismatch | ≤ 60 mV | 20.0 mV | tt sample | 5.9 to 20.0 | met, schematic |
 | noise (85 C) | ≤ 110 uV | 96.2 uV | ff_hot | 89.1 to 96.2 | met, extracted core, estimate |
 | supply_current | ≤ 0.8 mA | 0.319 mA | tt | | met, extracted core |
-| model_agreement, model_sndr | ≤ 0.02 %FS, ≥ 70 dB | | | | not built, pending |
-| encoder_bench, encoder_reset, flow_* | | | | | not built, pending |
+| model_agreement | ≤ 0.02 %FS | 0.0107 %FS | ff_hot | 0.0049 to 0.0107 | met, model against the extracted core |
+| model_sndr | ≥ 70 dB | 70.9 dB | ff_hot | 70.9 to 71.3 | met (stretch), model |
+| encoder_bench | 0 codes | 0 | tt | | met, Icarus |
+| encoder_reset | 0 outputs | 0 | tt | | met, Icarus |
+| flow_violations | 0 markers | 0 | | | met, routed with OpenROAD |
+| flow_setup_slack | ≥ 0 ns | 435.4 ns | slow and fast, 5 % derate | | met |
+| flow_hold_slack | ≥ 0 ns | 0.305 ns | slow and fast, 5 % derate | | met |
 
 The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0385 %FS | ff_hot sample 1 | met, extracted core (0.0069 to 0.0177 at ss_cold) |
-| trim_monotonic, smallest step of the trim DAC over 512 codes | ≥ 0 | 85.7 uV | tt sample 3 | met, schematic (nominal 299 uV) |
-| threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.1 mV | tt | met, schematic |
+| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0385 %FS | ff_hot sample | met, extracted core (from 0.0069) |
+| trim_monotonic, smallest step of the trim DAC over 512 codes | ≥ 0 | 85.7 uV | tt sample | met, schematic (nominal 299 uV) |
+| threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.12 mV | tt | met, schematic |
 | switch_resistance, smallest transmission gate at 0.9 V | ≤ 2000 ohm | 1702 ohm | ss_cold | met, schematic |
 | clock_gap, non-overlap of the buffered phases | ≥ 5 ns | 10.37 ns | ss_cold | met, schematic |
 | clock_advance, buffered phi1a ahead of phi1 | ≥ 1 ns | 2.77 ns | tt | met, schematic |
@@ -90,11 +96,16 @@ The project adds rows of its own, all met in the same run:
 The trim search ended on code 265 at every corner without mismatch, and on
 codes 90 to 342 in the ten samples, each within 0.054 mV of zero offset at the
 output. The planted faults were caught: `cmfb_reference_swap` (the output CMFB
-refreshed from vrep, drawn into the layout) fails output_common_mode, and
-`mim_top_via` (the via3 of every MIM top plate left out) fails LVS of the drawn
-OTA. The ladder, the vcmi divider and the trim DAC draw 53.7 uA from the ladder
-pins, beside the supply current. Run times of every bench are in
-doc/runtimes.rst.
+refreshed from vrep, drawn into the layout) fails output_common_mode with 207
+to 290 mV, `comparator_tap_copy` (comparator 2 wired to the taps of
+comparator 3, which moves a threshold that the model takes) fails thresholds
+with 232 to 234 mV, `capture_rising_edge` (t registered as phi2 rises) fails
+encoder_bench with 239 codes, and `mim_top_via` (the via3 of every MIM top
+plate left out) fails LVS of the drawn OTA. The ladder, the vcmi divider and
+the trim DAC draw 53.7 uA from the ladder pins, beside the supply current.
+Run times of every bench are in doc/runtimes.rst. CI took 57 minutes against
+its 30-minute aim: the four model runs take about 19 minutes each, since each
+holds a trim search, a step run, a threshold search and a whole residue run.
 
 The crossed corners (slow and cold at 1.89 V, fast and hot at 1.71 V, passives
 against transistors, sf and fs at both temperature ends) were run once outside
@@ -229,7 +240,8 @@ flow: the clock loses its waveform at global routing").
 
 These come from `make encoder-bench` (1 s) and `make flow` (203 s on one
 core, 24 registers and 1244 um² of cells at 36 % of the core) in a fresh clone
-of commit edc1269, outside CI. The planted fault `capture_rising_edge`
+of commit edc1269, outside CI, and the CI run of commit d1f7f82 gave the same
+figures (the flow in 207 s). The planted fault `capture_rising_edge`
 registers t as phi2 rises and keeps the alignment with the back end. It gave
 239 failures, all in the late-comparator cases, where every toggled decision
 was taken from the previous sample and the code was 512 off.
