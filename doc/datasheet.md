@@ -131,8 +131,10 @@ cycle").
 
 ## Plots
 
-The transistor plots are drawn by `make datasheet-plots` from the run folder
-of the run above, and each names it in its caption.
+Every PNG in doc/plots is written by a make target, and each names its run in
+its caption. `make datasheet-plots` draws the transistor and model plots from
+the run folder of the run above (measure/datasheet.py) and writes the tables of
+this page (measure/results.py). `make linearity` draws the INL and DNL.
 
 ![Residue transfer at tt](plots/residue_transfer.png)
 
@@ -171,7 +173,8 @@ of 1049 cycles (1000.4 Hz) at 0.05 dB over full scale, read by the code
 density. This record is too long for CI, so it is a make target on the
 parameters of the run above, run once after it. It read DNL of −0.12 to
 +0.19 LSB, INL of −0.40 to +0.40 LSB and no missing code. The INL is the
-sawtooth of the gain and DAC errors, and the DNL is mostly the model's noise.
+sawtooth of the gain and DAC errors. The DNL is mostly the scatter of a
+histogram with 256 hits a code, about ±0.06 LSB rms.
 
 ![OTA layout](ota_layout.png)
 
