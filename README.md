@@ -268,10 +268,12 @@ Run the tests, which is also what CI runs after building the tables:
 builds the gm/ID and delay tables and the OTA layout (`make all`), runs the
 tests and signs off every configuration in `signoff/`.
 
-The datasheet's plots (residue transfer and error, loop gain, noise) are drawn
-into doc/plots/ by `make datasheet-plots` from the folder of a sign-off run
-(RUN_FOLDER, build/signoff/patvel by default), and every plot names the run
-given in RUN. It needs matplotlib, which `.ci/run` installs.
+The datasheet's plots (residue transfer and error, loop gain, noise, model
+spectrum) and its two tables are written by `make datasheet-plots` from the
+folder of a sign-off run (RUN_FOLDER, build/signoff/patvel by default), and
+every plot names the run given in RUN. `make linearity` adds the model's INL
+and DNL, and `make runtimes` writes doc/runtimes.rst from the same folder. They
+need matplotlib, which `.ci/run` installs.
 
 ## Model
 
