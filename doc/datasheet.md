@@ -124,8 +124,10 @@ The closed-loop gain sits 0.013 to 0.055 % above 4 and the DAC step 0.010 to
 0.055 % above Vref, so the model's transfer at tt is a sawtooth of about
 ±0.4 LSB at 12 bits, one tooth a code D (see the INL below). The slew rate is
 the steepest slope of the differential output, 10 ns and more into the phase.
-With slew_v_per_ns·tau_ns near 0.5 V, a full-scale step slews for its first
-half volt or so and then settles. The memory term is the share of the last residue that the stage keeps
+With slew_v_per_ns·tau_ns between 0.52 and 0.58 V, a full-scale step slews
+for its first few hundred millivolts and then settles.
+
+The memory term is the share of the last residue that the stage keeps
 through the phase-1 reset (the note "Model: residue memory of the last
 cycle").
 
@@ -147,8 +149,8 @@ residue is ±0.9 V.
 The error of each held input at each corner, against the 0.05 % and 0.1 % FS
 limits. The worst input is +0.9 V at tt, where the output swings furthest,
 317.5 mV at ss_cold, and −642.5 mV at ss_hot and ff_hot, the input that
-follows −0.9 V, where the
-stage's memory of the last residue adds to the error.
+follows −0.9 V, where the stage's memory of the last residue adds to the
+error.
 
 ![Differential loop gain](plots/loop_gain.png)
 
@@ -174,7 +176,7 @@ density. This record is too long for CI, so it is a make target on the
 parameters of the run above, run once after it. It read DNL of −0.12 to
 +0.19 LSB, INL of −0.40 to +0.40 LSB and no missing code. The INL is the
 sawtooth of the gain and DAC errors. The DNL is mostly the scatter of a
-histogram with 256 hits a code, about ±0.06 LSB rms.
+histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
 
 ![OTA layout](ota_layout.png)
 
