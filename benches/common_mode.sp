@@ -41,7 +41,7 @@ rck2b ck2b_s ck2_b 50
 rmid mid_s mid 50
 rmidb midb_s mid_b 50
 
-xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vcmi_h vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * offset trim at mid-code
 rtrim0 low trim0 50
@@ -57,7 +57,7 @@ rtrim8 high trim8 50
 * outputs start at vdd
 rinp_h in_s inp_h 50
 rinn_h in_s inn_h 50
-xmdac_h inp_h inn_h top_p_h top_n_h outp_h outn_h refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+xmdac_h inp_h inn_h top_p_h top_n_h outp_h outn_h refp refc refn ladder_top ladder_bottom vcmi_h ck1 ck1_b ck1a ck2 ck2_b
 + sel_off sel_off_b sel_off sel_off_b mid mid_b sel_off sel_off_b sel_off sel_off_b mid mid_b
 + sel_off sel_off_b sel_off sel_off_b mid mid_b vdd 0 mdac
 xload_p_h outp_h load_p_h high low vdd 0 tgate
@@ -70,7 +70,7 @@ xota_h top_n_h top_p_h outp_h outn_h ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc 
 * outputs start at vss
 rinp_l in_s inp_l 50
 rinn_l in_s inn_l 50
-xmdac_l inp_l inn_l top_p_l top_n_l outp_l outn_l refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+xmdac_l inp_l inn_l top_p_l top_n_l outp_l outn_l refp refc refn ladder_top ladder_bottom vcmi_l ck1 ck1_b ck1a ck2 ck2_b
 + sel_off sel_off_b sel_off sel_off_b mid mid_b sel_off sel_off_b sel_off sel_off_b mid mid_b
 + sel_off sel_off_b sel_off sel_off_b mid mid_b vdd 0 mdac
 xload_p_l outp_l load_p_l high low vdd 0 tgate

@@ -21,7 +21,7 @@ rlbot lbot_s ladder_bottom 10
 clbot ladder_bottom 0 1n
 vin in_s 0 0.9
 iref vdd ibias 10u
-xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * static phase-2 controls, D = 0
 vhigh high 0 {vdd}
@@ -54,7 +54,7 @@ rtrim8 high trim8 50
 * network held in phase 2
 rinp in_s inp 50
 rinn in_s inn 50
-xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom vcmi ck1 ck1_b ck1a ck2 ck2_b
 + sel_off sel_off_b sel_off sel_off_b sel_on sel_on_b sel_off sel_off_b sel_off sel_off_b sel_on sel_on_b
 + sel_off sel_off_b sel_off sel_off_b sel_on sel_on_b vdd 0 mdac
 xload_p outp load_p high low vdd 0 tgate
@@ -106,7 +106,7 @@ rmid_t mid_t_s mid_t 50
 rmidb_t midb_t_s mid_b_t 50
 rinp_t in_s inp_t 50
 rinn_t in_s inn_t 50
-xmdac_t inp_t inn_t top_p_t top_n_t outp_t outn_t refp refc refn ladder_top ladder_bottom ck1_t ck1_b_t ck1a_t ck2_t ck2_b_t
+xmdac_t inp_t inn_t top_p_t top_n_t outp_t outn_t refp refc refn ladder_top ladder_bottom vcmi_t ck1_t ck1_b_t ck1a_t ck2_t ck2_b_t
 + sel_off sel_off_b sel_off sel_off_b mid_t mid_b_t sel_off sel_off_b sel_off sel_off_b mid_t mid_b_t
 + sel_off sel_off_b sel_off sel_off_b mid_t mid_b_t vdd 0 mdac
 xload_p_t outp_t load_p_t high low vdd 0 tgate

@@ -148,9 +148,9 @@ cfree5 free5 0 20f
 cfree6 free6 0 20f
 xdaclogic t1 t2 t3 t4 t5 t6 ck2 up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b
 + up3 up3_b dn3 dn3_b mid3 mid3_b vdd 0 daclogic
-xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom vcmi ck1 ck1_b ck1a ck2 ck2_b
 + up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b up3 up3_b dn3 dn3_b mid3 mid3_b vdd 0 mdac
-xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 xota top_n top_p outp outn ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc vcp vbn1 vrep ladder_top ladder_bottom
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 

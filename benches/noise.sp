@@ -21,7 +21,7 @@ rlbot lbot_s ladder_bottom 10
 clbot ladder_bottom 0 1n
 vin in_s 0 dc 0.9 ac 1
 iref vdd ibias 10u
-xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * static phase-2 controls, D = 0
 vhigh high 0 {vdd}
@@ -54,7 +54,7 @@ rtrim8 high trim8 50
 * network held in phase 2
 rinp in_s inp 50
 rinn in_s inn 50
-xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom vcmi ck1 ck1_b ck1a ck2 ck2_b
 + sel_off sel_off_b sel_off sel_off_b sel_on sel_on_b sel_off sel_off_b sel_off sel_off_b sel_on sel_on_b
 + sel_off sel_off_b sel_off sel_off_b sel_on sel_on_b vdd 0 mdac
 xload_p outp load_p high low vdd 0 tgate

@@ -11,7 +11,7 @@ vvcmi vcmi_s 0 0.6
 rvcmi vcmi_s vcmi 10
 cvcmi vcmi 0 1n
 iref vdd ibias 10u
-xbias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
+xbias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
 
 * static phase-2 controls
 vhigh high 0 {vdd}

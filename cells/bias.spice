@@ -1,5 +1,5 @@
 * OTA bias generator, every branch mirrored from the 10 uA bench current
-.subckt bias ibias vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss
+.subckt bias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss
 
 * input diode, 10 uA
 * gm/ID 14.5 at L = 2; the same gate sets the 10 uA sinks of vbp, vbpc and vcp
@@ -21,20 +21,21 @@ xp_t vbt_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=1
 xp_tc vbt vbpc vbt_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * tail cascode gate
-* 19 kohm, 0.19 V at 10 uA: the vds of the tail and of its copies below
-xr_tc vdd tc_top vss sky130_fd_pr__res_high_po w=0.69 l=40
-* replica of one tail cascode finger at one sixth of the tail current
-xp_tcr vbpc vbpc tc_top vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* Wide-swing: a diode at KTC times the current density of a tail cascode finger puts the tail's
+* vds at (sqrt(KTC) - 1) times the cascode's overdrive, so it follows vdsat over corners and bias
+* current instead of a resistor's drop.
+xp_tcr vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * copy of the input diode
 xn_tc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS cascode gate
-* unit source
-xp_nc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* 45 kohm, 0.45 V: the degenerated first-stage loads get this much below the cascodes
-xr_nc vbnc vbnc_diode vss sky130_fd_pr__res_high_po w=0.69 l=95
-* replica of one NMOS cascode finger at one third of its current
-xn_nc vbnc_diode vbnc_diode vss vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24
+* 12.5 uA, so that two degeneration units in series drop what one drops under a 25 uA load
+xp_nc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.34 ps=19.34
+* wide-swing diode at KNC times a cascode finger's density, over a replica of the degeneration,
+* so the loads keep (sqrt(KNC) - 1) cascode overdrives of vds
+xn_nc vbnc vbnc vnc_deg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_nca vnc_deg vnc_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=52
+xr_ncb vnc_deg2 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * nominal gate of the first-stage loads
 * The source copies the cascoded tail, so the replica load carries exactly one third of a load's
@@ -52,17 +53,26 @@ xr_n1a n1_deg n1_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=52
 xr_n1b n1_deg2 n1_deg3 vss sky130_fd_pr__res_high_po w=2.85 l=52
 xr_n1c n1_deg3 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
-* second-stage gate replica and PMOS cascode gate
-* two units, 20 uA: 10 uA into the replica diode, 10 uA through the cascode replica
-xp_cp cp_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* 22 kohm, 0.22 V: the first-stage PMOS cascodes get this much vds over the replica level
-xr_cp cp_top vrep vss sky130_fd_pr__res_high_po w=0.69 l=46.5
-* replica of one second-stage finger at one eighth of its current; its level is the first-stage CM target
-xn_rep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica of one first-stage PMOS cascode finger, own well like the cascodes
-xp_cpr vcp vcp cp_top cp_top sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* copy of the input diode; vcp is only 0.25 to 0.5 V, above its 0.12 V vdsat
-xn_cp vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* second-stage gate replica, the first-stage CM target
+xp_cp vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* one eighth of a second-stage finger's current at its density
+xn_rep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* PMOS cascode gate, from a replica of the input pair's tail
+* The pair's vds is the difference of two source-gate voltages at the same current, the diode's at
+* KCP times the density of a cascode finger and the cascode's own, so it is (sqrt(KCP) - 1)
+* cascode overdrives at every corner and bias current, and the cascode keeps the rest of the room.
+* 10 uA from a tail unit and its cascode, 5 uA to the pair replica and 5 uA to the diode
+xp_rt rt_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xp_rtc tail_r vbpc rt_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* pair, cascode and second-stage replicas at a fifth of one side's 25 uA, wells as in the core
+xp_pr drain_r vcmi tail_r vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp_cr first_r vcp drain_r drain_r sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xn_sr first_r first_r vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the diode, in a well on its source like the cascodes
+xp_vcp vcp vcp tail_r tail_r sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* half the input diode
+xn_cp vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * decoupling
 * The CMFB capacitors are refreshed from vbp, vbn1 and vrep every phase 1.
@@ -78,4 +88,5 @@ cw_vbpc vbpc vss 5f
 cw_vcp vcp vss 5f
 cw_vbn1 vbn1 vss 5f
 cw_vrep vrep vss 5f
+cw_vcmi vcmi vss 5f
 .ends bias

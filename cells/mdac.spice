@@ -1,5 +1,5 @@
 * Gain-of-4 flip-around MDAC, bottom-plate sampled, four units per side
-.subckt mdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+.subckt mdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom vcmi ck1 ck1_b ck1a ck2 ck2_b
 + up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b up3 up3_b dn3 dn3_b mid3 mid3_b vdd vss
 
 * sampling capacitors

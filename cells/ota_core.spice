@@ -17,13 +17,13 @@ xp_tailc tail vbpc tail_mid vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=6 ad=43.5 a
 * Both sit in one well tied to tail_mid, which takes 35 mV of body effect off the pair at
 * ss_cold for the tail stack. A well on the tail itself gains twice that but leaves the pair
 * in triode at ff_hot.
-xp_inp dp inp tail tail_mid sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xp_inn dn inn tail tail_mid sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xp_inp dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xp_inn dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * PMOS cascodes, each in its own well
 * gm/ID 14 at L = 1 for output resistance; vds 0.22 V set by vcp against a vdsat of 0.10 V
-xp_cp o1p vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xp_cn o1n vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xp_cp o1p vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xp_cn o1n vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * NMOS cascodes
 * gm/ID 15, vdsat 0.11 V, so the first-stage node can sit as low as 0.5 V
@@ -44,8 +44,8 @@ xr_dn degn vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * second stages, about 80 uA each
 * gm/ID 17, gm 1.4 mS puts the output pole well above the 11 MHz loop crossover
-xn_2p outp o1p vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xn_2n outn o1n vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xn_2p outp o1p vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xn_2n outn o1n vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * eight units of the bias reference; L = 0.5 keeps the gate load on cmo small for CM recovery
 xp_2p outp cmo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xp_2n outn cmo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=120.6 ps=120.6

@@ -11,16 +11,16 @@ import gdstk
 CORE = {
     "xp_tail":  ("pfet_01v8",     360,   2,   6),
     "xp_tailc": ("pfet_01v8",     150,   1,   6),
-    "xp_inp":   ("pfet_01v8_lvt", 70,    0.7, 4),
-    "xp_inn":   ("pfet_01v8_lvt", 70,    0.7, 4),
-    "xp_cp":    ("pfet_01v8_lvt", 120,   1,   3),
-    "xp_cn":    ("pfet_01v8_lvt", 120,   1,   3),
+    "xp_inp":   ("pfet_01v8_lvt", 100,   1,   4),
+    "xp_inn":   ("pfet_01v8_lvt", 100,   1,   4),
+    "xp_cp":    ("pfet_01v8_lvt", 240,   2,   3),
+    "xp_cn":    ("pfet_01v8_lvt", 240,   2,   3),
     "xn_cp":    ("nfet_01v8",     10,    0.5, 3),
     "xn_cn":    ("nfet_01v8",     10,    0.5, 3),
     "xn_lp":    ("nfet_01v8",     36,    2,   3),
     "xn_ln":    ("nfet_01v8",     36,    2,   3),
-    "xn_2p":    ("nfet_01v8",     80,    1,   8),
-    "xn_2n":    ("nfet_01v8",     80,    1,   8),
+    "xn_2p":    ("nfet_01v8",     160,   1,   8),
+    "xn_2n":    ("nfet_01v8",     160,   1,   8),
     "xp_2p":    ("pfet_01v8",     60,    0.5, 8),
     "xp_2n":    ("pfet_01v8",     60,    0.5, 8),
     "xr_dp":    ("res_high_po",   2.85,  52,  1),
@@ -568,7 +568,7 @@ def ota_core():
         nodes, gates = shared(pattern, "tail", ("dp", "inp"), ("dn", "inn"))
         pair = Mos("p", True, CORE["xp_inp"][2], CORE["xp_inp"][1] / CORE["xp_inp"][3],
                    ["tail"] + nodes + ["tail"], ["tail"] + gates + ["tail"])
-        layout.add(Band("p", [pair], wells=["tail_mid"]))
+        layout.add(Band("p", [pair], wells=["vdd"]))
 
     # second-stage PMOS and the tail cascode, each in a vdd well
     nodes, gates = shared("ABBAABBA", "vdd", ("outp", "cmo"), ("outn", "cmo"))

@@ -256,7 +256,7 @@ xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd 0 
 xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b {outputs} vdd 0 subadc
 
 * the stage's sampling network shares inp and inn; DAC selects are off in phi1
-xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
+xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom vcmi ck1 ck1_b ck1a ck2 ck2_b
 + {selects} vdd 0 mdac
 {ties}
 
