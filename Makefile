@@ -1,5 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/patvel.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+# Targets that write into doc/ stop unless RUN names the run behind their figures,
+# so a local run can't quietly replace a plot or table that names a CI run.
+DOC_TARGETS := datasheet-plots runtimes linearity crossed crossed-residue layout-picture
+ifneq ($(filter $(DOC_TARGETS),$(MAKECMDGOALS)),)
+ifeq ($(strip $(RUN)),)
+$(error $(filter $(DOC_TARGETS),$(MAKECMDGOALS)) writes into doc/ and needs RUN, the run its figures come from, e.g. make $(firstword $(filter $(DOC_TARGETS),$(MAKECMDGOALS))) RUN="CI run of commit 1234567")
+endif
+endif
 
 .PHONY: all tables layout layout-picture test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity crossed crossed-residue clean
 
@@ -16,12 +26,13 @@ layout:
 # the picture in doc/, drawn by KLayout from the GDS above
 layout-picture: layout
 	klayout -zz -r layout/picture.py -rd gds="build/gds/ota_core.gds build/gds/ota_cmfb.gds" -rd out=doc/ota_layout.png
+	@echo "layout-picture: doc/ota_layout.png drawn for $(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # the whole stage at the typical corner, residue error printed last
-residue-tt:
+residue-tt: layout
 	signoff sim $(CONFIG) residue --corner tt --samples 0
 
 # encoder bench and reset test, then the encoder through the OpenROAD flow
@@ -31,11 +42,13 @@ encoder-bench:
 flow:
 	mkdir -p build/flow && cd build/flow && ../../flow/run.sh
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, one after the other as CI runs them
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # run times, plots and results table of one sign-off run (the last one by default)
-RUN ?= local run
 RUN_FOLDER ?= build/signoff/patvel
 runtimes:
 	mkdir -p build
@@ -65,27 +78,26 @@ linearity:
 
 # crossed corners, once and outside CI; each writes its table into doc/
 CROSSED := crossed/patvel_crossed.toml
-CROSSED_CORNERS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSED_CORNERS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_hot_rc_typical
 CROSSED_BENCHES := tgate clocks thresholds loop common_mode noise
-CROSSED_RUN ?= commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo " with local changes")
 JOBS ?= 2
 CROSSED_OUT ?= build/crossed
 
-crossed:
+crossed: layout
 	mkdir -p build
 	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(CROSSED_OUT) || echo "crossed: some rows missed or failed, see the table"
 	$(PYTHON) -m measure.crossed $(CROSSED_OUT) --config $(CROSSED) --corners $(CROSSED_CORNERS) \
-		--benches $(subst $() ,$(comma),$(CROSSED_BENCHES)) --run "$(CROSSED_RUN)" > build/crossed.rst
+		--benches $(subst $() ,$(comma),$(CROSSED_BENCHES)) --run "$(RUN)" > build/crossed.rst
 	mv build/crossed.rst doc/crossed_corners.rst
 
 # the whole stage at the crossings, about five minutes a corner
-crossed-residue:
+crossed-residue: layout
 	mkdir -p build
 	signoff sim $(CROSSED) residue --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(CROSSED_OUT)_residue || echo "crossed: some rows missed or failed, see the table"
 	$(PYTHON) -m measure.crossed $(CROSSED_OUT)_residue --config $(CROSSED) --corners $(CROSSED_CORNERS) \
-		--benches residue --run "$(CROSSED_RUN)" --title "Crossed corners, residue" > build/crossed_residue.rst
+		--benches residue --run "$(RUN)" --title "Crossed corners, residue" > build/crossed_residue.rst
 	mv build/crossed_residue.rst doc/crossed_corners_residue.rst
 
 comma := ,

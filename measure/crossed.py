@@ -26,9 +26,17 @@ def configuration(path, root):
             more_corners, more_rows = configuration(pathlib.Path(root) / included, root)
             corners |= more_corners
             rows |= more_rows
-    corners |= {corner["name"]: corner for corner in data.get("corner", [])}
+    for corner in data.get("corner", []):
+        if corner["name"] in corners:
+            raise TableError(f"{path} defines corner {corner['name']} again")
+        corners[corner["name"]] = corner
     rows |= {row["name"]: row for row in data.get("spec", [])}
     return corners, rows
+
+
+def corner_names(path, root="."):
+    """Names of every corner of a configuration, the included files' first."""
+    return list(configuration(path, root)[0])
 
 
 def judged(rows):
@@ -155,7 +163,7 @@ def main(argv=None):
     parser.add_argument("--config", required=True)
     parser.add_argument("--corners", required=True, help="crossed corners, with commas")
     parser.add_argument("--benches", required=True, help="benches that were run, with commas")
-    parser.add_argument("--run", default="local run", help="which run made the figures")
+    parser.add_argument("--run", required=True, help="which run made the figures")
     parser.add_argument("--root", default=".")
     parser.add_argument("--title", default="Crossed corners")
     options = parser.parse_args(argv)

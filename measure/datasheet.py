@@ -10,8 +10,8 @@ import textwrap
 import numpy as np
 
 from . import plots, rawfile, record, residue, spectrum
+from .crossed import TableError, corner_names
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 VREF = 0.9
 FULL_SCALE = residue.FULL_SCALE
 RESIDUE_LIMITS_PCT = (0.05, 0.1)
@@ -319,9 +319,18 @@ def main(argv=None):
     parser.add_argument("tree", help="folder of the run, e.g. build/signoff/patvel, holding spec/BENCH/RUN")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     parser.add_argument("--run", required=True, help="which run made the folders, printed on every plot")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="corners to draw, with commas")
+    parser.add_argument("--config", default="signoff/patvel.toml", help="configuration whose corners are drawn")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--corners", help="corners to draw, with commas, in place of the configuration's")
     arguments = parser.parse_args(argv)
-    corners = [name for name in arguments.corners.split(",") if name]
+    if arguments.corners is None:
+        try:
+            corners = corner_names(arguments.config, arguments.root)
+        except TableError as problem:
+            print(f"datasheet: {problem}", file=sys.stderr)
+            return 1
+    else:
+        corners = [name for name in arguments.corners.split(",") if name]
     if not arguments.run.strip() or not corners:
         print("datasheet: --run must name the run and --corners at least one corner", file=sys.stderr)
         return 1

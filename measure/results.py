@@ -8,7 +8,6 @@ import sys
 
 from .crossed import TableError, configuration, limit, records
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- results table: written by python3 -m measure.results, do not edit by hand -->"
 END = "<!-- end of results table -->"
 MODEL_BEGIN = "<!-- model parameters: written by python3 -m measure.results, do not edit by hand -->"
@@ -74,15 +73,15 @@ def verdict(row, values):
     return status + (" (stretch)" if row.get("stretch") else "")
 
 
-def render(rows, corners, samples, spec_folder):
-    header = ["Row", "Limit", *CORNERS, "Mismatch samples", "Status", "Source"]
+def render(rows, corners, samples, spec_folder, corner_names):
+    header = ["Row", "Limit", *corner_names, "Mismatch samples", "Status", "Source"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for name, row in rows.items():
         at_corners = corners.get(name, {})
         in_samples = samples.get(name, [])
         if not at_corners and not in_samples:
             raise TableError(f"row {name} has no figure in the run")
-        cells = [f"{at_corners[corner]:.4g}" if corner in at_corners else "" for corner in CORNERS]
+        cells = [f"{at_corners[corner]:.4g}" if corner in at_corners else "" for corner in corner_names]
         spread = ""
         if in_samples:
             spread = f"{min(in_samples):.4g} to {max(in_samples):.4g} ({len(in_samples)})"
@@ -116,15 +115,15 @@ def read_parameters(path):
     return values
 
 
-def render_parameters(spec_folder):
+def render_parameters(spec_folder, corner_names):
     found = {corner: read_parameters(pathlib.Path(spec_folder, "model", corner, "model_parameters.txt"))
-             for corner in CORNERS}
-    lines = ["| Parameter | Unit | " + " | ".join(CORNERS) + " |", "|" + "---|" * (len(CORNERS) + 2)]
+             for corner in corner_names}
+    lines = ["| Parameter | Unit | " + " | ".join(corner_names) + " |", "|" + "---|" * (len(corner_names) + 2)]
     for name, unit, scale, digits in PARAMETERS:
         lines.append(f"| {name} | {unit} | " + " | ".join(f"{scale * found[corner][name]:.{digits}g}"
-                                                         for corner in CORNERS) + " |")
+                                                         for corner in corner_names) + " |")
     lines.append("| thresholds | mV | " + " | ".join(
-        " ".join(f"{value:.1f}" for value in found[corner]["thresholds_mv"]) for corner in CORNERS) + " |")
+        " ".join(f"{value:.1f}" for value in found[corner]["thresholds_mv"]) for corner in corner_names) + " |")
     return "\n".join(lines)
 
 
@@ -147,11 +146,11 @@ def main(argv=None):
     parser.add_argument("--root", default=".")
     options = parser.parse_args(argv)
     try:
-        _, rows = configuration(options.config, options.root)
+        corner_list, rows = configuration(options.config, options.root)
         spec = pathlib.Path(options.run_folder, "spec")
         corners, samples = read_values(spec / "values.csv")
-        replace(options.document, render(rows, corners, samples, spec), options.run)
-        replace(options.document, render_parameters(spec), options.run, MODEL_BEGIN, MODEL_END)
+        replace(options.document, render(rows, corners, samples, spec, list(corner_list)), options.run)
+        replace(options.document, render_parameters(spec, list(corner_list)), options.run, MODEL_BEGIN, MODEL_END)
     except TableError as problem:
         print(f"results: {problem}", file=sys.stderr)
         return 1

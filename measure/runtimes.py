@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+from .crossed import TableError, corner_names
+
 
 class TimingError(ValueError):
     pass
@@ -42,9 +44,6 @@ def table(spec_folder):
     return result
 
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-
-
 def at_corner(entries, corner):
     """Seconds of the runs at one corner; runs at other conditions (tt_temp_85) name them."""
     found = []
@@ -56,15 +55,15 @@ def at_corner(entries, corner):
     return ", ".join(found)
 
 
-def render(runs, title, run="unnamed run"):
+def render(runs, title, run, corners):
     """One row a bench: seconds at each corner, then the range over its mismatch samples."""
-    header = ["Bench", *CORNERS, "Mismatch samples"]
+    header = ["Bench", *corners, "Mismatch samples"]
     rows = []
     total = 0.0
     for bench, entries in runs.items():
         total += sum(entries.values())
         samples = [seconds for name, seconds in entries.items() if "_sample_" in name]
-        cells = [at_corner(entries, corner) for corner in CORNERS]
+        cells = [at_corner(entries, corner) for corner in corners]
         spread = f"{len(samples)} runs, {min(samples):.0f} to {max(samples):.0f}" if samples else ""
         rows.append([bench, *cells, spread])
     lines = [title, "=" * len(title), "",
@@ -85,11 +84,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec_folder", help="the spec folder of a signoff run, e.g. build/signoff/patvel/spec")
     parser.add_argument("--title", default="Run times")
-    parser.add_argument("--run", default="unnamed run", help="which run made the folders")
+    parser.add_argument("--run", required=True, help="which run made the folders")
+    parser.add_argument("--config", default="signoff/patvel.toml", help="configuration whose corners are columns")
+    parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
     try:
-        text = render(table(arguments.spec_folder), arguments.title, arguments.run)
-    except (TimingError, OSError) as error:
+        corners = corner_names(arguments.config, arguments.root)
+        text = render(table(arguments.spec_folder), arguments.title, arguments.run, corners)
+    except (TimingError, TableError, OSError) as error:
         print(f"runtimes: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(text)

@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 from measure import crossed
@@ -113,8 +115,28 @@ def test_garbled_empty_and_unknown_inputs_fail(project):
 
 def test_main_fails_without_run_folder(project, capsys):
     assert crossed.main([str(project / "none"), "--config", str(project / "crossed.toml"),
-                         "--root", str(project), "--corners", "sf_cold", "--benches", "clocks"]) == 1
+                         "--root", str(project), "--corners", "sf_cold", "--benches", "clocks",
+                         "--run", "test run"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_main_needs_the_run(project):
+    with pytest.raises(SystemExit):
+        crossed.main([str(project / "run"), "--config", str(project / "crossed.toml"),
+                      "--root", str(project), "--corners", "sf_cold", "--benches", "clocks"])
+
+
+def test_corner_defined_twice_fails(project):
+    (project / "crossed.toml").write_text(CROSSED + '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.71\ntemp = 85\n')
+    with pytest.raises(crossed.TableError, match="corner tt again"):
+        crossed.configuration(project / "crossed.toml", project)
+
+
+def test_project_corners_are_defined_once():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    names = crossed.corner_names(root / "crossed" / "patvel_crossed.toml", root)
+    assert names[:5] == ["tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot"]
+    assert "fs_hot_rc_typical" in names
 
 
 def test_extracted_cells_are_named(project):

@@ -6,8 +6,11 @@ import numpy as np
 import pytest
 
 from measure import datasheet
+from measure.crossed import corner_names
 
 CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = corner_names(ROOT / "signoff" / "patvel.toml", ROOT)
 
 
 def make_tree(root, corners=("tt",), cells="datasheet_cells_extracted.spice"):
@@ -115,7 +118,7 @@ def test_every_corner_must_be_there(tmp_path, two_cycles):
     assert set(datasheet.read_noise(tree, ["tt", "ss_hot"])["series"]) == {"tt", "ss_hot"}
     for reader in (datasheet.read_residue_error, datasheet.read_loop, datasheet.read_noise):
         with pytest.raises(datasheet.DatasheetError):
-            reader(tree, list(datasheet.CORNERS))
+            reader(tree, CORNERS)
 
 
 def test_source_of_the_runs(tmp_path):
@@ -145,9 +148,10 @@ def test_plots_are_drawn(tmp_path, two_cycles):
         import matplotlib  # noqa: F401
     except ImportError:
         pytest.skip("matplotlib is not installed, so only the reading is tested")
-    tree = make_tree(tmp_path / "tree", corners=datasheet.CORNERS)
+    tree = make_tree(tmp_path / "tree", corners=CORNERS)
     out = tmp_path / "plots"
-    assert datasheet.main([str(tree), "--out", str(out), "--run", "test run"]) == 0
+    assert datasheet.main([str(tree), "--out", str(out), "--run", "test run",
+                           "--config", str(ROOT / "signoff" / "patvel.toml"), "--root", str(ROOT)]) == 0
     for name, _, _ in datasheet.PLOTS:
         data = (out / name).read_bytes()
         assert data[:8] == b"\x89PNG\r\n\x1a\n"

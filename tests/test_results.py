@@ -4,9 +4,11 @@ import shutil
 import pytest
 
 from measure import results
-from measure.crossed import TableError
+from measure.crossed import TableError, corner_names
 
 CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = corner_names(ROOT / "signoff" / "patvel.toml", ROOT)
 ROWS = {
     "residue": {"figure": "residue.error_pct", "max": 0.1, "unit": "%FS"},
     "noise": {"figure": "noise.input_uv", "max": 110, "unit": "uV", "at": {"temp": 85}},
@@ -43,7 +45,7 @@ def test_garbled_or_missing_values_fail(tmp_path):
 
 def test_table_judges_max_and_min_rows_at_every_corner(tmp_path):
     corners, samples = results.read_values(CASES / "results_values.csv")
-    table = results.render(ROWS, corners, samples, spec_tree(tmp_path))
+    table = results.render(ROWS, corners, samples, spec_tree(tmp_path), CORNERS)
     lines = {line.split(" | ")[0].strip("| "): line for line in table.splitlines()[2:]}
     assert "| missed |" in lines["residue"]
     assert "| 0.12 |" in lines["residue"]
@@ -58,7 +60,7 @@ def test_row_without_a_figure_fails(tmp_path):
     corners, samples = results.read_values(CASES / "results_values.csv")
     rows = dict(ROWS, supply_current={"figure": "supply.current_ma", "max": 0.8})
     with pytest.raises(TableError, match="supply_current"):
-        results.render(rows, corners, samples, spec_tree(tmp_path))
+        results.render(rows, corners, samples, spec_tree(tmp_path), CORNERS)
 
 
 def test_replace_needs_one_marked_table(tmp_path):
@@ -85,22 +87,23 @@ def parameter_file(path, **changes):
 
 
 def test_model_parameters_by_corner(tmp_path):
-    for index, corner in enumerate(results.CORNERS):
+    for index, corner in enumerate(CORNERS):
         parameter_file(tmp_path / "model" / corner / "model_parameters.txt", tau_ns=29.0 + index)
-    table = results.render_parameters(tmp_path)
+    table = results.render_parameters(tmp_path, CORNERS)
+    assert table.startswith("| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |")
     tau = next(line for line in table.splitlines() if line.startswith("| tau_ns"))
-    assert tau == "| tau_ns | ns | 29 | 30 | 31 | 32 |"
+    assert tau == "| tau_ns | ns | 29 | 30 | 31 | 32 | 33 |"
     offset = next(line for line in table.splitlines() if line.startswith("| offset"))
     assert "| -0.039 |" in offset
     assert "-560.3 -334.4 -110.3 110.3 334.4 560.3" in table
 
 
 def test_model_parameters_missing_or_garbled_fail(tmp_path):
-    for corner in results.CORNERS:
+    for corner in CORNERS:
         parameter_file(tmp_path / "model" / corner / "model_parameters.txt")
     parameter_file(tmp_path / "model" / "ss_hot" / "model_parameters.txt", memory=None)
     with pytest.raises(TableError, match="memory"):
-        results.render_parameters(tmp_path)
+        results.render_parameters(tmp_path, CORNERS)
     (tmp_path / "model" / "ss_hot" / "model_parameters.txt").write_text("gain four\n")
     with pytest.raises(TableError, match="line 1"):
-        results.render_parameters(tmp_path)
+        results.render_parameters(tmp_path, CORNERS)
