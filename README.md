@@ -19,6 +19,69 @@ peak-to-peak differential at the stage output, so 0.05 % FS is 0.9 mV.
   phi1, phi1a, phi2, phi2a ──► clocks (kit standard cells) ──► every switch and strobe
 ```
 
+## Set-up
+
+The project needs the SKY130 kit and these tools on the PATH. The versions are
+the ones on the design machines.
+
+| Tool | Version | Used for |
+|---|---|---|
+| SKY130 kit (sky130A) under $PDK_ROOT | | device models, standard cells, KLayout layer colours |
+| ngspice with its shared library, libngspice | 45 | every bench; the threshold search loads libngspice |
+| signoff | | the sign-off of every row, installed under /opt/signoff |
+| Magic, netgen | 8.3, 1.5 | DRC, extraction and LVS of the drawn OTA |
+| KLayout | 0.30 | DRC and the layout picture |
+| Icarus Verilog (iverilog, vvp) | 13.0 | the stage model and the encoder benches |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME | 0.69, 26Q2 | the encoder's flow |
+| Python | 3.11 or later | tables, layout, measurements and plots |
+
+PDK_ROOT must hold sky130A, and FLOW_HOME must be the flow folder of
+OpenROAD-flow-scripts, the one with its Makefile. libngspice must be built
+with `--with-ngshared` and lie where the loader finds it (or on
+LD_LIBRARY_PATH). The Python packages come from PyPI:
+
+    python3 -m pip install pytest numpy gdstk matplotlib
+
+From the top of a clone, we then build, test and sign off with three commands:
+
+    export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow
+    make all
+    make test
+    make signoff
+
+| Command | Does | Time |
+|---|---|---|
+| `make all` | gm/ID and delay tables in build/tables, GDS of ota_core and ota_cmfb in build/gds | 120 s on three cores |
+| `make test` | the pytest tests of the measurement code | 10 s |
+| `make signoff` | `signoff run` of signoff/ota.toml, then of signoff/patvel.toml | about an hour on eight cores |
+| `make residue-tt` | the residue bench alone at tt, without mismatch | about 9 minutes |
+
+The first two were timed in a fresh clone on a shared eight-core machine. The
+sign-off time comes from the last CI run (3449 s for the whole CI job, with
+four corners), and the residue time from doc/runtimes.rst. The fifth corner,
+fs_hot, adds about 37 minutes to the 374 minutes of single-core simulation in
+doc/runtimes.rst, so an hour remains a fair guess. Every target that runs a
+stage bench (`residue-tt`, `signoff`, `crossed`, `crossed-residue`) first
+builds the layout, because the benches simulate the extracted OTA cells.
+
+A sign-off prints each check as it ends, and the spec check, which holds every
+bench, takes most of the hour. We send the output to a file and follow the
+bench runs themselves:
+
+    make signoff > build/signoff.log 2>&1 &
+    tail -f build/signoff.log
+    ls -t build/signoff/patvel/spec/*/*/*.log | head
+    tail -f build/signoff/patvel/spec/residue/tt/trim.log
+
+Each run has a folder build/signoff/patvel/spec/BENCH/RUN, where RUN is the
+corner (tt), a mismatch sample (tt_sample_3) or another condition
+(ff_hot_temp_85). It holds the deck (run.sp), the command line (run.log.cmd),
+the netlist of every cell with its view (cells.spice) and ngspice's output
+(run.log), written line by line as the run goes. A command bench (thresholds,
+model, encoder, flow) writes command.log in place of run.log, and the residue
+benches add trim.log, one line a step of the trim search. `make residue-tt`
+runs in build/signoff/patvel.sim.residue/spec/residue/tt.
+
 ## Ports
 
 | Port | Direction | Level | Use |
@@ -47,18 +110,37 @@ of the ladder span, so ladder_top and ladder_bottom also feed the trim DAC.
 
 ## Results
 
-Figures from `signoff run` inside `.ci/run` in a fresh clone of commit d1f7f82
-(CI run of 2026-12-20, 3449 s on 8 cores). The OTA's core and CMFB networks
-are simulated from their extracted layout (capacitance only), every other block
-from its schematic. Both `signoff/ota.toml` and `signoff/patvel.toml` ended
-`SIGNOFF PASS`, and the pending list is empty. Corners: tt (1.8 V, 27 C),
-ss_cold (1.71 V, −20 C), ss_hot (1.71 V, 85 C), ff_hot (1.89 V, 85 C), with
-resistors and capacitors at their high (ss) or low (ff) corner. The mismatch
-rows are ten fixed-seed samples, each trimmed in its own run at 27 C and
-1.8 V. The noise is an estimate from `.noise` in the amplification phase plus
-the sampling kT/C, because ngspice has no periodic noise analysis. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every corner
-with its plots.
+CI signs off both configurations, signoff/patvel.toml (the stage) and
+signoff/ota.toml (the drawn OTA alone). The figures below come from
+`signoff run` inside `.ci/run` in a fresh clone of commit d1f7f82 (CI run of
+2026-12-20, 3449 s on 8 cores), where both ended `SIGNOFF PASS` and the
+pending list was empty. The OTA's core and CMFB networks are simulated from
+their extracted layout (capacitance only), every other block from its
+schematic.
+
+The locked corners are in the table below. fs_hot joined them after that run,
+so the figures cover the first four.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow NMOS and PMOS | 1.71 V | −20 C | high |
+| ss_hot | slow NMOS and PMOS | 1.71 V | 85 C | high |
+| ff_hot | fast NMOS and PMOS | 1.89 V | 85 C | low |
+| fs_hot | slow NMOS, fast PMOS | 1.71 V | 85 C | high |
+
+The mismatch rows are ten fixed-seed samples, each trimmed in its own run at
+27 C and 1.8 V. The noise is an estimate from `.noise` in the amplification
+phase plus the sampling kT/C, because ngspice has no periodic noise analysis.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every
+corner with its plots.
+
+signoff's own table of signoff/patvel.toml says "met on the schematic" for
+every row. It says so whenever any cell of a bench is simulated from its
+schematic, and in every stage bench most cells are. The OTA's cells, ota_core
+and ota_cmfb, are still simulated from their extraction, as the cells.spice of
+each run folder states ("ota_core, extracted by Magic"). The Status column
+below gives the view of each row from those files.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -104,16 +186,19 @@ encoder_bench with 239 codes, and `mim_top_via` (the via3 of every MIM top
 plate left out) fails LVS of the drawn OTA. The ladder, the vcmi divider and
 the trim DAC draw 53.7 uA from the ladder pins, beside the supply current.
 Run times of every bench are in doc/runtimes.rst. CI took 57 minutes against
-its 30-minute aim: the four model runs take about 19 minutes each, since each
-holds a trim search, a step run, a threshold search and a whole residue run.
+its 30-minute aim, because each model run (one a corner) takes about 19
+minutes. It holds a trim search, a step run, a threshold search and a whole
+residue run.
 
 The crossed corners (slow and cold at 1.89 V, fast and hot at 1.71 V, passives
 against transistors, sf and fs at both temperature ends) were run once outside
 CI with `make crossed` and `make crossed-residue`, on the same circuits (commit
-6473128). Every binding row held at all eight crossings. The residue at fs_hot
-read 0.073 %FS, over the 0.05 %FS stretch row (see doc/crossed_corners.rst,
-doc/crossed_corners_residue.rst and the note "Residue: stretch row missed at
-the crossed corner fs_hot").
+6473128). Every binding row held at all eight crossings. The residue at fs and
+85 C with typical passives read 0.073 %FS, over the 0.05 %FS stretch row (see
+doc/crossed_corners.rst, doc/crossed_corners_residue.rst and the note
+"Residue: stretch row missed at the crossed corner fs_hot"). That crossing was
+named fs_hot in the run and is now fs_hot_rc_typical, because the locked
+fs_hot has its passives high.
 
 ## OTA layout
 
@@ -159,25 +244,10 @@ with the margin between 82.4 deg (ff_hot) and 84.4 deg (ss_cold). The planted fa
 `mim_top_via` (the via3 of every MIM top plate left out) is caught by LVS.
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
-simulates their extraction with the other blocks as schematic. One-corner runs
-at tt on the drawn cells before the trim and the sub-ADC's input hold were added
-(`signoff sim ... --corner tt`, residue with `--samples 0`) gave:
-
-| Bench | Figure | Extracted | Schematic |
-|---|---|---|---|
-| residue | error_pct | 0.0161 | 0.0141 |
-| loop | pm_diff_deg | 85.6 | 86.2 |
-| loop | pm_cmfb_deg | 92.05 | 92.04 |
-| common_mode | error_mv | 4.0 | 3.9 |
-| noise (85 C) | input_uv | 90.8 | 92.1 |
-| supply | current_ma | 0.313 | not run |
-
-The loop bench also gave 87.4 and 84.3 deg (differential) and 91.7 and
-92.1 deg (common mode) on the extracted cells at ss_cold and ff_hot. The
-planted fault `cmfb_reference_swap` is now a slip in the layout script (the
-output CMFB refresh switches drawn to vrep) with `build = "make layout"`. In
-the fault run of `signoff run signoff/patvel.toml --only faults` it gave an
-output common mode error of 207 to 289 mV at the four corners.
+simulates their extraction with the other blocks as schematic. The planted
+fault `cmfb_reference_swap` is a slip in the layout script (the output CMFB
+refresh switches drawn to vrep) with `build = "make layout"`, so its run
+simulates the faulty drawing.
 
 ## Encoder
 
@@ -246,34 +316,32 @@ registers t as phi2 rises and keeps the alignment with the back end. It gave
 239 failures, all in the late-comparator cases, where every toggled decision
 was taken from the previous sample and the code was 512 off.
 
-## Use
+## Sign-off and documents
 
-The tools are ngspice 45, Python 3 with numpy, pytest, gdstk and matplotlib, Magic,
-netgen and KLayout for the layout, and `signoff`, the
-project's sign-off command (installed on the design machines under
-/opt/signoff). The project needs `signoff`: every row of the specification is
-judged by it, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF
-OPEN` means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints.
+Every row of the specification is judged by `signoff`, and only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list (`signoff/pending`), which CI prints.
+`bash .ci/run` does the whole CI job: it installs the Python packages, runs
+`make all` and `make test`, and signs off every configuration in `signoff/`,
+as `make signoff` does.
 
-Run the whole stage at the typical corner and print its residue error:
+The targets below write into doc/ and stop unless RUN names the run that
+their figures come from, so that a local run never replaces a plot or table
+captioned with a CI run by mistake. The datasheet's plots (residue transfer
+and error, loop gain, noise, model spectrum) and its two tables are drawn
+from the folder of a sign-off run (RUN_FOLDER, build/signoff/patvel by
+default), with one column or curve a corner of signoff/patvel.toml.
 
-    make residue-tt
+    make datasheet-plots RUN="CI run of commit 1234567"
+    make runtimes RUN="CI run of commit 1234567"
+    make linearity RUN="CI run of commit 1234567"
+    make layout-picture RUN="commit 1234567"
+    make crossed RUN="commit 1234567"
+    make crossed-residue RUN="commit 1234567"
 
-Run the tests, which is also what CI runs after building the tables:
-
-    make test && signoff run signoff/patvel.toml
-
-`bash .ci/run` does the whole CI job: it installs pytest, numpy, gdstk and matplotlib,
-builds the gm/ID and delay tables and the OTA layout (`make all`), runs the
-tests and signs off every configuration in `signoff/`.
-
-The datasheet's plots (residue transfer and error, loop gain, noise, model
-spectrum) and its two tables are written by `make datasheet-plots` from the
-folder of a sign-off run (RUN_FOLDER, build/signoff/patvel by default), and
-every plot names the run given in RUN. `make linearity` adds the model's INL
-and DNL, and `make runtimes` writes doc/runtimes.rst from the same folder. They
-need matplotlib, which `.ci/run` installs.
+`make linearity` takes the model's parameters from the tt run in RUN_FOLDER
+(MODEL_PARAMETERS), and the crossed targets simulate the crossed corners
+themselves, two runs at a time (JOBS).
 
 ## Model
 
