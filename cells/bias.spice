@@ -14,16 +14,17 @@ xp_ref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=
 * tail reference, 10 uA, cascoded like the tail
 * L = 2 like the tail fingers, so the tail tracks this diode at every corner; w = 72 against
 * the fingers' 60 sets the 50 uA tail. Low-voltage cascode: the gate is taken from the
-* cascode's drain, so the L = 2 device sees the tail's 0.19 V of vds.
+* cascode's drain, so the L = 2 device sees the tail's vds.
 xn_t vbt ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xp_t vbt_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * same density as a tail cascode finger (25 um at 8.3 uA)
 xp_tc vbt vbpc vbt_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * tail cascode gate
-* Wide-swing: a diode at KTC times the current density of a tail cascode finger puts the tail's
-* vds at (sqrt(KTC) - 1) times the cascode's overdrive, so it follows vdsat over corners and bias
-* current instead of a resistor's drop.
+* Wide-swing: a diode at 11 times the current density of a tail cascode finger sets the tail's
+* vds as a multiple of the cascode's overdrive, so it follows vdsat over corners and bias current
+* instead of a resistor's drop. 157 mV against 86 mV of vdsat at ss_cold, with 76 mV over
+* vdsat left to the cascode under the pair's raised tail.
 xp_tcr vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * copy of the input diode
 xn_tc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -31,8 +32,8 @@ xn_tc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 * NMOS cascode gate
 * 12.5 uA, so that two degeneration units in series drop what one drops under a 25 uA load
 xp_nc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.34 ps=19.34
-* wide-swing diode at KNC times a cascode finger's density, over a replica of the degeneration,
-* so the loads keep (sqrt(KNC) - 1) cascode overdrives of vds
+* wide-swing diode at 10 times a cascode finger's density, over a replica of the degeneration,
+* so the loads keep a multiple of the cascode's overdrive as vds (0.16 to 0.21 V)
 xn_nc vbnc vbnc vnc_deg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xr_nca vnc_deg vnc_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=52
 xr_ncb vnc_deg2 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
@@ -55,13 +56,14 @@ xr_n1c n1_deg3 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * second-stage gate replica, the first-stage CM target
 xp_cp vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* one eighth of a second-stage finger's current at its density
+* one eighth of a second-stage side's current at its density
 xn_rep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS cascode gate, from a replica of the input pair's tail
 * The pair's vds is the difference of two source-gate voltages at the same current, the diode's at
-* KCP times the density of a cascode finger and the cascode's own, so it is (sqrt(KCP) - 1)
-* cascode overdrives at every corner and bias current, and the cascode keeps the rest of the room.
+* 8 times the density of a cascode finger and the cascode's own, so it is a multiple of the
+* cascode's overdrive at every corner and bias current, and the cascode keeps the rest of the room.
+* 8 puts both about 70 mV over vdsat at fs_hot, where the room is least.
 * 10 uA from a tail unit and its cascode, 5 uA to the pair replica and 5 uA to the diode
 xp_rt rt_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xp_rtc tail_r vbpc rt_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58

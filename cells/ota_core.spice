@@ -13,15 +13,18 @@ xp_tail tail_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=6 ad=104.4 as=
 xp_tailc tail vbpc tail_mid vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=6 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * input pair
-* lvt for headroom at 0.6 V input CM; gm/ID 14.5, 49 um2 each, about 0.13 pF of gate for beta 0.22
-* Both sit in one well tied to tail_mid, which takes 35 mV of body effect off the pair at
-* ss_cold for the tail stack. A well on the tail itself gains twice that but leaves the pair
-* in triode at ff_hot.
+* lvt for headroom at 0.6 V input CM; gm/ID 14.5, 100 um2 each, about 0.26 pF of gate
+* L = 1 rather than 0.7: at fs_hot the pair and its cascode share about 0.42 V, and the
+* shorter pair's output resistance cost 4 dB of gain there.
+* The well is on vdd. Its body effect lifts the tail by about 40 mV, which the pair and its
+* cascode need at fs_hot; the tail stack gets it back from the wide-swing bias.
 xp_inp dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xp_inn dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * PMOS cascodes, each in its own well
-* gm/ID 14 at L = 1 for output resistance; vds 0.22 V set by vcp against a vdsat of 0.10 V
+* L = 2 for output resistance at the 0.2 V of vds left at fs_hot, where an L = 1 cascode
+* gave a gm/gds of 11; twice as wide to keep vdsat near 0.13 V. The bias sets the pair's vds
+* and this device takes the rest of the room.
 xp_cp o1p vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xp_cn o1n vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
@@ -44,6 +47,8 @@ xr_dn degn vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * second stages, about 80 uA each
 * gm/ID 17, gm 1.4 mS puts the output pole well above the 11 MHz loop crossover
+* W = 160 lowers the first-stage node by about 40 mV at the same current, room that the PMOS
+* half of the first stage needs at fs_hot and the NMOS half can spare
 xn_2p outp o1p vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xn_2n outn o1n vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * eight units of the bias reference; L = 0.5 keeps the gate load on cmo small for CM recovery

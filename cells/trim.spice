@@ -11,7 +11,7 @@ xp_tailc aux_tail vbpc aux_mid vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.625 a
 
 * auxiliary pair
 * the input pair's device, L and current density at 1/12 of its width, so gm is 1/12 of the
-* pair's at every corner; well on the tail copy's midpoint as the pair's is. Its noise power is
+* pair's at every corner; well on vdd as the pair's is. Its noise power is
 * 1/12 of the pair's too: 9 uV of the 97 uV input noise at ff_hot.
 xp_auxp dp trim_p aux_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.33 l=1 ad=2.42 as=2.42 pd=17.24 ps=17.24
 xp_auxn dn trim_n aux_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.33 l=1 ad=2.42 as=2.42 pd=17.24 ps=17.24
