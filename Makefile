@@ -79,7 +79,7 @@ linearity:
 # crossed corners, once and outside CI; each writes its table into doc/
 CROSSED := crossed/patvel_crossed.toml
 CROSSED_CORNERS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_hot_rc_typical
-CROSSED_BENCHES := tgate clocks thresholds loop common_mode noise
+CROSSED_BENCHES := tgate clocks thresholds loop gain_swing common_mode noise
 JOBS ?= 2
 CROSSED_OUT ?= build/crossed
 

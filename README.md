@@ -28,7 +28,7 @@ the ones on the design machines.
 |---|---|---|
 | SKY130 kit (sky130A) under $PDK_ROOT | | device models, standard cells, KLayout layer colours |
 | ngspice with its shared library, libngspice | 45 | every bench; the threshold search loads libngspice |
-| signoff | | the sign-off of every row, installed under /opt/signoff |
+| signoff | | the sign-off of every row |
 | Magic, netgen | 8.3, 1.5 | DRC, extraction and LVS of the drawn OTA |
 | KLayout | 0.30 | DRC and the layout picture |
 | Icarus Verilog (iverilog, vvp) | 13.0 | the stage model and the encoder benches |
@@ -44,7 +44,7 @@ LD_LIBRARY_PATH). The Python packages come from PyPI:
 
 From the top of a clone, we then build, test and sign off with three commands:
 
-    export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow
+    export PDK_ROOT=<folder with sky130A> FLOW_HOME=<OpenROAD-flow-scripts>/flow
     make all
     make test
     make signoff
