@@ -1,4 +1,4 @@
-* Clock buffers and DAC select logic: complement skew, non-overlap, sampling advance, edges and select codes
+* Clock buffers and DAC select logic: complement skew, non-overlap, sampling advance, hold lead, edges and select codes
 .options method=gear
 
 * supply
@@ -31,7 +31,7 @@ rt5 t5_source t5 50
 rt6 t6_source t6 50
 
 * blocks under test
-xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
+xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck1a_hold_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
 xdaclogic t1 t2 t3 t4 t5 t6 ck2 up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b
 + up3 up3_b dn3 dn3_b mid3 mid3_b vdd 0 daclogic
 
@@ -59,11 +59,11 @@ xcm1f mid mid ck1 ck1_b vdd 0 tgate wn=0.42 wp=0.84
 xcm1g mid mid ck1 ck1_b vdd 0 tgate wn=0.42 wp=0.84
 xcm1h mid mid ck1 ck1_b vdd 0 tgate wn=0.42 wp=0.84
 
-* ck1a: top-plate switches and the sub-ADC's input hold, whose pfets are on ck1a_b
+* ck1a: top-plate switches and the sub-ADC's input hold, whose pfets are on ck1a_hold_b
 xtop_p mid ck1a mid 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_n mid ck1a mid 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhold_p mid mid ck1a ck1a_b vdd 0 tgate wn=8 wp=16
-xhold_n mid mid ck1a ck1a_b vdd 0 tgate wn=8 wp=16
+xhold_p mid mid ck1a ck1a_hold_b vdd 0 tgate wn=8 wp=16
+xhold_n mid mid ck1a ck1a_hold_b vdd 0 tgate wn=8 wp=16
 
 * ck1a_b: the six comparator strobes and their route
 * Inputs are set apart so that every latch decides at once and none sits metastable.
@@ -76,7 +76,7 @@ xcomp6 mid 0 0 mid ck1a_b decision6 vdd 0 comparator
 * estimated wire load, strobe route past the comparators
 cw_strobe ck1a_b 0 15f
 
-* ck2: flip switches and CMFB switches; daclogic is on ck2 as well
+* ck2: flip switches, CMFB switches and the hold reset; daclogic is on ck2 as well
 xflip1 mid mid ck2 ck2_b vdd 0 tgate wn=8 wp=16
 xflip2 mid mid ck2 ck2_b vdd 0 tgate wn=8 wp=16
 xcm2a mid mid ck2 ck2_b vdd 0 tgate wn=1 wp=2
@@ -87,6 +87,8 @@ xcm2e mid mid ck2 ck2_b vdd 0 tgate wn=0.42 wp=0.84
 xcm2f mid mid ck2 ck2_b vdd 0 tgate wn=0.42 wp=0.84
 xcm2g mid mid ck2 ck2_b vdd 0 tgate wn=0.42 wp=0.84
 xcm2h mid mid ck2 ck2_b vdd 0 tgate wn=0.42 wp=0.84
+xreset_p mid mid ck2 ck2_b vdd 0 tgate wn=1 wp=2
+xreset_n mid mid ck2 ck2_b vdd 0 tgate wn=1 wp=2
 
 * ck2a: next-stage top plates
 xnext_a ck2a 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -112,7 +114,7 @@ xdn3n mid mid dn3 dn3_b vdd 0 tgate
 xmid3p mid mid mid3 mid3_b vdd 0 tgate
 xmid3n mid mid mid3 mid3_b vdd 0 tgate
 
-.save v(vdd) v(ck1) v(ck1_b) v(ck1a) v(ck1a_b) v(ck2) v(ck2_b) v(ck2a) v(ck2a_b)
+.save v(vdd) v(ck1) v(ck1_b) v(ck1a) v(ck1a_b) v(ck1a_hold_b) v(ck2) v(ck2_b) v(ck2a) v(ck2a_b)
 + v(up1) v(up1_b) v(dn1) v(dn1_b) v(mid1) v(mid1_b) v(up2) v(up2_b) v(dn2) v(dn2_b) v(mid2) v(mid2_b)
 + v(up3) v(up3_b) v(dn3) v(dn3_b) v(mid3) v(mid3_b)
 
@@ -121,6 +123,8 @@ tran 1n 7.5u 0 2n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
 let high = v(vdd)[0] - low
+let rail_low = 0.1
+let rail_high = v(vdd)[0] - rail_low
 let never = 1
 let missing = 0
 
@@ -129,6 +133,10 @@ let skew = 0
 let edge = 0
 foreach s ck1 ck1a ck2 ck2a up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3
   set sb = {$s}_b
+  strcmp other $s ck1a
+  if $other = 0
+    set sb = ck1a_hold_b
+  end
   foreach direction 1 2
     if $direction = 1
       set edge_true = rise
@@ -174,6 +182,31 @@ foreach s ck1 ck1a ck2 ck2a up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3
   end
 end
 
+* edges of the comparator strobe, which has no complement
+let start = 400n
+foreach direction 1 2
+  let t_from = never
+  let t_to = never
+  if $direction = 1
+    meas tran t_from when v(ck1a_b)=$&low rise=1 td=$&start
+    meas tran t_to when v(ck1a_b)=$&high rise=1 td=$&start
+  else
+    meas tran t_from when v(ck1a_b)=$&high fall=1 td=$&start
+    meas tran t_to when v(ck1a_b)=$&low fall=1 td=$&start
+  end
+  if t_from >= never | t_to >= never
+    echo "missing edge $direction of ck1a_b"
+    let missing = missing + 1
+  else
+    let t_edge = t_to - t_from
+    let edge_print = t_edge * 1e9
+    echo "edge of ck1a_b: $&edge_print ns"
+    if t_edge > edge
+      let edge = t_edge
+    end
+  end
+end
+
 * per cycle: non-overlap at both phase changes, then the selects against the code
 * on_X is -1 for a phase-1 clock, 1 for a switch closed in this phi2, 0 for one left open
 compose codes values 0 (-3) 3 (-1) 1 (-2) 2
@@ -183,6 +216,7 @@ let on_ck2 = 1
 let on_ck2a = 1
 let gap = 1
 let advance = 1
+let hold_lead = 1
 let errors = 0
 let cycle = 0
 while cycle < 7
@@ -225,6 +259,23 @@ while cycle < 7
         end
       end
     end
+    * the hold's pfets turn off as their gate rises at the end of phase 1
+    let t_hold = never
+    if $change = 1
+      meas tran t_hold when v(ck1a_hold_b)=$&half rise=1 td=$&window
+    else
+      meas tran t_hold when v(ck1a_hold_b)=$&half fall=1 td=$&window
+    end
+    if t_hold >= finish
+      echo "missing phase change of ck1a_hold_b in cycle $&cycle"
+      let missing = missing + 1
+    else
+      if $change = 1
+        let last_off = max(last_off, t_hold)
+      else
+        let first_on = min(first_on, t_hold)
+      end
+    end
     if first_on - last_off < gap
       let gap = first_on - last_off
     end
@@ -246,6 +297,23 @@ while cycle < 7
     let lead = min(t_bottom, t_bottom_b) - t_top
     if lead < advance
       let advance = lead
+    end
+  end
+
+  * hold fully open before the strobe starts to rise
+  let t_hold_n = never
+  let t_hold_p = never
+  let t_strobe = never
+  meas tran t_hold_n when v(ck1a)=$&rail_low fall=1 td=$&window
+  meas tran t_hold_p when v(ck1a_hold_b)=$&rail_high rise=1 td=$&window
+  meas tran t_strobe when v(ck1a_b)=$&low rise=1 td=$&window
+  if t_hold_n >= finish | t_hold_p >= finish | t_strobe >= finish
+    echo "missing hold or strobe edge in cycle $&cycle"
+    let missing = missing + 1
+  else
+    let lead = t_strobe - max(t_hold_n, t_hold_p)
+    if lead < hold_lead
+      let hold_lead = lead
     end
   end
 
@@ -283,9 +351,11 @@ let skew_ns = skew * 1e9
 let gap_ns = gap * 1e9
 let edge_ns = edge * 1e9
 let advance_ns = advance * 1e9
+let hold_lead_ns = hold_lead * 1e9
 echo "skew_ns = $&skew_ns"
 echo "gap_ns = $&gap_ns"
 echo "advance_ns = $&advance_ns"
+echo "hold_lead_ns = $&hold_lead_ns"
 echo "edge_ns = $&edge_ns"
 echo "logic_errors = $&errors"
 .endc

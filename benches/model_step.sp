@@ -138,8 +138,8 @@ rt3 t3_source t3 50
 rt4 t4_source t4 50
 rt5 t5_source t5 50
 rt6 t6_source t6 50
-xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
-xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b free1 free2 free3 free4 free5 free6 vdd 0 subadc
+xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck1a_hold_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
+xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b ck1a_hold_b ck2 ck2_b free1 free2 free3 free4 free5 free6 vdd 0 subadc
 cfree1 free1 0 20f
 cfree2 free2 0 20f
 cfree3 free3 0 20f

@@ -1,5 +1,5 @@
 * Threshold ladder, 16 res_high_po units between its own reference pins, MIM tap decoupling
-.subckt ladder ladder_top ladder_bottom tap_p5 tap_p3 tap_p1 tap_n1 tap_n3 tap_n5 vss
+.subckt ladder ladder_top ladder_bottom tap_p5 tap_p3 tap_p1 middle tap_n1 tap_n3 tap_n5 vss
 
 * unit resistors, 1.41/6.9: 1.87 kohm each at tt (325 ohm/sq body plus head),
 * so 16 units draw 30 uA from 0.9 V; the kit's mismatch gives 0.7 % a unit,
@@ -11,8 +11,8 @@ xr04 tap_p5 u04 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr05 u04 tap_p3 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr06 tap_p3 u06 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr07 u06 tap_p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
-xr08 tap_p1 u08 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
-xr09 u08 tap_n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
+xr08 tap_p1 middle vss sky130_fd_pr__res_high_po w=1.41 l=6.9
+xr09 middle tap_n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr10 tap_n1 u10 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr11 u10 tap_n3 vss sky130_fd_pr__res_high_po w=1.41 l=6.9
 xr12 tap_n3 u12 vss sky130_fd_pr__res_high_po w=1.41 l=6.9

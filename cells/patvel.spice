@@ -3,10 +3,10 @@
 + t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd vss
 
 * phase buffers
-xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd vss clocks
+xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck1a_hold_b ck2 ck2_b ck2a ck2a_b vdd vss clocks
 
-* sub-ADC, strobed as phi1a falls
-xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b t1 t2 t3 t4 t5 t6 vdd vss subadc
+* sub-ADC, strobed as phi1a falls, its hold reset in phase 2
+xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b ck1a_hold_b ck2 ck2_b t1 t2 t3 t4 t5 t6 vdd vss subadc
 
 * DAC selects
 xdaclogic t1 t2 t3 t4 t5 t6 ck2 up1 up1_b dn1 dn1_b mid1 mid1_b up2 up2_b dn2 dn2_b mid2 mid2_b

@@ -1,15 +1,17 @@
 * Sub-ADC: threshold ladder and six comparators
-.subckt subadc inp inn ladder_top ladder_bottom ck1a ck1a_b t1 t2 t3 t4 t5 t6 vdd vss
+.subckt subadc inp inn ladder_top ladder_bottom ck1a ck1a_b ck1a_hold_b ck2 ck2_b t1 t2 t3 t4 t5 t6 vdd vss
 
-xladder ladder_top ladder_bottom tap_p5 tap_p3 tap_p1 tap_n1 tap_n3 tap_n5 vss ladder
+xladder ladder_top ladder_bottom tap_p5 tap_p3 tap_p1 middle tap_n1 tap_n3 tap_n5 vss ladder
 
 * input hold, opened with the MDAC's top plates as phi1a falls
 * The comparators kick their input gates as they strobe. Fed straight from inp and inn,
 * that kick sagged through whatever drove the stage, and the outer thresholds moved by
 * 92 mV between a 25 and a 400 ohm driver. Behind these switches it lands on fixed
 * capacitance instead. wn=8 wp=16 as the sampling switches: about 4 ns with 4.5 pF.
-xhold_p inp held_p ck1a ck1a_b vdd vss tgate wn=8 wp=16
-xhold_n inn held_n ck1a ck1a_b vdd vss tgate wn=8 wp=16
+* The pfets have their own gate drive, ck1a_hold_b, because on the strobe they still
+* conducted for inputs near vdd while the comparators integrated.
+xhold_p inp held_p ck1a ck1a_hold_b vdd vss tgate wn=8 wp=16
+xhold_n inn held_n ck1a ck1a_hold_b vdd vss tgate wn=8 wp=16
 * three tap units a side, because each held node carries the gates of six comparators
 * and each tap those of two, so the two sags match
 xc_held_p1 held_p vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
@@ -18,6 +20,13 @@ xc_held_p3 held_p vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xc_held_n1 held_n vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xc_held_n2 held_n vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xc_held_n3 held_n vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* hold reset to the ladder's 0.9 V midpoint in phase 2, so that the input sees no charge
+* left from the last sample when phase 1 closes the hold again
+* wn=1 wp=2: about 8 kohm at ss_cold, so 4.5 pF settles in a tenth of the 490 ns phase;
+* the two sides draw opposite charge, so the midpoint barely moves
+xreset_p held_p middle ck2 ck2_b vdd vss tgate wn=1 wp=2
+xreset_n held_n middle ck2 ck2_b vdd vss tgate wn=1 wp=2
 
 * comparator k is high when inp - inn exceeds refp - refn
 * The latches reset while ck1a_b is low and decide on its rising edge.
@@ -34,6 +43,8 @@ cw_inp inp vss 5f
 cw_inn inn vss 5f
 cw_held_p held_p vss 20f
 cw_held_n held_n vss 20f
+* midpoint out to the reset switches
+cw_middle middle vss 5f
 cw_ck ck1a_b vss 15f
 * each tap runs to two comparators
 cw_p5 tap_p5 vss 5f

@@ -29,9 +29,12 @@ SWEEP_OHM = (25.0, 400.0)
 # A search step strobes once out of the operating point, which stands for the
 # 500 ns reset of a 1 MHz clock: by then the ladder has recovered from the last
 # kick (its slowest mode is near 30 ns). A delay step strobes twice, 200 ns apart.
-# phi1 falls 3 ns after phi1a, as in the product.
+# phi1 falls 3 ns after phi1a, as in the product. Phase 2 resets the hold to
+# 0.9 V while the latches hold their decisions, and ends 10 ns before phase 1.
 FIRST_STROBE = 5.0
 PHI1_LAG = 3.0
+PHI2_START = 15.0
+PHI2_END = 25.0
 DECIDED = 25.0
 RESET = 35.0
 INPUT_STEP = 135.0
@@ -206,6 +209,7 @@ def write_deck(path, header, netlist, vdd):
     period = SECOND_STROBE - FIRST_STROBE
     phi1a = f"{FIRST_STROBE}n {EDGE}n {EDGE}n {RESET - FIRST_STROBE - EDGE}n {period}n"
     phi1 = f"{FIRST_STROBE + PHI1_LAG}n {EDGE}n {EDGE}n {RESET - FIRST_STROBE - PHI1_LAG - EDGE}n {period}n"
+    phi2 = f"{PHI2_START}n {EDGE}n {EDGE}n {PHI2_END - PHI2_START - EDGE}n {period}n"
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"xload{k} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
                       for k, name in enumerate(OUTPUTS, 1))
@@ -242,20 +246,20 @@ rinp inp_source inp {DRIVER_OHM:g}
 vinn inn_source 0 pwl({pwl(COMMON_MODE, COMMON_MODE)})
 rinn inn_source inn {DRIVER_OHM:g}
 
-* phases through 50 ohm, 1 ns edges; phi2 stays low
+* phases through 50 ohm, 1 ns edges; phi2a stays low
 vphi1 phi1_source 0 pulse({vdd} 0 {phi1})
 rphi1 phi1_source phi1 50
 vphi1a phi1a_source 0 pulse({vdd} 0 {phi1a})
 rphi1a phi1a_source phi1a 50
-vphi2 phi2_source 0 0
+vphi2 phi2_source 0 pulse(0 {vdd} {phi2})
 rphi2 phi2_source phi2 50
 vphi2a phi2a_source 0 0
 rphi2a phi2a_source phi2a 50
 
-xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
-xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b {outputs} vdd 0 subadc
+xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck1a_hold_b ck2 ck2_b ck2a ck2a_b vdd 0 clocks
+xsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b ck1a_hold_b ck2 ck2_b {outputs} vdd 0 subadc
 
-* the stage's sampling network shares inp and inn; DAC selects are off in phi1
+* the stage's sampling network shares inp and inn; DAC selects are held off
 xmdac inp inn top_p top_n outp outn refp refc refn ladder_top ladder_bottom ck1 ck1_b ck1a ck2 ck2_b
 + {selects} vdd 0 mdac
 {ties}

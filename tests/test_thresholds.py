@@ -182,6 +182,9 @@ def test_deck_drives_through_the_sampling_network(tmp_path):
     # phi1a falls first and phi1 3 ns later
     assert "vphi1a phi1a_source 0 pulse(1.71 0 5.0n " in deck
     assert "vphi1 phi1_source 0 pulse(1.71 0 8.0n " in deck
+    # phase 2 resets the hold between the decision and the next phase 1
+    assert "vphi2 phi2_source 0 pulse(0 1.71 15.0n 1.0n 1.0n 9.0n " in deck
+    assert "\nxsubadc inp inn ladder_top ladder_bottom ck1a ck1a_b ck1a_hold_b ck2 ck2_b " in deck
 
 
 def test_unknown_option_fails():
