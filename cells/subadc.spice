@@ -23,8 +23,8 @@ xc_held_n3 held_n vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * hold reset to the ladder's 0.9 V midpoint in phase 2, so that the input sees no charge
 * left from the last sample when phase 1 closes the hold again
-* wn=1 wp=2: about 8 kohm at ss_cold, so 4.5 pF settles in a tenth of the 490 ns phase;
-* the two sides draw opposite charge, so the midpoint barely moves
+* wn=1 wp=2: about 8 kohm at ss_cold, so 36 ns with 4.5 pF, 13 time constants in phase 2.
+* The two sides draw opposite charge, so the midpoint returns to 0.9 V within the phase.
 xreset_p held_p middle ck2 ck2_b vdd vss tgate wn=1 wp=2
 xreset_n held_n middle ck2 ck2_b vdd vss tgate wn=1 wp=2
 
