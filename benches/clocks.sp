@@ -40,7 +40,7 @@ vmid mid_source 0 0.9
 rmid mid_source mid 10
 cmid mid 0 1n
 
-* ck1: input sampling, output short, CMFB switches
+* ck1: input sampling and CMFB switches
 xs1 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
 xs2 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
 xs3 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
@@ -49,7 +49,6 @@ xs5 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
 xs6 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
 xs7 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
 xs8 mid mid ck1 ck1_b vdd 0 tgate wn=8 wp=16
-xshort mid mid ck1 ck1_b vdd 0 tgate
 xcm1a mid mid ck1 ck1_b vdd 0 tgate wn=1 wp=2
 xcm1b mid mid ck1 ck1_b vdd 0 tgate wn=1 wp=2
 xcm1c mid mid ck1 ck1_b vdd 0 tgate wn=1 wp=2
@@ -76,9 +75,11 @@ xcomp6 mid 0 0 mid ck1a_b decision6 vdd 0 comparator
 * estimated wire load, strobe route past the comparators
 cw_strobe ck1a_b 0 15f
 
-* ck2: flip switches and CMFB switches; daclogic is on ck2 as well
+* ck2: flip, output short and CMFB switches; daclogic is on ck2 as well
+* The short conducts while phi2 is low, so its nfet is on ck2_b and its pfet on ck2.
 xflip1 mid mid ck2 ck2_b vdd 0 tgate wn=8 wp=16
 xflip2 mid mid ck2 ck2_b vdd 0 tgate wn=8 wp=16
+xshort mid mid ck2_b ck2 vdd 0 tgate
 xcm2a mid mid ck2 ck2_b vdd 0 tgate wn=1 wp=2
 xcm2b mid mid ck2 ck2_b vdd 0 tgate wn=1 wp=2
 xcm2c mid mid ck2 ck2_b vdd 0 tgate wn=1 wp=2

@@ -4,7 +4,7 @@
 * switches or not, so each driver is the smallest that keeps edges under 1 ns at ss. Each
 * clock of a pair has its own driver, so a slow edge on one does not delay the other.
 
-* ck1: sampling and short switches, about 0.5 pF on ck1_b
+* ck1: sampling switches, about 0.5 pF on ck1_b
 xck1_b phi1 vss vss vdd vdd ck1_b sky130_fd_sc_hd__inv_4
 xck1_pre phi1 vss vss vdd vdd ck1_pre sky130_fd_sc_hd__inv_1
 xck1 ck1_pre vss vss vdd vdd ck1 sky130_fd_sc_hd__clkinv_2
@@ -17,7 +17,7 @@ xck1a ck1a_pre vss vss vdd vdd ck1a sky130_fd_sc_hd__inv_2
 xck1a_b_pre ck1a_pre vss vss vdd vdd ck1a_b_pre sky130_fd_sc_hd__inv_1
 xck1a_b ck1a_b_pre vss vss vdd vdd ck1a_b sky130_fd_sc_hd__clkinv_2
 
-* ck2: flip and CMFB switches, daclogic
+* ck2: flip, output short and CMFB switches, daclogic
 xck2_b phi2 vss vss vdd vdd ck2_b sky130_fd_sc_hd__inv_2
 xck2_pre phi2 vss vss vdd vdd ck2_pre sky130_fd_sc_hd__inv_1
 xck2 ck2_pre vss vss vdd vdd ck2 sky130_fd_sc_hd__inv_2

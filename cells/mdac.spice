@@ -56,8 +56,13 @@ xup_n3 bottom_n3 refn up3 up3_b vdd vss tgate
 xdn_n3 bottom_n3 refp dn3 dn3_b vdd vss tgate
 xmid_n3 bottom_n3 refc mid3 mid3_b vdd vss tgate
 
-* output short on phi1
-xshort outp outn ck1 ck1_b vdd vss tgate
+* output short while phi2 is low, so it also spans both non-overlap gaps
+* It closes one buffer delay after phi2 falls, about 3 ns after phi2a has opened the next
+* stage's top plate, and it opens on the ck2_b edge that closes the flip pfets. Either overlap
+* only moves bottom plates while the top plates float, so no sampled charge changes.
+* default size, about 1.7 kohm: it only holds the outputs together, and a wider one would not
+* clear the charge that the Miller capacitors keep from the last residue
+xshort outp outn ck2_b ck2 vdd vss tgate
 
 * vcmi divider on the ladder pins
 * 1 of 6 equal segments below the tap: 0.45 V + 0.9 V / 6 = 0.6 V; about 10 kohm each, 15 uA

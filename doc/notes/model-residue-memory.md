@@ -16,3 +16,6 @@ not trace which node holds the charge.
 With the memory term the same tt run replays at 0.0082 % FS (the files of that run, refitted
 and run through the model again, not a new simulation). The model keeps the term, and the
 step run sets it at every corner.
+
+The node that holds the charge is traced in the note "Residue memory: the Miller capacitors carry
+the last residue through phase 1".
