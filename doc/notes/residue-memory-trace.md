@@ -22,6 +22,11 @@ extraction, 2 to 3 fF each), and the rest is the pair's own overlap capacitance.
 
 ## How it was traced
 
+Every run below was made on the OTA as it stood before the fs_hot repair (input pair
+70/0.7, PMOS cascodes L = 1, commit e1209c8 with only the short changed). The
+repair widened the pair and lengthened the cascodes, so the figures move, and the
+mechanism was not traced again on the present core.
+
 Scratch decks were built from the model step bench (the stage with forced
 decisions) at tt, with the trim fixed at code 265 and no trim search. In 15
 cycles the present input is 0 V at code 0 and the one before it leaves a ±0.9 V
