@@ -7,8 +7,12 @@ went into the plan and the run that now covers it. Findings R1 to R10 come from
 the first review of the plan, S1 and S2 from a second reading of the plan and
 the specification, T1 to T5 from the review of the plan change for the trim and
 the drawn OTA. L1 to L4 come from reading the netlists, benches and waveforms of
-the first landing, C1 from the crossed corners and M1 from the model bench. No limit was eased for any
-of them.
+the first landing, C1 from the crossed corners and M1 from the model bench.
+V1 to V10 come from a review of the complete stage (every cell, bench, the
+layout script and its extraction, the model, the flow and the documents, with
+the stage simulated at crossed corners), and U1 to U5 from the review of the
+plan change that answers it. The rows of V2, V5 to V9 and V11 to V16 follow
+with the work that answers them. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +250,114 @@ of them.
        files refitted and replayed give 0.0082 % FS (note "Model: residue
        memory of the last cycle").
      - model_agreement at every corner.
+   * - V1
+     - At fs (slow NMOS, fast PMOS in this kit), 1.71 V and 85 C the input
+       pair had 127 mV of vds against 143 mV of vdsat, and the OTA gave 71 to
+       73 dB at ±0.45 V a side. With resistors high as well the residue read
+       0.232 % FS, over the 0.1 % FS row. No locked corner skewed the two
+       device types, so nothing saw it.
+     - Blocks the residue rows at a corner the product meets
+     - fs_hot (fs, 1.71 V, 85 C, resistors and capacitors high) is a fifth
+       locked corner in both configurations, and every row runs there. The
+       first-stage headroom is repaired as in U1. The note on the crossed fs
+       corner named the corner the wrong way round and blamed the second stage,
+       and is corrected.
+     - Every row at fs_hot in CI, the own row ota_gain_swing, and the crossed
+       corners run again (doc/crossed_corners.rst and
+       doc/crossed_corners_residue.rst).
+   * - U1
+     - At fs_hot the room between the tail and the first-stage node is about
+       370 mV against 362 mV for the pair and its cascode each 50 mV over
+       vdsat, and any split set by an IR drop moves by a factor of 1.27
+       between fs_hot (resistors high) and ff_hot (low).
+     - Blocks the 86 dB gain at fs_hot
+     - The pair's well is on vdd, and the second-stage NMOS is twice as wide
+       so that the first-stage node sits about 40 mV lower at the same current.
+       Every cascode level of the bias cell comes from a wide-swing diode: the
+       tail cascode from a diode at 11 times a finger's density, the NMOS
+       cascode from one at 10 times over a replica of the degeneration, and the
+       PMOS cascode from a replica of the pair's tail with a diode at 8 times
+       the cascode's density. With both devices only 50 mV over vdsat the gain
+       at fs_hot was 75 dB, because an L = 1 cascode at 0.2 V has a gm/gds of
+       11, so the cascode is L = 2 and the pair L = 1 (note "OTA: first-stage
+       headroom at fs_hot").
+     - Own row ota_gain_swing (86 dB at ±0.45 V a side, every corner,
+       extracted core). benches/gain_swing.sp prints the vds of every
+       first-stage device beside the schematic's vdsat.
+   * - U2
+     - On today's fixture a power-down current would include the bench's
+       10 uA bias source and about 0.95 uA of running clocks.
+     - Blocks the power-down rows
+     - The power-down bench will model the hub's bias generator, which powers
+       down with pd, and gate every phase at its first buffer. The sub-ADC
+       hold now has a first buffer of its own (ck1a_hold_b), which is one more
+       to gate.
+     - The power-down rows, built with the mode. Not built yet.
+   * - U3
+     - At 2.5 uA the 19, 22 and 45 kohm drops that set the cascode levels fall
+       fourfold, and the OTA loses about 15 dB in the quarter-rate mode.
+     - Blocks the mode's gain
+     - Done with U1: no cascode level of the bias cell comes from a resistor
+       drop any more, so every level follows vdsat as the bias current scales.
+     - The quarter-rate rows, built with the mode. Not built yet.
+   * - U4
+     - fs_hot, the modes, the channel bench and stiffer references add about
+       86 minutes of CI, and a fault on the model row or a 1 nH supply in
+       every residue deck could pass 120 minutes.
+     - Costs time, may break the CI limit
+     - fs_hot runs every row. The faults stay on short rows (thresholds,
+       output_common_mode, LVS), and the later mode, channel and supply rows
+       run at tt and their binding corner.
+     - CI time printed by .ci/run and kept in doc/runtimes.rst.
+   * - U5
+     - Each side loads the input with about 6.6 pF, so behind a slow passive
+       filter a channel sees about 300 kohm to the common mode, and the sub-ADC
+       hold carried the last sample into the next.
+     - Blocks the channel row for an unbuffered driver
+     - The hold is now reset to the ladder's 0.9 V midpoint in phase 2, while
+       it is idle. The driver that the stage needs and its input capacitance
+       go into the datasheet with the channel bench.
+     - thresholds (the search now runs phase 2 between strobe and read). The
+       channel row comes with the channel bench. Not built yet.
+   * - V3
+     - The output short ran on phi1 only, so the OTA ran open loop through the
+       non-overlap gap and began each amplification from up to 0.78 V
+       differential. The model needed a memory term of 2 to 3.7e-4 of the last
+       residue, with its node untraced.
+     - Degrades settling and the model's fit
+     - The short now conducts whenever phi2 is low, so it spans both gaps
+       (109 mV instead of 779 mV at the phi2 rise after a full-scale residue,
+       tt, on the OTA before the fs_hot repair). The memory was traced to the
+       Miller capacitors, which push half of the last residue onto the
+       first-stage nodes during phase 1. One PMOS cascode then leaves
+       saturation, and the offset on the pair's drains is sampled through
+       about 3.3 fF of input-to-drain capacitance. A reset of o1p to o1n in
+       phase 1 removes it and is left for the model work (note "Residue
+       memory: the Miller capacitors carry the last residue through phase 1").
+     - residue and model_agreement at every corner, and the memory figure of
+       the model bench.
+   * - V4
+     - The sub-ADC hold's PMOS gate was the strobe net, so for inputs near vdd
+       the hold still conducted while the comparators integrated. The new
+       figure read −0.61 to −0.84 ns on the old clocks (hold after the
+       strobe at every corner).
+     - Degrades thresholds near full scale
+     - The hold PMOS gates have their own driver straight off phi1a, and the
+       strobe runs two more stages with a small capacitor, so both hold
+       devices are off before the strobe starts. The hold is reset in phase 2
+       (U5).
+     - Own row hold_before_strobe (clocks bench, every corner), thresholds and
+       threshold_driver_shift.
+   * - V10
+     - ``make residue-tt`` stopped in a fresh clone for want of the GDS, the
+       README kept a stale one-corner table, and the make targets that write
+       into doc/ took a default run name, so a local run could replace a
+       CI-captioned plot.
+     - Misleads a new user
+     - The stage targets build the layout first, the README has a Set-up
+       section with run times and the logs to follow, ``make signoff`` signs
+       off both configurations, and every target that writes into doc/ stops
+       without RUN. The crossed fs corner with typical passives was renamed
+       fs_hot_rc_typical, because its old name clashed with the locked corner.
+     - A fresh clone of the final commit runs ``make all`` and ``make test``
+       inside .ci/run, and tests/test_crossed.py checks the corner names.
