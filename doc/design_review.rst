@@ -299,6 +299,9 @@ with the work that answers them. No limit was eased for any of them.
      - Blocks the mode's gain
      - Done with U1: no cascode level of the bias cell comes from a resistor
        drop any more, so every level follows vdsat as the bias current scales.
+       The gain_swing deck with its bias source set to 2.5 uA, run once by
+       hand on the schematic of commit 51fdd07, read 94.8 dB at tt, 92.4 dB
+       at fs_hot and 93.6 dB at ff_hot.
      - The quarter-rate rows, built with the mode. Not built yet.
    * - U4
      - fs_hot, the modes, the channel bench and stiffer references add about
