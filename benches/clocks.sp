@@ -1,4 +1,4 @@
-* Clock buffers and DAC select logic: complement skew, non-overlap, sampling advance, hold lead, edges and select codes
+* Clock buffers and DAC select logic: complement skew, non-overlap, sampling advance, hold order, edges and select codes
 .options method=gear
 
 * supply
@@ -218,6 +218,7 @@ let on_ck2a = 1
 let gap = 1
 let advance = 1
 let hold_lead = 1
+let top_lead = 1
 let errors = 0
 let cycle = 0
 while cycle < 7
@@ -301,6 +302,21 @@ while cycle < 7
     end
   end
 
+  * top plates open before the hold pfets turn off
+  let t_top_half = never
+  let t_hold_half = never
+  meas tran t_top_half when v(ck1a)=$&half fall=1 td=$&window
+  meas tran t_hold_half when v(ck1a_hold_b)=$&half rise=1 td=$&window
+  if t_top_half >= finish | t_hold_half >= finish
+    echo "missing top-plate or hold edge in cycle $&cycle"
+    let missing = missing + 1
+  else
+    let lead = t_hold_half - t_top_half
+    if lead < top_lead
+      let top_lead = lead
+    end
+  end
+
   * hold fully open before the strobe starts to rise
   let t_hold_n = never
   let t_hold_p = never
@@ -353,10 +369,12 @@ let gap_ns = gap * 1e9
 let edge_ns = edge * 1e9
 let advance_ns = advance * 1e9
 let hold_lead_ns = hold_lead * 1e9
+let top_plate_lead_ns = top_lead * 1e9
 echo "skew_ns = $&skew_ns"
 echo "gap_ns = $&gap_ns"
 echo "advance_ns = $&advance_ns"
 echo "hold_lead_ns = $&hold_lead_ns"
+echo "top_plate_lead_ns = $&top_plate_lead_ns"
 echo "edge_ns = $&edge_ns"
 echo "logic_errors = $&errors"
 .endc

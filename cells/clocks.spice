@@ -10,18 +10,18 @@ xck1_pre phi1 vss vss vdd vdd ck1_pre sky130_fd_sc_hd__inv_1
 xck1 ck1_pre vss vss vdd vdd ck1 sky130_fd_sc_hd__clkinv_2
 
 * ck1a: top-plate and hold nfets on ck1a, hold pfets on ck1a_hold_b, comparator strobes on ck1a_b
-* The strobe must start only once the hold is fully open, with its gates within 0.1 V of the
-* rails, and the gates' last 0.1 V take longer than the two inverter stages between them.
-* ck1a_b is therefore five stages from phi1a with a capacitor on the third, while
-* ck1a_hold_b comes straight off phi1a.
+* The hold pfets must turn off after the top plates open, because their channel charge lands
+* on the input while the sampling capacitors still take it, and before the strobe, with both
+* hold gates within 0.1 V of the rails. ck1a_hold_b is therefore taken off ck1a, and ck1a_b
+* is five stages from phi1a with a capacitor on the third.
 xck1a_pre phi1a vss vss vdd vdd ck1a_pre sky130_fd_sc_hd__inv_1
 xck1a ck1a_pre vss vss vdd vdd ck1a sky130_fd_sc_hd__inv_2
 * clkinv_2 for the rising edge into the two 16 um hold pfets
-xck1a_hold_b phi1a vss vss vdd vdd ck1a_hold_b sky130_fd_sc_hd__clkinv_2
+xck1a_hold_b ck1a vss vss vdd vdd ck1a_hold_b sky130_fd_sc_hd__clkinv_2
 xck1a_b_pre ck1a_pre vss vss vdd vdd ck1a_b_pre sky130_fd_sc_hd__inv_1
 xck1a_b_delay1 ck1a_b_pre vss vss vdd vdd ck1a_b_delay1 sky130_fd_sc_hd__inv_1
-* 5x5 um, about 50 fF on the weak rising output of inv_1, for 0.17 ns of lead at ff_hot
-xc_ck1a_b_delay ck1a_b_delay1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 8x8 um, about 130 fF on the weak rising output of inv_1, for the lead at ff_hot
+xc_ck1a_b_delay ck1a_b_delay1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xck1a_b_delay2 ck1a_b_delay1 vss vss vdd vdd ck1a_b_delay2 sky130_fd_sc_hd__inv_1
 xck1a_b ck1a_b_delay2 vss vss vdd vdd ck1a_b sky130_fd_sc_hd__clkinv_2
 

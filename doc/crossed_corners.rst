@@ -3,7 +3,7 @@ Crossed corners
 
 Figures from the extracted layout of ota_cmfb and ota_core with the other
 blocks as schematic, written by ``python3 -m measure.crossed`` from the run
-folder of ``make crossed`` (commit 6473128). The crossings are the extra
+folder of ``make crossed`` (commit 51fdd07). The crossings are the extra
 corners of ``crossed/patvel_crossed.toml``. They lie inside the
 specification's ranges of supply and temperature, are run once outside CI, and
 gate nothing. Mismatch samples were not run.
@@ -51,7 +51,7 @@ gate nothing. Mismatch samples were not run.
      - 1.71
      - -20
      - typical
-   * - fs_hot
+   * - fs_hot_rc_typical
      - fs
      - 1.71
      - 85
@@ -69,57 +69,57 @@ gate nothing. Mismatch samples were not run.
      - sf_cold
      - sf_hot
      - fs_cold
-     - fs_hot
+     - fs_hot_rc_typical
    * - phase_margin_differential
      - ≥ 60 deg
-     - 87.47 met
-     - 84.47 met
-     - 85.12 met
-     - 87.02 met
-     - 86.57 met
-     - 85.45 met
-     - 85.93 met
-     - 86.99 met
+     - 84.14 met
+     - 79.38 met
+     - 81.23 met
+     - 82.39 met
+     - 82.86 met
+     - 81.44 met
+     - 81.97 met
+     - 80.93 met
    * - phase_margin_common_mode
      - ≥ 50 deg
-     - 92.04 met
-     - 92.1 met
-     - 91.26 met
-     - 92.8 met
-     - 91.9 met
-     - 92.3 met
-     - 91.77 met
-     - 91.99 met
+     - 91.66 met
+     - 92.02 met
+     - 91.12 met
+     - 92.51 met
+     - 91.36 met
+     - 92.33 met
+     - 91.43 met
+     - 91.83 met
    * - output_common_mode
      - ≤ 30 mV
-     - 5.052 met
-     - 4.043 met
-     - 4.575 met
      - 5.151 met
-     - 8.486 met
-     - 7.907 met
-     - 1.61 met
-     - 0.1834 met
+     - 6.648 met
+     - 4.829 met
+     - 6.736 met
+     - 5.833 met
+     - 7.31 met
+     - 4.157 met
+     - 4.798 met
    * - thresholds
      - ≤ 60 mV
-     - 1.03 met
-     - 5.91 met
-     - 1.9 met
-     - 3.96 met
-     - 1.12 met
-     - 2.59 met
-     - 4.35 met
-     - 6.01 met
+     - 1.19 met
+     - 6.2 met
+     - 2.11 met
+     - 4.43 met
+     - 1.25 met
+     - 2.84 met
+     - 4.61 met
+     - 6.26 met
    * - noise
      - ≤ 110 uV, at temp 85
-     - 86.74 met
-     - 96.92 met
-     - 98.66 met
-     - 85.94 met
-     - 92.03 met
-     - 92.03 met
-     - 93.8 met
-     - 93.8 met
+     - 87.34 met
+     - 98.31 met
+     - 99.75 met
+     - 86.68 met
+     - 92.62 met
+     - 92.62 met
+     - 93.71 met
+     - 93.71 met
    * - switch_resistance
      - ≤ 2000 ohm
      - 539.7 met
@@ -132,24 +132,34 @@ gate nothing. Mismatch samples were not run.
      - 900.6 met
    * - clock_gap
      - ≥ 5 ns
+     - 10.48 met
+     - 10.5 met
+     - 10.35 met
+     - 10.51 met
+     - 10.32 met
+     - 10.4 met
      - 10.54 met
      - 10.49 met
-     - 10.38 met
-     - 10.54 met
-     - 10.37 met
-     - 10.45 met
-     - 10.53 met
-     - 10.54 met
    * - clock_advance
      - ≥ 1 ns
-     - 2.845 met
-     - 2.765 met
-     - 2.831 met
-     - 2.823 met
-     - 2.85 met
-     - 2.761 met
+     - 2.812 met
+     - 2.807 met
      - 2.789 met
-     - 2.769 met
+     - 2.829 met
+     - 2.851 met
+     - 2.745 met
+     - 2.762 met
+     - 2.766 met
+   * - hold_before_strobe
+     - ≥ 0 ns
+     - 0.487 met
+     - 0.2 met
+     - 0.4977 met
+     - 0.264 met
+     - 0.476 met
+     - 0.339 met
+     - 0.356 met
+     - 0.269 met
    * - dac_selects
      - ≤ 0 selects
      - 0 met
@@ -160,6 +170,16 @@ gate nothing. Mismatch samples were not run.
      - 0 met
      - 0 met
      - 0 met
+   * - ota_gain_swing
+     - ≥ 86 dB
+     - 100.9 met
+     - 94.47 met
+     - 100.1 met
+     - 95.49 met
+     - 99.22 met
+     - 96.74 met
+     - 98.91 met
+     - 87.93 met
 
 Every row shown is met at every crossing.
 

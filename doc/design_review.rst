@@ -347,10 +347,13 @@ with the work that answers them. No limit was eased for any of them.
      - Degrades thresholds near full scale
      - The hold PMOS gates have their own driver straight off phi1a, and the
        strobe runs two more stages with a small capacitor, so both hold
-       devices are off before the strobe starts. The hold is reset in phase 2
-       (U5).
-     - Own row hold_before_strobe (clocks bench, every corner), thresholds and
-       threshold_driver_shift.
+       devices are off before the strobe starts. The first cut drove the hold
+       pfets straight off phi1a, ahead of the top plates, and their channel
+       charge was sampled (0.091 % FS at fs_hot), so they now turn off one
+       stage after the top plates open (note "Sub-ADC: hold timing against
+       the strobe, and the hold reset"). The hold is reset in phase 2 (U5).
+     - Own rows hold_before_strobe and hold_after_top_plates (clocks bench,
+       every corner), thresholds, threshold_driver_shift and residue.
    * - V10
      - ``make residue-tt`` stopped in a fresh clone for want of the GDS, the
        README kept a stale one-corner table, and the make targets that write

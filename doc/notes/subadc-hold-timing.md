@@ -29,10 +29,11 @@ corner (clocks bench, commit e1209c8 with the new measurement):
 
 ## Fix
 
-The hold pfets get their own clock, ck1a_hold_b, a clkinv_2 straight off
-phi1a, which rises one stage after phi1a falls. A new clocks port carries it to
-the sub-ADC. The strobe gets two more inv_1 stages, and the first of them
-drives a 5 um square MIM capacitor (about 50 fF) with its weak rising output.
+The hold pfets get their own clock, ck1a_hold_b. A new clocks port carries it
+to the sub-ADC. The strobe gets two more inv_1 stages, and the first of them
+drives a small MIM capacitor with its weak rising output. The first cut took
+ck1a_hold_b straight off phi1a, which broke the sampling (below), so it is now
+a clkinv_2 off ck1a and the capacitor is 8 um square (about 130 fF).
 The last stage is still clkinv_2, so the strobe edge that the comparators see
 is as steep as before. The two extra inverters alone moved the strobe by only
 60 ps at tt, which is why the capacitor is there.
@@ -43,9 +44,8 @@ is as steep as before. The two extra inverters alone moved the strobe by only
 | ck1a_hold_b | out | hold pfets |
 | ck1a_b | out | comparator strobes |
 
-The pfet gate is the later of the two at every corner, by 30 to 70 ps. Note
-that the strobe now starts 0.35 ns (ff_hot) to 0.83 ns (ss_cold) later, which
-is small against the 15 ns between the fall of phi1a and the rise of phi2.
+The strobe now starts about 1 to 2 ns later than before, which is small
+against the 15 ns between the fall of phi1a and the rise of phi2.
 
 ## Hold reset in phase 2
 
@@ -77,7 +77,7 @@ disturbed by the reset would move the DAC during amplification. The threshold
 search now runs a phase 2 between its strobe and the reading of the decisions,
 so it checks this at each of its steps.
 
-## Figures after the fix
+## Figures after the first cut
 
 Commit 921e11c, `--samples 0`:
 
@@ -93,3 +93,31 @@ Commit 921e11c, `--samples 0`:
 The complement skew of ck1a is now taken against ck1a_hold_b, since no switch
 pairs ck1a with the strobe any more. Before the fix the thresholds read
 3.08 mV at tt and 5.1 mV at fs_hot, with a driver shift of 0.12 mV.
+
+## The first cut sampled the hold's charge
+
+With ck1a_hold_b straight off phi1a, the hold pfets turned off one stage ahead
+of the top-plate nfets on ck1a, while the sampling capacitors still followed
+the input. Their channel charge, which grows with the input's distance from
+vdd, went through the 100 ohm driver onto the bottom plates and was sampled.
+The residue at fs_hot went from 0.0253 to 0.0909 % FS (residue bench, commit
+51fdd07, extracted OTA core), with an error close to 2e-6 times Vin·|Vin| in
+mV: 1.64 mV at +0.9 V and −1.31 mV at −0.9 V. The hold reset played no part
+(0.0907 % FS with it taken out). The model bench at fs_hot then read an
+agreement of 0.045 % FS, because its step run does not drive the sub-ADC's
+hold in the same way.
+
+ck1a_hold_b is now an inverter off ck1a, so the pfets turn off one stage after
+the top plates open, as before the first cut, and a larger capacitor keeps the
+strobe behind them. The clocks testbench prints top_plate_lead_ns, the time
+from ck1a falling through vdd/2 to ck1a_hold_b rising through vdd/2, and the
+own row hold_after_top_plates asks for at least 0 ns.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| top_plate_lead_ns | 0.172 | 0.219 | 0.232 | 0.175 | 0.215 |
+| hold_lead_ns | 0.724 | 1.48 | 1.071 | 0.464 | 0.805 |
+
+Residue at fs_hot after the fix: 0.0251 % FS. Thresholds at tt: 2.96 mV, with
+a driver shift of 0.43 mV (clocks, residue and thresholds benches on the
+working tree after commit e3b53b3, extracted OTA core).
