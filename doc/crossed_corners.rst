@@ -3,7 +3,7 @@ Crossed corners
 
 Figures from the extracted layout of ota_cmfb and ota_core with the other
 blocks as schematic, written by ``python3 -m measure.crossed`` from the run
-folder of ``make crossed`` (commit 51fdd07). The crossings are the extra
+folder of ``make crossed`` (commit cc6f994). The crossings are the extra
 corners of ``crossed/patvel_crossed.toml``. They lie inside the
 specification's ranges of supply and temperature, are run once outside CI, and
 gate nothing. Mismatch samples were not run.
@@ -102,14 +102,14 @@ gate nothing. Mismatch samples were not run.
      - 4.798 met
    * - thresholds
      - ≤ 60 mV
-     - 1.19 met
-     - 6.2 met
-     - 2.11 met
-     - 4.43 met
-     - 1.25 met
-     - 2.84 met
-     - 4.61 met
-     - 6.26 met
+     - 0.89 met
+     - 5.89 met
+     - 1.86 met
+     - 3.94 met
+     - 1.01 met
+     - 2.59 met
+     - 4.3 met
+     - 6.01 met
    * - noise
      - ≤ 110 uV, at temp 85
      - 87.34 met
@@ -132,34 +132,44 @@ gate nothing. Mismatch samples were not run.
      - 900.6 met
    * - clock_gap
      - ≥ 5 ns
-     - 10.48 met
      - 10.5 met
-     - 10.35 met
      - 10.51 met
-     - 10.32 met
-     - 10.4 met
+     - 10.35 met
+     - 10.52 met
+     - 10.34 met
+     - 10.42 met
      - 10.54 met
      - 10.49 met
    * - clock_advance
      - ≥ 1 ns
-     - 2.812 met
-     - 2.807 met
-     - 2.789 met
+     - 2.854 met
+     - 2.787 met
+     - 2.861 met
+     - 2.818 met
+     - 2.879 met
      - 2.829 met
-     - 2.851 met
-     - 2.745 met
-     - 2.762 met
-     - 2.766 met
+     - 2.858 met
+     - 2.808 met
    * - hold_before_strobe
      - ≥ 0 ns
-     - 0.487 met
-     - 0.2 met
-     - 0.4977 met
-     - 0.264 met
-     - 0.476 met
-     - 0.339 met
-     - 0.356 met
-     - 0.269 met
+     - 1.031 met
+     - 0.529 met
+     - 1.087 met
+     - 0.675 met
+     - 1.075 met
+     - 0.7675 met
+     - 0.833 met
+     - 0.657 met
+   * - hold_after_top_plates
+     - ≥ 0 ns
+     - 0.156 met
+     - 0.21 met
+     - 0.219 met
+     - 0.175 met
+     - 0.1915 met
+     - 0.202 met
+     - 0.1975 met
+     - 0.215 met
    * - dac_selects
      - ≤ 0 selects
      - 0 met

@@ -3,7 +3,7 @@ Crossed corners, residue
 
 Figures from the extracted layout of ota_cmfb and ota_core with the other
 blocks as schematic, written by ``python3 -m measure.crossed`` from the run
-folder of ``make crossed`` (commit 6473128). The crossings are the extra
+folder of ``make crossed`` (commit cc6f994). The crossings are the extra
 corners of ``crossed/patvel_crossed.toml``. They lie inside the
 specification's ranges of supply and temperature, are run once outside CI, and
 gate nothing. Mismatch samples were not run.
@@ -51,7 +51,7 @@ gate nothing. Mismatch samples were not run.
      - 1.71
      - -20
      - typical
-   * - fs_hot
+   * - fs_hot_rc_typical
      - fs
      - 1.71
      - 85
@@ -69,30 +69,30 @@ gate nothing. Mismatch samples were not run.
      - sf_cold
      - sf_hot
      - fs_cold
-     - fs_hot
+     - fs_hot_rc_typical
    * - residue
      - ≤ 0.1 %FS
-     - 0.02023 met
-     - 0.01943 met
-     - 0.01728 met
-     - 0.01357 met
-     - 0.02094 met
-     - 0.0179 met
-     - 0.01744 met
-     - 0.0727 met
+     - 0.01916 met
+     - 0.01252 met
+     - 0.01671 met
+     - 0.02112 met
+     - 0.02077 met
+     - 0.02817 met
+     - 0.0108 met
+     - 0.025 met
    * - residue_stretch
      - ≤ 0.05 %FS (stretch)
-     - 0.02023 met
-     - 0.01943 met
-     - 0.01728 met
-     - 0.01357 met
-     - 0.02094 met
-     - 0.0179 met
-     - 0.01744 met
-     - 0.0727 missed
+     - 0.01916 met
+     - 0.01252 met
+     - 0.01671 met
+     - 0.02112 met
+     - 0.02077 met
+     - 0.02817 met
+     - 0.0108 met
+     - 0.025 met
 
-Not met: residue_stretch at fs_hot.
+Every row shown is met at every crossing.
 
-Rows of other benches, not in this table: clock_advance, clock_gap, dac_selects, model_agreement, model_sndr, noise, output_common_mode, phase_margin_common_mode, phase_margin_differential, switch_resistance, thresholds.
+Rows of other benches, not in this table: clock_advance, clock_gap, dac_selects, hold_after_top_plates, hold_before_strobe, model_agreement, model_sndr, noise, ota_gain_swing, output_common_mode, phase_margin_common_mode, phase_margin_differential, switch_resistance, thresholds.
 
 Not run at the crossings: encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_typical (set at tt only), supply_current (set at tt only), threshold_driver_shift (set at tt only), thresholds_mismatch (mismatch), trim_monotonic (mismatch).

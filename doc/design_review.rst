@@ -232,14 +232,16 @@ with the work that answers them. No limit was eased for any of them.
        clear message. .ci/run checks for it like the other tools.
      - tests/test_thresholds.py and the library check in .ci/run.
    * - C1
-     - At the crossed corner fs_hot (1.71 V, 85 C) the residue reads
-       0.073 % FS with the extracted OTA core (0.061 % FS on the schematic),
-       over the 0.05 % FS stretch row, while every binding row holds at all
-       eight crossings.
-     - Misses a stretch row outside the locked corners
-     - None yet. The stretch row gates nothing, and the crossings run outside
-       CI, so the case is kept in doc/crossed_corners_residue.rst.
-     - make crossed-residue.
+     - At the crossed corner fs, 1.71 V, 85 C with typical passives the
+       residue read 0.073 % FS with the extracted OTA core (0.061 % FS on the
+       schematic), over the 0.05 % FS stretch row, while every binding row
+       held at all eight crossings.
+     - Missed a stretch row outside the locked corners
+     - Traced to the input pair in triode (V1) and repaired with U1. The same
+       crossing, now named fs_hot_rc_typical, reads 0.025 % FS, and every row
+       holds at all eight crossings (make crossed and make crossed-residue,
+       commit cc6f994).
+     - make crossed-residue, and fs_hot among the locked corners.
    * - M1
      - A model fitted with offset, input gain, DAC gain and a cubic term
        agreed with the stage within 0.0167 % FS at tt, close to the 0.02 % FS

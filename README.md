@@ -191,14 +191,13 @@ minutes. It holds a trim search, a step run, a threshold search and a whole
 residue run.
 
 The crossed corners (slow and cold at 1.89 V, fast and hot at 1.71 V, passives
-against transistors, sf and fs at both temperature ends) were run once outside
-CI with `make crossed` and `make crossed-residue`, on the same circuits (commit
-6473128). Every binding row held at all eight crossings. The residue at fs and
-85 C with typical passives read 0.073 %FS, over the 0.05 %FS stretch row (see
-doc/crossed_corners.rst, doc/crossed_corners_residue.rst and the note
-"Residue: stretch row missed at the crossed corner fs_hot"). That crossing was
-named fs_hot in the run and is now fs_hot_rc_typical, because the locked
-fs_hot has its passives high.
+against transistors, sf and fs at both temperature ends, fs hot with typical
+passives) were run once outside CI with `make crossed` and
+`make crossed-residue`, on commit cc6f994. Every row held at all eight
+crossings. The residue there read 0.011 to 0.028 %FS, and ota_gain_swing
+87.9 dB at the least, at fs_hot_rc_typical (doc/crossed_corners.rst and
+doc/crossed_corners_residue.rst). Before the fs_hot repair that crossing read
+0.073 %FS.
 
 ## OTA layout
 
@@ -222,10 +221,10 @@ ota_core and reach the same trunks on met4 tracks. The picture is made by
 
 | Devices | Drawn as |
 |---|---|
-| input pair | two rows in a 2 × 2 common centroid (AB over BA), four fingers of 17.5 um each, a dummy tied to the tail at each row end, in one n-well on tail_mid |
+| input pair | two rows in a 2 × 2 common centroid (AB over BA), four fingers of 25 um each, a dummy tied to the tail at each row end, in one n-well on vdd |
 | first-stage loads, NMOS cascodes | single fingers taken in turn (ABABAB) in one vss ring |
 | second stages, NMOS and PMOS | two-finger units in the order ABBAABBA, sharing the source |
-| tail, tail cascode, PMOS cascodes | the schematic's fingers (six of 60 um, six of 25 um, three of 40 um), each PMOS cascode in a well on its own source |
+| tail, tail cascode, PMOS cascodes | the schematic's fingers (six of 60 um, six of 25 um, three of 80 um at L = 2), each PMOS cascode in a well on its own source |
 | degeneration and nulling resistors | straight res_high_po bars, 2.85 × 52 um and 1.41 × 4 um, in one vss ring |
 | Miller capacitors | four cap_mim_m3_1 units of 17.15 um a side, in two rows ABBA over BAAB |
 | CMFB networks | 16 transmission gates as one NMOS row and one PMOS row, 8 MIM units |
@@ -357,10 +356,13 @@ settles with one time constant toward
     offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref
 
 where previous is the residue of the last cycle. It holds after phi2 falls.
-The model starts each amplification from zero. The stage starts it from the
-level that its outputs reach in the non-overlap gap, when the OTA runs open
-loop (up to about 0.7 V differential), so the two differ early in the phase
-and agree once both have settled.
+The model starts each amplification from zero. The stage's outputs are
+shorted whenever phi2 is low, so they enter phase 2 near the common mode, but
+the Miller capacitors keep about half of the last residue on the first-stage
+nodes through phase 1 and drive the outputs apart within the first
+nanoseconds (note "Residue memory: the Miller capacitors carry the last
+residue through phase 1"). The two differ early in the phase and agree once
+both have settled.
 
 The model bench (`python3 -m measure.model`, the `model` bench of
 signoff/patvel.toml) sets every figure from block runs at the corner it runs

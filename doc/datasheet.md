@@ -43,9 +43,9 @@ ports.
 
 Every row of the specification and the project's own rows, from one
 `signoff run signoff/patvel.toml` inside `.ci/run` in a fresh clone. The
-corners are tt (1.8 V, 27 C), ss_cold (1.71 V, −20 C), ss_hot (1.71 V, 85 C)
-and ff_hot (1.89 V, 85 C), with resistors and capacitors at their high (ss) or
-low (ff) corner. The mismatch rows are ten fixed-seed samples at tt, and
+corners are tt (1.8 V, 27 C), ss_cold (1.71 V, −20 C), ss_hot (1.71 V, 85 C),
+ff_hot (1.89 V, 85 C) and fs_hot (slow NMOS and fast PMOS, 1.71 V, 85 C), with
+resistors and capacitors at their high (ss, fs) or low (ff) corner. The mismatch rows are ten fixed-seed samples at tt, and
 residue_mismatch_temperature takes the same ten seeds to ss_cold and ff_hot
 with the code trimmed at 27 C and 1.8 V. The Source column says what was
 simulated: the OTA core and CMFB from their extracted layout (capacitance
@@ -194,7 +194,7 @@ latency and flow.
 ## What this datasheet does not cover
 
 The crossed corners (sf, fs, ss at 1.89 V, ff at 1.71 V, passives against
-transistors) were run once outside CI on an earlier commit and are in
-doc/crossed_corners.rst. There the residue at fs_hot read 0.073 % FS, over
-the 0.05 % FS stretch row. No figure here comes from an extraction of
+transistors) were run once outside CI on commit cc6f994 and are in
+doc/crossed_corners.rst and doc/crossed_corners_residue.rst. Every row held
+there, with the residue at 0.011 to 0.028 % FS. No figure here comes from an extraction of
 anything but the OTA core and CMFB, and the noise is an estimate.
