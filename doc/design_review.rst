@@ -337,8 +337,10 @@ with the work that answers them. No limit was eased for any of them.
        first-stage nodes during phase 1. One PMOS cascode then leaves
        saturation, and the offset on the pair's drains is sampled through
        about 3.3 fF of input-to-drain capacitance. A reset of o1p to o1n in
-       phase 1 removes it and is left for the model work (note "Residue
-       memory: the Miller capacitors carry the last residue through phase 1").
+       phase 1 now removes it, after the full-scale step at ss_hot was found
+       still settling at the read (notes "Residue memory: the Miller
+       capacitors carry the last residue through phase 1" and "Model bench:
+       the full-scale step at ss_hot still settling at the read").
      - residue and model_agreement at every corner, and the memory figure of
        the model bench.
    * - V4
