@@ -20,6 +20,6 @@ The fix is the reset that the memory trace proposed: a transmission gate
 (wn=1, wp=2) from o1p to o1n on ck1, in the ota wrapper. Each amplification now
 starts from the common mode. The model bench at ss_hot on the fixed circuit
 read an agreement of 0.00156 % FS, with a fitted memory of −9e-6 and a step fit
-within 0.021 mV (`signoff sim` of the model bench at ss_hot, working tree after
-commit ab84cc3's parent with the reset added, extracted OTA core). The switch
+within 0.021 mV (`signoff sim` of the model bench at ss_hot on the circuit of
+commit ab84cc3, extracted OTA core). The switch
 sits between the drawn cells for now and is drawn in neither.
