@@ -356,13 +356,12 @@ settles with one time constant toward
     offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref
 
 where previous is the residue of the last cycle. It holds after phi2 falls.
-The model starts each amplification from zero. The stage's outputs are
-shorted whenever phi2 is low, so they enter phase 2 near the common mode, but
-the Miller capacitors keep about half of the last residue on the first-stage
-nodes through phase 1 and drive the outputs apart within the first
-nanoseconds (note "Residue memory: the Miller capacitors carry the last
-residue through phase 1"). The two differ early in the phase and agree once
-both have settled.
+The model starts each amplification from zero, and so does the stage: its
+outputs are shorted whenever phi2 is low, and its first-stage nodes are shorted
+in phase 1, so the Miller capacitors no longer carry the last residue into the
+next amplification (note "Residue memory: the Miller capacitors carry the last
+residue through phase 1"). The memory term stays in the model, and the step
+run now fits it near zero.
 
 The model bench (`python3 -m measure.model`, the `model` bench of
 signoff/patvel.toml) sets every figure from block runs at the corner it runs

@@ -128,8 +128,10 @@ With slew_v_per_ns·tau_ns between 0.52 and 0.58 V, a full-scale step slews
 for its first few hundred millivolts and then settles.
 
 The memory term is the share of the last residue that the stage keeps
-through the phase-1 reset (the note "Model: residue memory of the last
-cycle").
+through phase 1. It was 2 to 4e-4 while the Miller capacitors carried the
+last residue on the first-stage nodes, and the phase-1 reset of those nodes
+brings it near zero (the notes "Model: residue memory of the last cycle" and
+"Residue memory: the Miller capacitors carry the last residue through phase 1").
 
 ## Plots
 
