@@ -2,7 +2,7 @@ Run times
 =========
 
 This page is written by ``python3 -m measure.runtimes`` from the run folders of
-one ``signoff run`` (the CI run of 2026-12-20 in a fresh clone of commit d1f7f82, 3449 s for the whole of .ci/run). Each run is one single-threaded process
+one ``signoff run`` (CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20)). Each run is one single-threaded process
 (ngspice, and for the model ngspice then Icarus, for the encoder Icarus, for the
 flow OpenROAD on one core), and signoff ran eight at a time on eight cores, so
 the seconds from a run's launch to its last log line stand for its CPU time.
@@ -15,18 +15,21 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - ss_cold
      - ss_hot
      - ff_hot
+     - fs_hot
      - Mismatch samples
    * - clocks
-     - 58
-     - 58
-     - 58
-     - 57
+     - 50
+     - 49
+     - 51
+     - 51
+     - 50
      - 
    * - common_mode
-     - 97
-     - 92
-     - 96
-     - 98
+     - 86
+     - 76
+     - 79
+     - 77
+     - 83
      - 
    * - encoder
      - 1
@@ -34,44 +37,59 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - 
      - 
      - 
+     - 
    * - flow
-     - 292
+     - 233
      - 
      - 
      - 
+     - 
+     - 
+   * - gain_swing
+     - 3
+     - 3
+     - 3
+     - 7
+     - 2
      - 
    * - loop
-     - 248
-     - 245
-     - 213
-     - 225
+     - 204
+     - 187
+     - 166
+     - 179
+     - 155
      - 
    * - model
-     - 1159
-     - 1134
-     - 1133
-     - 1134
+     - 1104
+     - 1085
+     - 1053
+     - 1130
+     - 1043
      - 
    * - noise
-     - 12 (temp 85)
-     - 13 (temp 85)
-     - 14 (temp 85)
-     - 18 (temp 85)
+     - 7 (temp 85)
+     - 6 (temp 85)
+     - 6 (temp 85)
+     - 4 (temp 85)
+     - 4 (temp 85)
      - 
    * - residue
-     - 550
-     - 541
-     - 528
-     - 536
-     - 10 runs, 541 to 573
+     - 490
+     - 488
+     - 446
+     - 480
+     - 468
+     - 10 runs, 474 to 508
    * - residue_drift
      - 
      - 
      - 
      - 
-     - 20 runs, 240 to 284
+     - 
+     - 20 runs, 211 to 269
    * - supply
-     - 93
+     - 60
+     - 
      - 
      - 
      - 
@@ -79,20 +97,23 @@ the seconds from a run's launch to its last log line stand for its CPU time.
    * - tgate
      - 1
      - 1
-     - 1
+     - 0
+     - 0
      - 0
      - 
    * - thresholds
-     - 489
-     - 150
-     - 150
-     - 178
-     - 10 runs, 162 to 218
+     - 583
+     - 200
+     - 201
+     - 214
+     - 185
+     - 10 runs, 212 to 236
    * - trim_dac
      - 
      - 
      - 
      - 
-     - 10 runs, 6 to 7
+     - 
+     - 10 runs, 4 to 6
 
-The runs add up to 373.6 minutes of simulation.
+The runs add up to 383.9 minutes of simulation.

@@ -55,35 +55,38 @@ estimate from `.noise` in the amplification phase plus the sampling kT/C,
 because ngspice has no periodic noise analysis.
 
 <!-- results table: written by python3 -m measure.results, do not edit by hand -->
-Figures of the CI run of commit d1f7f82 (signoff run inside .ci/run in a fresh clone, 2026-12-20, 3449 s).
+Figures of CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Mismatch samples | Status | Source |
-|---|---|---|---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.02129 |  |  |  |  | met | extracted OTA core and CMFB |
-| residue | ≤ 0.1 %FS | 0.02129 | 0.01086 | 0.01234 | 0.0197 |  | met | extracted OTA core and CMFB |
-| residue_mismatch | ≤ 0.1 %FS |  |  |  |  | 0.02014 to 0.04688 (10) | met | extracted OTA core and CMFB |
-| residue_stretch | ≤ 0.05 %FS (stretch) | 0.02129 | 0.01086 | 0.01234 | 0.0197 |  | met (stretch) | extracted OTA core and CMFB |
-| phase_margin_differential | ≥ 60 deg | 85.74 | 87.56 | 86.42 | 84.49 |  | met | extracted OTA core and CMFB |
-| phase_margin_common_mode | ≥ 50 deg | 92.05 | 91.69 | 92.18 | 92.14 |  | met | extracted OTA core and CMFB |
-| output_common_mode | ≤ 30 mV | 4.641 | 2.622 | 3.818 | 6.699 |  | met | extracted OTA core and CMFB |
-| thresholds | ≤ 60 mV | 3.08 | 1.5 | 2.96 | 5.1 |  | met | schematic |
-| thresholds_mismatch | ≤ 60 mV |  |  |  |  | 5.89 to 19.99 (10) | met | schematic |
-| noise | ≤ 110 uV, at temp 85 | 91.36 | 89.06 | 89.06 | 96.22 |  | met | extracted OTA core and CMFB |
-| supply_current | ≤ 0.8 mA | 0.3189 |  |  |  |  | met | extracted OTA core and CMFB |
-| model_agreement | ≤ 0.02 %FS | 0.00824 | 0.00801 | 0.00492 | 0.01071 |  | met | model against the stage, extracted OTA core and CMFB |
-| model_sndr | ≥ 70 dB (stretch) | 71.06 | 71.26 | 71.01 | 70.88 |  | met (stretch) | model against the stage, extracted OTA core and CMFB |
-| encoder_bench | ≤ 0 codes | 0 |  |  |  |  | met | logic, Icarus |
-| encoder_reset | ≤ 0 outputs | 0 |  |  |  |  | met | logic, Icarus |
-| flow_violations | ≤ 0 markers | 0 |  |  |  |  | met | routed layout, OpenROAD |
-| flow_setup_slack | ≥ 0 ns | 435.4 |  |  |  |  | met | routed layout, OpenROAD |
-| flow_hold_slack | ≥ 0 ns | 0.305 |  |  |  |  | met | routed layout, OpenROAD |
-| switch_resistance | ≤ 2000 ohm | 561.6 | 1702 | 1160 | 366.5 |  | met | schematic |
-| clock_gap | ≥ 5 ns | 10.48 | 10.37 | 10.39 | 10.55 |  | met | schematic |
-| clock_advance | ≥ 1 ns | 2.774 | 2.831 | 2.816 | 2.823 |  | met | schematic |
-| dac_selects | ≤ 0 selects | 0 | 0 | 0 | 0 |  | met | schematic |
-| threshold_driver_shift | ≤ 10 mV | 0.12 |  |  |  |  | met | schematic |
-| trim_monotonic | ≥ 0 uV |  |  |  |  | 85.7 to 263.9 (10) | met | schematic |
-| residue_mismatch_temperature | ≤ 0.1 %FS |  |  |  |  | 0.00691 to 0.03854 (20) | met | extracted OTA core and CMFB |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Mismatch samples | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| residue_typical | ≤ 0.05 %FS | 0.01943 |  |  |  |  |  | met | extracted OTA core and CMFB |
+| residue | ≤ 0.1 %FS | 0.01943 | 0.01023 | 0.01137 | 0.0221 | 0.00663 |  | met | extracted OTA core and CMFB |
+| residue_mismatch | ≤ 0.1 %FS |  |  |  |  |  | 0.01936 to 0.03252 (10) | met | extracted OTA core and CMFB |
+| residue_stretch | ≤ 0.05 %FS (stretch) | 0.01943 | 0.01023 | 0.01137 | 0.0221 | 0.00663 |  | met (stretch) | extracted OTA core and CMFB |
+| phase_margin_differential | ≥ 60 deg | 81.75 | 84.37 | 82.73 | 79.29 | 82.42 |  | met | extracted OTA core and CMFB |
+| phase_margin_common_mode | ≥ 50 deg | 91.75 | 91.32 | 92.15 | 92.07 | 91.99 |  | met | extracted OTA core and CMFB |
+| output_common_mode | ≤ 30 mV | 6.449 | 5.135 | 6.31 | 6.945 | 5.212 |  | met | extracted OTA core and CMFB |
+| thresholds | ≤ 60 mV | 2.96 | 1.43 | 2.9 | 4.97 | 5.34 |  | met | schematic |
+| thresholds_mismatch | ≤ 60 mV |  |  |  |  |  | 5.89 to 19.32 (10) | met | schematic |
+| noise | ≤ 110 uV, at temp 85 | 92.32 | 89.48 | 89.48 | 97.6 | 88.88 |  | met | extracted OTA core and CMFB |
+| supply_current | ≤ 0.8 mA | 0.3051 |  |  |  |  |  | met | extracted OTA core and CMFB |
+| model_agreement | ≤ 0.02 %FS | 0.00097 | 0.0046 | 0.00156 | 0.00299 | 0.00094 |  | met | model against the stage, extracted OTA core and CMFB |
+| model_sndr | ≥ 70 dB (stretch) | 71.33 | 71.57 | 71.2 | 70.96 | 71.26 |  | met (stretch) | model against the stage, extracted OTA core and CMFB |
+| encoder_bench | ≤ 0 codes | 0 |  |  |  |  |  | met | logic, Icarus |
+| encoder_reset | ≤ 0 outputs | 0 |  |  |  |  |  | met | logic, Icarus |
+| flow_violations | ≤ 0 markers | 0 |  |  |  |  |  | met | routed layout, OpenROAD |
+| flow_setup_slack | ≥ 0 ns | 435.4 |  |  |  |  |  | met | routed layout, OpenROAD |
+| flow_hold_slack | ≥ 0 ns | 0.305 |  |  |  |  |  | met | routed layout, OpenROAD |
+| switch_resistance | ≤ 2000 ohm | 561.6 | 1702 | 1160 | 366.5 | 900.6 |  | met | schematic |
+| clock_gap | ≥ 5 ns | 10.48 | 10.36 | 10.36 | 10.52 | 10.49 |  | met | schematic |
+| clock_advance | ≥ 1 ns | 2.785 | 2.863 | 2.86 | 2.813 | 2.809 |  | met | schematic |
+| hold_before_strobe | ≥ 0 ns | 0.7243 | 1.48 | 1.071 | 0.464 | 0.8054 |  | met | schematic |
+| hold_after_top_plates | ≥ 0 ns | 0.172 | 0.219 | 0.2319 | 0.175 | 0.215 |  | met | schematic |
+| dac_selects | ≤ 0 selects | 0 | 0 | 0 | 0 | 0 |  | met | schematic |
+| threshold_driver_shift | ≤ 10 mV | 0.43 |  |  |  |  |  | met | schematic |
+| ota_gain_swing | ≥ 86 dB | 100.2 | 100 | 97.72 | 96.66 | 87.8 |  | met | extracted OTA core and CMFB |
+| trim_monotonic | ≥ 0 uV |  |  |  |  |  | 85.7 to 263.9 (10) | met | schematic |
+| residue_mismatch_temperature | ≤ 0.1 %FS |  |  |  |  |  | 0.0088 to 0.02781 (20) | met | extracted OTA core and CMFB |
 <!-- end of results table -->
 
 The residue error is the largest |Vres − (4·Vin − D·Vref)| over 27 held
@@ -104,27 +107,27 @@ reached by slewing, then settling with tau_ns. These are the figures that the
 run above gave it:
 
 <!-- model parameters: written by python3 -m measure.results, do not edit by hand -->
-Figures of the CI run of commit d1f7f82 (signoff run inside .ci/run in a fresh clone, 2026-12-20, 3449 s).
+Figures of CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20).
 
-| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| gain |  | 4.00202 | 4.0022 | 4.00166 | 4.00054 |
-| dac_gain |  | 1.00045 | 1.00055 | 1.00042 | 1.0001 |
-| cubic | 1/V² | -0.000245 | -0.000369 | -0.000208 | 0.000144 |
-| memory |  | 0.000308 | 0.00022 | 0.000204 | 0.000373 |
-| offset | mV | -0.0391 | -0.0161 | -0.0783 | -0.0652 |
-| slew_v_per_ns | V/ns | 0.01795 | 0.0159 | 0.01544 | 0.01942 |
-| tau_ns | ns | 29 | 30.5 | 37.4 | 29.7 |
-| latch_tau_ns | ns | 0.0959 | 0.119 | 0.14 | 0.0751 |
-| noise_uv | uV | 83.4 | 76.8 | 89.1 | 96.2 |
-| thresholds | mV | -560.3 -334.4 -110.3 110.3 334.4 560.3 | -561.9 -336.0 -111.2 111.2 336.0 561.9 | -560.3 -334.5 -110.4 110.4 334.5 560.3 | -558.4 -332.4 -109.2 109.2 332.4 558.4 |
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| gain |  | 4.00177 | 4.00145 | 4.00125 | 4.00092 | 3.99983 |
+| dac_gain |  | 1.0004 | 1.00034 | 1.0003 | 1.00021 | 0.999953 |
+| cubic | 1/V² | -0.000244 | -0.000264 | -0.000198 | 6.59e-05 | -3.17e-05 |
+| memory |  | -2.28e-06 | -1.22e-05 | -9.02e-06 | 1.76e-06 | -4.77e-06 |
+| offset | mV | -0.0119 | 0.0196 | -0.047 | -0.0426 | -0.0514 |
+| slew_v_per_ns | V/ns | 0.01659 | 0.01553 | 0.0147 | 0.01755 | 0.01409 |
+| tau_ns | ns | 30.4 | 32.9 | 38.2 | 27.9 | 38.6 |
+| latch_tau_ns | ns | 0.0953 | 0.118 | 0.138 | 0.0754 | 0.117 |
+| noise_uv | uV | 84.1 | 76.7 | 89.5 | 97.6 | 88.9 |
+| thresholds | mV | -560.3 -334.5 -110.3 110.3 334.5 560.3 | -561.9 -336.1 -111.2 111.2 336.1 561.9 | -560.3 -334.6 -110.5 110.5 334.6 560.3 | -558.4 -332.5 -109.4 109.4 332.5 558.4 | -557.8 -332.2 -109.0 109.0 332.2 557.8 |
 <!-- end of model parameters -->
 
-The closed-loop gain sits 0.013 to 0.055 % above 4 and the DAC step 0.010 to
-0.055 % above Vref, so the model's transfer at tt is a sawtooth of about
+The closed-loop gain sits between 0.004 % below and 0.044 % above 4, and the
+DAC step between 0.005 % below and 0.040 % above Vref, so the model's transfer at tt is a sawtooth of about
 ±0.4 LSB at 12 bits, one tooth a code D (see the INL below). The slew rate is
 the steepest slope of the differential output, 10 ns and more into the phase.
-With slew_v_per_ns·tau_ns between 0.52 and 0.58 V, a full-scale step slews
+With slew_v_per_ns·tau_ns between 0.49 and 0.56 V, a full-scale step slews
 for its first few hundred millivolts and then settles.
 
 The memory term is the share of the last residue that the stage keeps
@@ -149,10 +152,9 @@ residue is ±0.9 V.
 ![Residue error over the input, every corner](plots/residue_error.png)
 
 The error of each held input at each corner, against the 0.05 % and 0.1 % FS
-limits. The worst input is +0.9 V at tt, where the output swings furthest,
-317.5 mV at ss_cold, and −642.5 mV at ss_hot and ff_hot, the input that
-follows −0.9 V, where the stage's memory of the last residue adds to the
-error.
+limits. The worst input is a full-scale one at every corner (−0.9 V at tt,
+ss_hot and ff_hot, +0.9 V at ss_cold and fs_hot), where the output swings
+furthest.
 
 ![Differential loop gain](plots/loop_gain.png)
 
