@@ -178,7 +178,7 @@ INL and DNL of the model at tt from `make linearity`: 2^20 samples of a sine
 of 1049 cycles (1000.4 Hz) at 0.05 dB over full scale, read by the code
 density. This record is too long for CI, so it is a make target on the
 parameters of the run above, run once after it. It read DNL of −0.12 to
-+0.19 LSB, INL of −0.40 to +0.40 LSB and no missing code. The INL is the
++0.19 LSB, INL of −0.22 to +0.19 LSB and no missing code. The INL is the
 sawtooth of the gain and DAC errors. The DNL is mostly the scatter of a
 histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
 
