@@ -54,15 +54,15 @@ From the top of a clone, we then build, test and sign off with three commands:
 | `make all` | gm/ID and delay tables in build/tables, GDS of ota_core and ota_cmfb in build/gds | 120 s on three cores |
 | `make test` | the pytest tests of the measurement code | 10 s |
 | `make signoff` | `signoff run` of signoff/ota.toml, then of signoff/patvel.toml | about an hour on eight cores |
-| `make residue-tt` | the residue bench alone at tt, without mismatch | about 9 minutes |
+| `make residue-tt` | the residue bench alone at tt, without mismatch | about 8 minutes |
 
 The first two were timed in a fresh clone on a shared eight-core machine. The
-sign-off time comes from the last CI run (3449 s for the whole CI job, with
-four corners), and the residue time from doc/runtimes.rst. The fifth corner,
-fs_hot, adds about 37 minutes to the 374 minutes of single-core simulation in
-doc/runtimes.rst, so an hour remains a fair guess. Every target that runs a
-stage bench (`residue-tt`, `signoff`, `crossed`, `crossed-residue`) first
-builds the layout, because the benches simulate the extracted OTA cells.
+sign-off time comes from the CI run of commit ab84cc3 (3692 s for the whole
+CI job at five corners, 384 minutes of single-core simulation in
+doc/runtimes.rst), and the residue time from doc/runtimes.rst. Every target
+that runs a stage bench (`residue-tt`, `signoff`, `crossed`,
+`crossed-residue`) first builds the layout, because the benches simulate the
+extracted OTA cells.
 
 A sign-off prints each check as it ends, and the spec check, which holds every
 bench, takes most of the hour. We send the output to a file and follow the
@@ -112,14 +112,13 @@ of the ladder span, so ladder_top and ladder_bottom also feed the trim DAC.
 
 CI signs off both configurations, signoff/patvel.toml (the stage) and
 signoff/ota.toml (the drawn OTA alone). The figures below come from
-`signoff run` inside `.ci/run` in a fresh clone of commit d1f7f82 (CI run of
-2026-12-20, 3449 s on 8 cores), where both ended `SIGNOFF PASS` and the
+`signoff run` inside `.ci/run` in a fresh clone of commit ab84cc3 (run of
+2026-12-20, 3692 s on 8 cores), where both ended `SIGNOFF PASS` and the
 pending list was empty. The OTA's core and CMFB networks are simulated from
 their extracted layout (capacitance only), every other block from its
 schematic.
 
-The locked corners are in the table below. fs_hot joined them after that run,
-so the figures cover the first four.
+The locked corners are in the table below.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -144,19 +143,19 @@ below gives the view of each row from those files.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.0213 %FS | tt | | met, extracted core |
-| residue | ≤ 0.1 %FS | 0.0213 %FS | tt | 0.0109 to 0.0213 | met, extracted core |
-| residue_mismatch | ≤ 0.1 %FS | 0.0469 %FS | tt sample | 0.0201 to 0.0469 | met, extracted core |
-| residue_stretch | ≤ 0.05 %FS | 0.0213 %FS | tt | | met (stretch), extracted core |
-| phase_margin_differential | ≥ 60° | 84.5° | ff_hot | 84.5 to 87.6 | met, extracted core |
-| phase_margin_common_mode | ≥ 50° | 91.7° | ss_cold | 91.7 to 92.2 | met, extracted core |
-| output_common_mode | ≤ 30 mV | 6.7 mV | ff_hot | 2.6 to 6.7 | met, extracted core |
-| thresholds | ≤ 60 mV | 5.1 mV | ff_hot | 1.5 to 5.1 | met, schematic |
-| thresholds_mismatch | ≤ 60 mV | 20.0 mV | tt sample | 5.9 to 20.0 | met, schematic |
-| noise (85 C) | ≤ 110 uV | 96.2 uV | ff_hot | 89.1 to 96.2 | met, extracted core, estimate |
-| supply_current | ≤ 0.8 mA | 0.319 mA | tt | | met, extracted core |
-| model_agreement | ≤ 0.02 %FS | 0.0107 %FS | ff_hot | 0.0049 to 0.0107 | met, model against the extracted core |
-| model_sndr | ≥ 70 dB | 70.9 dB | ff_hot | 70.9 to 71.3 | met (stretch), model |
+| residue_typical | ≤ 0.05 %FS | 0.0194 %FS | tt | | met, extracted core |
+| residue | ≤ 0.1 %FS | 0.0221 %FS | ff_hot | 0.0066 to 0.0221 | met, extracted core |
+| residue_mismatch | ≤ 0.1 %FS | 0.0325 %FS | tt sample | 0.0194 to 0.0325 | met, extracted core |
+| residue_stretch | ≤ 0.05 %FS | 0.0221 %FS | ff_hot | | met (stretch), extracted core |
+| phase_margin_differential | ≥ 60° | 79.3° | ff_hot | 79.3 to 84.4 | met, extracted core |
+| phase_margin_common_mode | ≥ 50° | 91.3° | ss_cold | 91.3 to 92.2 | met, extracted core |
+| output_common_mode | ≤ 30 mV | 6.9 mV | ff_hot | 5.1 to 6.9 | met, extracted core |
+| thresholds | ≤ 60 mV | 5.3 mV | fs_hot | 1.4 to 5.3 | met, schematic |
+| thresholds_mismatch | ≤ 60 mV | 19.3 mV | tt sample | 5.9 to 19.3 | met, schematic |
+| noise (85 C) | ≤ 110 uV | 97.6 uV | ff_hot | 88.9 to 97.6 | met, extracted core, estimate |
+| supply_current | ≤ 0.8 mA | 0.305 mA | tt | | met, extracted core |
+| model_agreement | ≤ 0.02 %FS | 0.0046 %FS | ss_cold | 0.0009 to 0.0046 | met, model against the extracted core |
+| model_sndr | ≥ 70 dB | 71.0 dB | ff_hot | 71.0 to 71.6 | met (stretch), model |
 | encoder_bench | 0 codes | 0 | tt | | met, Icarus |
 | encoder_reset | 0 outputs | 0 | tt | | met, Icarus |
 | flow_violations | 0 markers | 0 | | | met, routed with OpenROAD |
@@ -167,28 +166,34 @@ The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0385 %FS | ff_hot sample | met, extracted core (from 0.0069) |
+| ota_gain_swing, OTA gain with the outputs at ±0.45 V a side | ≥ 86 dB | 87.8 dB | fs_hot | met, extracted core (96.7 to 100.2 dB elsewhere) |
+| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0278 %FS | ff_hot sample | met, extracted core (from 0.0088) |
 | trim_monotonic, smallest step of the trim DAC over 512 codes | ≥ 0 | 85.7 uV | tt sample | met, schematic (nominal 299 uV) |
-| threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.12 mV | tt | met, schematic |
+| threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.43 mV | tt | met, schematic |
 | switch_resistance, smallest transmission gate at 0.9 V | ≤ 2000 ohm | 1702 ohm | ss_cold | met, schematic |
-| clock_gap, non-overlap of the buffered phases | ≥ 5 ns | 10.37 ns | ss_cold | met, schematic |
-| clock_advance, buffered phi1a ahead of phi1 | ≥ 1 ns | 2.77 ns | tt | met, schematic |
+| clock_gap, non-overlap of the buffered phases | ≥ 5 ns | 10.36 ns | ss_cold | met, schematic |
+| clock_advance, buffered phi1a ahead of phi1 | ≥ 1 ns | 2.79 ns | tt | met, schematic |
+| hold_before_strobe, sub-ADC hold open before the strobe | ≥ 0 ns | 0.46 ns | ff_hot | met, schematic |
+| hold_after_top_plates, hold pfets off after the top plates open | ≥ 0 ns | 0.17 ns | tt | met, schematic |
 | dac_selects, wrong selects over codes −3 to +3 | ≤ 0 | 0 | every corner | met, schematic |
 
+The gain_swing bench also prints the vds of each first-stage device beside
+the vdsat of a kit device of the schematic's size at the same terminal
+voltages. In this run the input pair was 53 mV (ss_cold) to 77 mV over vdsat
+and its cascode 84 mV (fs_hot) to 485 mV.
+
 The trim search ended on code 265 at every corner without mismatch, and on
-codes 90 to 342 in the ten samples, each within 0.054 mV of zero offset at the
+codes 49 to 346 in the ten samples, each within 0.055 mV of zero offset at the
 output. The planted faults were caught: `cmfb_reference_swap` (the output CMFB
-refreshed from vrep, drawn into the layout) fails output_common_mode with 207
-to 290 mV, `comparator_tap_copy` (comparator 2 wired to the taps of
+refreshed from vrep, drawn into the layout) fails output_common_mode with 243
+to 332 mV, `comparator_tap_copy` (comparator 2 wired to the taps of
 comparator 3, which moves a threshold that the model takes) fails thresholds
 with 232 to 234 mV, `capture_rising_edge` (t registered as phi2 rises) fails
 encoder_bench with 239 codes, and `mim_top_via` (the via3 of every MIM top
-plate left out) fails LVS of the drawn OTA. The ladder, the vcmi divider and
-the trim DAC draw 53.7 uA from the ladder pins, beside the supply current.
-Run times of every bench are in doc/runtimes.rst. CI took 57 minutes against
-its 30-minute aim, because each model run (one a corner) takes about 19
-minutes. It holds a trim search, a step run, a threshold search and a whole
-residue run.
+plate left out) fails LVS of the drawn OTA.
+The ladder, the vcmi divider and the trim DAC draw about 54 uA from the ladder
+pins, beside the supply current. Run times of every bench are in
+doc/runtimes.rst.
 
 The crossed corners (slow and cold at 1.89 V, fast and hot at 1.71 V, passives
 against transistors, sf and fs at both temperature ends, fs hot with typical
@@ -239,7 +244,7 @@ Magic's DRC, LVS against cells/ota_core.spice and cells/ota_cmfb.spice, the
 extraction (capacitance only) and the row ota_phase_margin, the differential
 phase margin of the extracted OTA in the phase-2 network of benches/ota_loop.sp
 with a 1 pF next-stage load a side. In the CI run above it ended `SIGNOFF PASS`,
-with the margin between 82.4 deg (ff_hot) and 84.4 deg (ss_cold). The planted fault
+with the margin between 76.3 deg (ff_hot) and 80.5 deg at the five corners. The planted fault
 `mim_top_via` (the via3 of every MIM top plate left out) is caught by LVS.
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
