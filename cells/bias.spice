@@ -2,7 +2,7 @@
 .subckt bias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd vss
 
 * input diode, 10 uA
-* gm/ID 14.5 at L = 2; the same gate sets the 10 uA sinks of vbp, vbpc and vcp
+* gm/ID 14.5 at L = 2; the same gate sets the sinks of vbp, vbpc, vbt and vcp
 xn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS reference, 10 uA

@@ -46,7 +46,8 @@ xn_ln sn cm1 degn vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd
 xr_dn degn vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * second stages, about 80 uA each
-* gm/ID 17, gm 1.4 mS puts the output pole well above the 11 MHz loop crossover
+* gm/ID about 20 and gm 1.2 mS at tt with the output at +0.45 V, which keeps the output pole
+* well above the loop crossover
 * W = 160 lowers the first-stage node by about 40 mV at the same current, room that the PMOS
 * half of the first stage needs at fs_hot and the NMOS half can spare
 xn_2p outp o1p vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
