@@ -11,7 +11,7 @@ $(error $(filter $(DOC_TARGETS),$(MAKECMDGOALS)) writes into doc/ and needs RUN,
 endif
 endif
 
-.PHONY: all tables layout layout-picture test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity crossed crossed-residue clean
+.PHONY: all tables layout layout-picture mim-unit test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity crossed crossed-residue clean
 
 all: tables layout
 
@@ -27,6 +27,12 @@ layout:
 layout-picture: layout
 	klayout -zz -r layout/picture.py -rd gds="build/gds/ota_core.gds build/gds/ota_cmfb.gds" -rd out=doc/ota_layout.png
 	@echo "layout-picture: doc/ota_layout.png drawn for $(RUN)"
+
+# one Miller capacitor unit, extracted alone (note "Magic counts the MIM plate area twice")
+mim-unit:
+	$(PYTHON) layout/mim_unit/mim_unit.py --out build/mim_unit/gds
+	signoff extract layout/mim_unit/mim_unit.toml mim_unit
+	cat build/extracted/mim_unit.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
