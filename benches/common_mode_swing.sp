@@ -83,7 +83,7 @@ xota_l top_n_l top_p_l outp_l outn_l ck1 ck1_b ck2 ck2_b refc vbt vbp vbpc vbnc 
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
 
 .control
-tran 2n 5u
+tran 2n 10u
 let cm_h = -10
 let cm_l = -10
 let diff_h = -10
@@ -92,13 +92,31 @@ let common_h = (v(outp_h) + v(outn_h))/2
 let common_l = (v(outp_l) + v(outn_l))/2
 let differential_h = v(outp_h) - v(outn_h)
 let differential_l = v(outp_l) - v(outn_l)
-meas tran cm_h find common_h at=4989n
-meas tran cm_l find common_l at=4989n
-meas tran diff_h find differential_h at=4989n
-meas tran diff_l find differential_l at=4989n
+let before_h = -10
+let before_l = -10
+meas tran cm_h find common_h at=9989n
+meas tran cm_l find common_l at=9989n
+meas tran before_h find common_h at=8989n
+meas tran before_l find common_l at=8989n
+meas tran diff_h find differential_h at=9989n
+meas tran diff_l find differential_l at=9989n
+
+* The loop starts from an operating point far from 0.9 V and takes most of the ten cycles, so
+* a common mode still moving by 1 mV a cycle at the end is no reading.
+let drift_h = 1000*abs(cm_h - before_h)
+let drift_l = 1000*abs(cm_l - before_l)
+echo "drift_plus_mv = $&drift_h"
+echo "drift_minus_mv = $&drift_l"
+let measured = 1
 if cm_h < 0 | cm_l < 0 | diff_h < 0.4 | diff_l > -0.4
-  echo "note: the outputs at the end of the fifth phase 2 were not measured at +-0.45 V"
-else
+  echo "note: the outputs at the end of the tenth phase 2 were not measured at +-0.45 V"
+  let measured = 0
+end
+if drift_h > 1 | drift_l > 1
+  echo "note: the common mode was still settling at the end of the tenth phase 2"
+  let measured = 0
+end
+if measured > 0
   let error_h = 1000*abs(cm_h - 0.9)
   let error_l = 1000*abs(cm_l - 0.9)
   echo "differential_plus_v = $&diff_h"
