@@ -237,6 +237,18 @@ def update(spice_path, lines):
     Path(spice_path).write_text(head + "\n".join(lines) + "\n" + text[match.start():])
 
 
+def current(spice_path):
+    """The marked block now in ota.spice, or None."""
+    text = Path(spice_path).read_text()
+    start = text.find(MARKER)
+    if start < 0:
+        return None
+    end = re.search(r"^\.ends ota\s*$", text[start:], re.M)
+    if not end:
+        raise FloorplanError(f"{spice_path}: no '.ends ota' after the wire loads")
+    return text[start:start + end.start()].rstrip("\n").split("\n")
+
+
 def picture(blocks, wires, path, note):
     import matplotlib
     matplotlib.use("Agg")
@@ -278,7 +290,10 @@ def main():
     parser.add_argument("--gds", default="build/gds", help="folder with ota_core.gds and ota_cmfb.gds")
     parser.add_argument("--cells", default="cells", help="folder with trim.spice and ota.spice")
     parser.add_argument("--write-loads", action="store_true", help="rewrite the wire loads in ota.spice")
+    parser.add_argument("--check", action="store_true",
+                        help="fail unless ota.spice holds the wire loads of these GDS files")
     parser.add_argument("--picture", help="PNG of the floorplan")
+    parser.add_argument("--note", default="", help="caption text naming the commit that drew it")
     args = parser.parse_args()
 
     try:
@@ -296,11 +311,20 @@ def main():
     ground, coupling = loads(wires)
     lines = spice_lines(ground, coupling, wires)
     print("\n".join(lines))
+    if args.check:
+        try:
+            committed = current(Path(args.cells) / "ota.spice")
+        except (FloorplanError, OSError) as problem:
+            sys.exit(f"floorplan: {problem}")
+        if committed != lines:
+            sys.exit("floorplan: the wire loads in cells/ota.spice are not those of this layout; "
+                     "run python3 layout/floorplan.py --write-loads")
+        print("floorplan: the wire loads in cells/ota.spice match the layout")
     if args.write_loads:
         update(Path(args.cells) / "ota.spice", lines)
     if args.picture:
         note = ("ota_core and ota_cmfb from their GDS; the trim's footprint is estimated from its schematic "
-                f"devices. Parent wires on met3 in red, {GAP:g} um between blocks.")
+                f"devices. Parent wires on met3 in red, {GAP:g} um between blocks. {args.note}")
         picture([cmfb, core, trim], wires, args.picture, note)
         print(f"wrote {args.picture}")
 

@@ -104,3 +104,17 @@ xr a b b sky130_fd_pr__res_high_po w=0.35 l=100
     assert floorplan.footprint(text, "block") == pytest.approx(expected)
     with pytest.raises(floorplan.FloorplanError):
         floorplan.footprint(".subckt empty a\n.ends empty\n", "empty")
+
+
+def test_loads_written_then_read_back(tmp_path):
+    spice = tmp_path / "ota.spice"
+    spice.write_text(".subckt ota a b vss\nxcore a b vss core\n.ends ota\n")
+    assert floorplan.current(spice) is None
+    lines = floorplan.spice_lines({"a": 0.35}, {("a", "b"): 0.074}, [floorplan.Wire("a", 0, 0, 4)])
+    floorplan.update(spice, lines)
+    assert floorplan.current(spice) == lines
+    floorplan.update(spice, lines)
+    assert spice.read_text().count(floorplan.MARKER) == 1
+    assert spice.read_text().rstrip().endswith(".ends ota")
+    other = floorplan.spice_lines({"a": 0.36}, {}, [floorplan.Wire("a", 0, 0, 4)])
+    assert floorplan.current(spice) != other
