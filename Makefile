@@ -20,8 +20,10 @@ tables:
 	$(PYTHON) -m measure.gmid --out build/tables --jobs 3
 
 # ota_core and ota_cmfb as GDS, for signoff/ota.toml and the extracted stage benches
+# layout/ota.py still writes an ota_core of its own, which the symmetric one replaces.
 layout:
 	$(PYTHON) layout/ota.py --out build/gds
+	$(PYTHON) layout/ota_core.py --out build/gds
 
 # the picture in doc/, drawn by KLayout from the GDS above
 layout-picture: layout

@@ -79,14 +79,14 @@ epair_d pair_d 0 dp 0 1
 xprobe_pair pair_d pair_g pair_s vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 ecasc_s casc_s 0 dp 0 1
 ecasc_d casc_d 0 o1p 0 1
-xprobe_casc casc_d vcp casc_s casc_s sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xprobe_casc casc_d vcp casc_s casc_s sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
 encasc_d ncasc_d 0 o1p 0 1
 encasc_s ncasc_s 0 xcore.sp 0 1
-xprobe_ncasc ncasc_d vbnc ncasc_s 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xprobe_ncasc ncasc_d vbnc ncasc_s 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 eload_d load_d 0 xcore.sp 0 1
 eload_g load_g 0 cm1 0 1
 eload_s load_s 0 xcore.degp 0 1
-xprobe_load load_d load_g load_s 0 sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xprobe_load load_d load_g load_s 0 sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 .control
 * one operating point and one 1 Hz point for each sign of the swing

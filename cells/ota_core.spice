@@ -1,6 +1,9 @@
 * Core of the OTA: first stage, second stages and Miller compensation
 * Mirrored devices use fingers as wide as their replica in the bias cell, because a narrower
-* single replica runs about 7 % off in current density and shifts both common modes.
+* single replica runs about 7 % off in current density and shifts both common modes. The NMOS
+* loads and cascodes are the exception: they have four fingers each for their common-centroid
+* quads, and at the same bias the kit model gives their 9 and 2.5 um fingers 0.3 % and 1.3 % less
+* current per um than the replica's 12 and 3.33 um.
 .subckt ota_core inp inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd vss
 
 * tail, about 50 uA
@@ -25,25 +28,29 @@ xp_inn dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.
 * L = 2 for output resistance at the 0.2 V of vds left at fs_hot, where an L = 1 cascode
 * gave a gm/gds of 11; twice as wide to keep vdsat near 0.13 V. The bias sets the pair's vds
 * and this device takes the rest of the room.
-xp_cp o1p vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xp_cn o1n vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=3 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xp_cp o1p vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xp_cn o1n vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * NMOS cascodes
 * gm/ID 15, vdsat 0.11 V, so the first-stage node can sit as low as 0.5 V
-xn_cp o1p vbnc sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_cn o1n vbnc sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn_cp o1p vbnc sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn_cn o1n vbnc sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS loads, driven by the first-stage CMFB
 * The 6.5 kohm degeneration divides their noise current by about 3, and the loads would otherwise
 * be the largest noise source of the stage.
 * gm/ID 16 at L = 2 so 0.19 V of vds over 0.11 V of vdsat is left above the 0.17 V drop
-xn_lp sp cm1 degp vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xn_lp sp cm1 degp vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * 6.5 kohm, 0.17 V at 25 uA. 2.85 um wide, 16 times the area of the narrowest that
 * gives this value: their current mismatch moves as dI/gm over temperature, which no
-* gm-tracking trim follows, so it is kept near 0.3 % by area.
-xr_dp degp vss vss sky130_fd_pr__res_high_po w=2.85 l=52
-xn_ln sn cm1 degn vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xr_dn degn vss vss sky130_fd_pr__res_high_po w=2.85 l=52
+* gm-tracking trim follows, so it is kept near 0.3 % by area. Each is two 26 um segments, drawn
+* interleaved with the other side's, and the bias replicas use the same segment because every
+* segment adds a head resistance of about 115 ohm.
+xr_dpa degp midp vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_dpb midp vss vss sky130_fd_pr__res_high_po w=2.85 l=26
+xn_ln sn cm1 degn vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xr_dna degn midn vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_dnb midn vss vss sky130_fd_pr__res_high_po w=2.85 l=26
 
 * second stages, about 80 uA each
 * gm/ID about 20 and gm 1.2 mS at tt with the output at +0.45 V, which keeps the output pole
