@@ -33,10 +33,13 @@ xn_tc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 * 12.5 uA, so that two degeneration units in series drop what one drops under a 25 uA load
 xp_nc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.34 ps=19.34
 * wide-swing diode at 10 times a cascode finger's density, over a replica of the degeneration,
-* so the loads keep a multiple of the cascode's overdrive as vds (0.16 to 0.21 V)
+* so the loads keep a multiple of the cascode's overdrive as vds (0.16 to 0.21 V); the replica is
+* built from the core's 26 um segments
 xn_nc vbnc vbnc vnc_deg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xr_nca vnc_deg vnc_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=52
-xr_ncb vnc_deg2 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
+xr_nca1 vnc_deg xr_nca_mid vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_nca2 xr_nca_mid vnc_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_ncb1 vnc_deg2 xr_ncb_mid vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_ncb2 xr_ncb_mid vss vss sky130_fd_pr__res_high_po w=2.85 l=26
 
 * nominal gate of the first-stage loads
 * The source copies the cascoded tail, so the replica load carries exactly one third of a load's
@@ -49,10 +52,14 @@ xp_n1c vbn1 vbpc n1_mid vdd sky130_fd_pr__pfet_01v8 w=27.1 l=1 ad=7.86 as=7.86 p
 xn_n1c vbn1 vbnc vbn1_mid vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24
 * replica load finger, gate on the cascode drain so its vds equals the load's
 xn_n1 vbn1_mid vbn1 n1_deg vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* three copies of the load's degeneration in series, heads included, for three times its value
-xr_n1a n1_deg n1_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=52
-xr_n1b n1_deg2 n1_deg3 vss sky130_fd_pr__res_high_po w=2.85 l=52
-xr_n1c n1_deg3 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
+* three copies of the load's degeneration in series, two segments each as drawn in the core,
+* heads included, for three times its value
+xr_n1a1 n1_deg xr_n1a_mid vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_n1a2 xr_n1a_mid n1_deg2 vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_n1b1 n1_deg2 xr_n1b_mid vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_n1b2 xr_n1b_mid n1_deg3 vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_n1c1 n1_deg3 xr_n1c_mid vss sky130_fd_pr__res_high_po w=2.85 l=26
+xr_n1c2 xr_n1c_mid vss vss sky130_fd_pr__res_high_po w=2.85 l=26
 
 * second-stage gate replica, the first-stage CM target
 xp_cp vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
