@@ -22,6 +22,7 @@ tables:
 # ota_core and ota_cmfb as GDS, for signoff/ota.toml and the extracted stage benches
 layout:
 	$(PYTHON) layout/ota.py --out build/gds
+	$(PYTHON) layout/ota_cmfb.py --out build/gds
 
 # the picture in doc/, drawn by KLayout from the GDS above
 layout-picture: layout

@@ -7,11 +7,4 @@ xcore inp inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd vss ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd vss ota_cmfb
 xtrim dp dn vbt vbpc ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
 + vdd vss trim
-
-* first-stage reset in phase 1
-* The Miller capacitors push about half of the last residue onto o1p - o1n once the outputs are
-* shorted, and the next amplification then starts from up to 0.75 V the wrong way, which left
-* the full-scale step at ss_hot still settling at the read. wn=1: 8 kohm against the 2.4 pF
-* Miller capacitors is 20 ns at ss_cold. Drawn in neither leaf cell yet.
-xreset_first o1p o1n ck1 ck1_b vdd vss tgate wn=1 wp=2
 .ends ota

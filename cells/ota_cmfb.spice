@@ -38,4 +38,11 @@ xs_2tp first_tp o1p ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
 xs_2bp first_bp cm1 ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
 xs_2tn first_tn o1n ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
 xs_2bn first_bn cm1 ck2 ck2_b vdd vss tgate wn=0.42 wp=0.84
+
+* first-stage reset in phase 1
+* The Miller capacitors push about half of the last residue onto o1p - o1n once the outputs are
+* shorted, and the next amplification then starts from up to 0.75 V the wrong way, which left
+* the full-scale step at ss_hot still settling at the read. wn=1: 8 kohm against the 2.4 pF
+* Miller capacitors is 20 ns at ss_cold. It sits in this cell, on the centre line between o1p and o1n.
+xreset_first o1p o1n ck1 ck1_b vdd vss tgate wn=1 wp=2
 .ends ota_cmfb
