@@ -206,20 +206,21 @@ doc/crossed_corners_residue.rst). Before the fs_hot repair that crossing read
 
 ## OTA layout
 
-The OTA's two leaf cells, ota_core and ota_cmfb, are drawn by `layout/ota.py`,
-a gdstk script that writes build/gds/ota_core.gds and build/gds/ota_cmfb.gds
-(`make layout`, which `make all` also runs). Every device size is in the tables
-at the top of the script, one line a device, with the schematic's total width
-and length and the number of fingers or units drawn. The GDS is never
-committed.
+The OTA's two leaf cells are drawn by gdstk scripts, ota_core by
+`layout/ota.py` and ota_cmfb by `layout/ota_cmfb.py`, which write
+build/gds/ota_core.gds and build/gds/ota_cmfb.gds (`make layout`, which
+`make all` also runs). Both use the device primitives of `layout/devices.py`.
+Every device size is in the tables at the top of each script, one line a
+device, with the schematic's total width and length and the number of fingers
+or units drawn. The GDS is never committed.
 
 ![ota_core (left) and ota_cmfb (right)](doc/ota_layout.png)
 
-Each row of devices is drawn as a band: the diffusion in its own guard ring,
-its sources and drains taken up to met2 tracks above the ring and its gates
-down to met2 tracks below it. Every net has a vertical met3 trunk at the left
-edge (cm1 of ota_cmfb at the right edge), where the tracks end on a via, and
-every port is labelled on its trunk.
+In ota_core each row of devices is drawn as a band: the diffusion in its own
+guard ring, its sources and drains taken up to met2 tracks above the ring and
+its gates down to met2 tracks below it. Every net has a vertical met3 trunk at
+the left edge, where the tracks end on a via, and every port is labelled on
+its trunk.
 The resistors, the Miller capacitors and the tail sit in a second column of
 ota_core and reach the same trunks on met4 tracks. The picture is made by
 `make layout-picture`.
@@ -232,7 +233,25 @@ ota_core and reach the same trunks on met4 tracks. The picture is made by
 | tail, tail cascode, PMOS cascodes | the schematic's fingers (six of 60 um, six of 25 um, three of 80 um at L = 2), each PMOS cascode in a well on its own source |
 | degeneration and nulling resistors | straight res_high_po bars, 2.85 × 52 um and 1.41 × 4 um, in one vss ring |
 | Miller capacitors | four cap_mim_m3_1 units of 17.15 um a side, in two rows ABBA over BAAB |
-| CMFB networks | 16 transmission gates as one NMOS row and one PMOS row, 8 MIM units |
+| CMFB networks | 16 transmission gates and the first-stage reset as one NMOS row and one PMOS row, 8 MIM units |
+
+ota_cmfb is drawn as its left half from the table lines of each side, and the
+n side's half is mirrored about the vertical centre line, so outp and outn (and
+o1p and o1n) see the same wiring and the same capacitance to cmo (and cm1). The
+sense capacitors sit at the bottom edge over their pins, the refresh
+capacitors above them. Above those come the NMOS row, the met2 tracks that
+join each switch to its met3 lane, the PMOS row, and the rails under the pins
+of the top edge. The output loop takes the outer columns and the first-stage
+loop the inner ones, with a vss met3 shield between them. The two first-stage
+sense capacitors share one cm1 bottom plate on the centre line, and the
+first-stage reset switch sits on that line as well. The cell is 56.4 um wide
+and 42.8 um high. Every pin is a met3 stub ending on the edge, with x measured
+from the centre line:
+
+| Edge | Pins (x in um) |
+|---|---|
+| bottom, facing ota_core | outp -14.0, cmo -10.0 and +10.0, o1p -5.0, cm1 0.0, o1n +5.0, outn +14.0 |
+| top | refc -23.7, vbp -19.0, ck1 -13.6, vrep -8.3, vdd -1.5, vss +1.5, vbn1 +8.3, ck2 +13.6, ck1_b +18.0, ck2_b +22.7 |
 
 Two rules keep the extraction close to the schematic. Mirrored devices keep
 the finger width of their replica in the bias cell, and no wire of outp, outn
