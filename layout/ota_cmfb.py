@@ -56,8 +56,8 @@ ROUTES = {
 }
 
 # Pins on the top edge; the bottom edge follows the floorplan of the OTA
-TOP_PINS = {"refc": -23.7, "vbp": -19.0, "ck1": -13.6, "vrep": -8.3, "vdd": -1.5,
-            "vss": 1.5, "vbn1": 8.3, "ck2": 13.6, "ck1_b": 18.0, "ck2_b": 22.7}
+TOP_PINS = {"refc": -23.7, "vbp": -19.0, "ck1": -13.6, "vrep": -8.3, "vdd": -1.7,
+            "vss": 1.7, "vbn1": 8.3, "ck2": 13.6, "ck1_b": 18.0, "ck2_b": 22.7}
 BOTTOM_PINS = {"outp": -14.0, "cmo": -10.0, "o1p": -5.0, "cm1": 0.0}
 
 # Rows, from the bottom

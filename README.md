@@ -251,7 +251,7 @@ from the centre line:
 | Edge | Pins (x in um) |
 |---|---|
 | bottom, facing ota_core | outp -14.0, cmo -10.0 and +10.0, o1p -5.0, cm1 0.0, o1n +5.0, outn +14.0 |
-| top | refc -23.7, vbp -19.0, ck1 -13.6, vrep -8.3, vdd -1.5, vss +1.5, vbn1 +8.3, ck2 +13.6, ck1_b +18.0, ck2_b +22.7 |
+| top | refc -23.7, vbp -19.0, ck1 -13.6, vrep -8.3, vdd -1.7, vss +1.7, vbn1 +8.3, ck2 +13.6, ck1_b +18.0, ck2_b +22.7 |
 
 Two rules keep the extraction close to the schematic. Mirrored devices keep
 the finger width of their replica in the bias cell, and no wire of outp, outn
