@@ -20,10 +20,11 @@ tables:
 	$(PYTHON) -m measure.gmid --out build/tables --jobs 3
 
 # ota_core and ota_cmfb as GDS, for signoff/ota.toml and the extracted stage benches
-# layout/ota.py still writes an ota_core of its own, which the symmetric one replaces.
+# each drawn cell from its own script, then the check that cells/ota.spice carries this floorplan's wire loads
 layout:
-	$(PYTHON) layout/ota.py --out build/gds
 	$(PYTHON) layout/ota_core.py --out build/gds
+	$(PYTHON) layout/ota_cmfb.py --out build/gds
+	$(PYTHON) layout/floorplan.py --gds build/gds --check
 
 # the picture in doc/, drawn by KLayout from the GDS above
 layout-picture: layout
