@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Floorplan of the OTA (ota_cmfb over ota_core over the trim), its parent wires and their loads."""
+"""Floorplan of the OTA (ota_cmfb over ota_core, the trim beside it), its parent wires and their loads."""
 
 import argparse
 import re
@@ -16,6 +16,7 @@ FRINGE_AF = 40.99
 SIDEWALL_AF = 74.0
 SIDEWALL_OFFSET = 0.40
 GAP = 4.0
+TRACK_PITCH = 1.0
 
 # The rails are wide straps, and their capacitance is decoupling rather than a load.
 RAILS = ("vdd", "vss")
@@ -57,15 +58,20 @@ class Block:
 
 @dataclass
 class Wire:
+    """One straight segment of a parent net, vertical or horizontal."""
     net: str
-    x: float
+    x0: float
     y0: float
+    x1: float
     y1: float
-    jog: float = 0.0
 
     @property
     def length(self):
-        return abs(self.y1 - self.y0) + self.jog
+        return abs(self.x1 - self.x0) + abs(self.y1 - self.y0)
+
+    @property
+    def vertical(self):
+        return abs(self.x1 - self.x0) < 1e-9
 
 
 def read_cell(path):
@@ -147,15 +153,33 @@ def footprint(text, name):
     return area * WIRING_SHARE
 
 
-def place(core, cmfb, trim):
-    """ota_cmfb above ota_core and the trim below it, centre lines aligned."""
-    core.x, core.y = 0.0, 0.0
-    cmfb.x, cmfb.y = 0.0, core.height + GAP
-    trim.x, trim.y = 0.0, -GAP - trim.height
+def channel_nets(core, trim_ports):
+    """Nets that run from the core's bottom pins to the trim, in track order from the top."""
+    rightmost = {}
+    for net, x, _ in core.edge_pins("bottom"):
+        if net in trim_ports and net not in RAILS:
+            rightmost[net] = max(rightmost.get(net, x), x)
+    for port in trim_ports:
+        if port not in RAILS and port not in rightmost and port in [net for net, _, _ in core.pins]:
+            raise FloorplanError(f"trim port {port} is not on the bottom edge of ota_core")
+    return sorted(rightmost, key=lambda net: rightmost[net])
+
+
+def place(core, cmfb, trim, tracks):
+    """ota_cmfb above ota_core, centre lines aligned; the trim left of the core, level with it.
+
+    A channel below the core carries the trim's nets, one track each, so that the OTA's inputs
+    leave the core's bottom edge straight down towards the MDAC.
+    """
+    channel = GAP + (2 * tracks - 1) * TRACK_PITCH
+    core.x, core.y = 0.0, channel
+    cmfb.x, cmfb.y = 0.0, core.y + core.height + GAP
+    trim.x, trim.y = -core.width / 2 - GAP - trim.width / 2, 0.0
+    return channel
 
 
 def route(core, cmfb, trim, trim_ports):
-    """Straight vertical wires between facing pins, and the core's other bottom pins past the trim."""
+    """Straight wires between the facing pins of the two drawn cells, and the channel to the trim."""
     wires = []
     upper = {}
     for net, x, y in cmfb.edge_pins("bottom"):
@@ -170,21 +194,31 @@ def route(core, cmfb, trim, trim_ports):
             raise FloorplanError(f"{net} has a pin on only one of the facing edges of ota_core and ota_cmfb")
         for x in lower[net]:
             target = min(upper[net], key=lambda other: abs(other - x))
-            wires.append(Wire(net, x, core.height, cmfb.y, abs(target - x)))
+            top = core.y + core.height
+            wires.append(Wire(net, x, top, x, cmfb.y))
+            if abs(target - x) > 1e-9:
+                wires.append(Wire(net, x, cmfb.y, target, cmfb.y))
 
-    core_bottom = core.edge_pins("bottom")
-    for port in trim_ports:
-        if port not in RAILS and port not in [net for net, _, _ in core_bottom] and port in [
-                net for net, _, _ in core.pins]:
-            raise FloorplanError(f"trim port {port} is not on the bottom edge of ota_core")
-    for net, x, y in core_bottom:
+    # a vss shield between neighbouring tracks, so dp and dn couple to ground, not to a bias line
+    order = channel_nets(core, trim_ports)
+    trim_edge = trim.x + trim.width / 2
+    for net, x, y in core.edge_pins("bottom"):
         if net in RAILS:
             continue
-        if net in trim_ports:
-            wires.append(Wire(net, x, 0.0, -GAP))
+        if net in order:
+            track = core.y - GAP / 2 - 2 * order.index(net) * TRACK_PITCH
+            wires.append(Wire(net, x, core.y, x, track))
         else:
-            # leaves the OTA past the trim, in a channel beside it
-            wires.append(Wire(net, x, 0.0, trim.y))
+            wires.append(Wire(net, x, core.y, x, 0.0))
+    above = None
+    for index, net in enumerate(order):
+        track = core.y - GAP / 2 - 2 * index * TRACK_PITCH
+        right = max(x for name, x, _ in core.edge_pins("bottom") if name == net)
+        wires.append(Wire(net, trim_edge, track, right, track))
+        if above is not None:
+            shield = track + TRACK_PITCH
+            wires.append(Wire("vss", trim_edge, shield, above, shield))
+        above = right
     return wires
 
 
@@ -195,30 +229,36 @@ def loads(wires):
     for wire in wires:
         ground[wire.net] = ground.get(wire.net, 0.0) + per_um * wire.length
     for wire in wires:
-        low, high = sorted((wire.y0, wire.y1))
+        # across is the coordinate that separates parallel wires, along the one they share
+        across = wire.x0 if wire.vertical else wire.y0
+        low, high = sorted((wire.y0, wire.y1) if wire.vertical else (wire.x0, wire.x1))
         neighbours = []
         for other in wires:
-            if other is wire or other.x <= wire.x:
+            if other is wire or other.vertical != wire.vertical:
                 continue
-            other_low, other_high = sorted((other.y0, other.y1))
+            other_across = other.x0 if other.vertical else other.y0
+            if other_across <= across:
+                continue
+            other_low, other_high = sorted((other.y0, other.y1) if other.vertical else (other.x0, other.x1))
             overlap = min(high, other_high) - max(low, other_low)
             if overlap > 0:
-                neighbours.append((other.x, other, overlap))
+                neighbours.append((other_across, other, overlap))
         if not neighbours:
             continue
-        _, other, overlap = min(neighbours, key=lambda item: item[0])
-        if other.net == wire.net:
-            continue
-        spacing = other.x - wire.x - WIRE_WIDTH
-        value = SIDEWALL_AF / (spacing + SIDEWALL_OFFSET) * overlap / 1000
-        key = tuple(sorted((wire.net, other.net)))
-        coupling[key] = coupling.get(key, 0.0) + value
+        nearest = min(item[0] for item in neighbours)
+        for other_across, other, overlap in neighbours:
+            if other_across != nearest or other.net == wire.net:
+                continue
+            spacing = other_across - across - WIRE_WIDTH
+            value = SIDEWALL_AF / (spacing + SIDEWALL_OFFSET) * overlap / 1000
+            key = tuple(sorted((wire.net, other.net)))
+            coupling[key] = coupling.get(key, 0.0) + value
     return ground, coupling
 
 
 def spice_lines(ground, coupling, wires):
     lines = [MARKER, "* met3 at 0.4 um: ground from area and fringe, coupling only between neighbouring wires"]
-    for net in sorted(ground):
+    for net in sorted(set(ground) - set(RAILS)):
         length = sum(wire.length for wire in wires if wire.net == net)
         lines.append(f"cw_{net} {net} vss {ground[net]:.3f}f $ {length:.1f} um")
     for (first, second), value in sorted(coupling.items()):
@@ -263,12 +303,7 @@ def picture(blocks, wires, path, note):
         axes.text(block.x, block.y + block.height / 2, f"{block.name}\n{block.width:.0f} x {block.height:.0f} um\n({kind})",
                   ha="center", va="center", fontsize=9)
     for wire in wires:
-        axes.plot([wire.x, wire.x], [wire.y0, wire.y1], color="tab:red", linewidth=0.8)
-    named = {}
-    for wire in wires:
-        named.setdefault(wire.net, wire)
-    for net, wire in named.items():
-        axes.text(wire.x, max(wire.y0, wire.y1) + 0.5, net, rotation=90, fontsize=6, ha="center", va="bottom")
+        axes.plot([wire.x0, wire.x1], [wire.y0, wire.y1], color="0.6" if wire.net in RAILS else "tab:red", linewidth=0.8)
     left = min(block.x - block.width / 2 for block in blocks)
     right = max(block.x + block.width / 2 for block in blocks)
     bottom = min(block.y for block in blocks)
@@ -302,8 +337,8 @@ def main():
         trim_text = (Path(args.cells) / "trim.spice").read_text()
         trim_ports, _ = subcircuit(trim_text, "trim")
         area = footprint(trim_text, "trim")
-        trim = Block("trim", core.width, area / core.width, drawn=False)
-        place(core, cmfb, trim)
+        trim = Block("trim", area / core.height, core.height, drawn=False)
+        place(core, cmfb, trim, len(channel_nets(core, trim_ports)))
         wires = route(core, cmfb, trim, trim_ports)
     except (FloorplanError, OSError) as problem:
         sys.exit(f"floorplan: {problem}")
@@ -324,7 +359,7 @@ def main():
         update(Path(args.cells) / "ota.spice", lines)
     if args.picture:
         note = ("ota_core and ota_cmfb from their GDS; the trim's footprint is estimated from its schematic "
-                f"devices. Parent wires on met3 in red, {GAP:g} um between blocks. {args.note}")
+                f"devices. Parent wires in red, vss shields in grey, {GAP:g} um between blocks. {args.note}")
         picture([cmfb, core, trim], wires, args.picture, note)
         print(f"wrote {args.picture}")
 

@@ -22,19 +22,26 @@ def cell_gds(path, name, width, height, pins):
     return path
 
 
-def blocks(tmp_path, core_pins, cmfb_pins):
+def blocks(tmp_path, core_pins, cmfb_pins, trim_ports=()):
     core = floorplan.read_cell(cell_gds(tmp_path / "core.gds", "ota_core", 40, 30, core_pins))
     cmfb = floorplan.read_cell(cell_gds(tmp_path / "cmfb.gds", "ota_cmfb", 40, 20, cmfb_pins))
-    trim = floorplan.Block("trim", 40, 10, drawn=False)
-    floorplan.place(core, cmfb, trim)
+    trim = floorplan.Block("trim", 10, 30, drawn=False)
+    floorplan.place(core, cmfb, trim, len(floorplan.channel_nets(core, list(trim_ports))))
     return core, cmfb, trim
+
+
+def lengths(wires):
+    total = {}
+    for wire in wires:
+        total[wire.net] = total.get(wire.net, 0.0) + wire.length
+    return total
 
 
 def test_straight_wire_between_facing_pins(tmp_path):
     core, cmfb, trim = blocks(tmp_path, [("outp", -14, 29.5)], [("outp", -14, 0.5)])
     wires = floorplan.route(core, cmfb, trim, [])
     ground, coupling = floorplan.loads(wires)
-    assert [(wire.net, wire.length) for wire in wires] == [("outp", pytest.approx(4.0))]
+    assert lengths(wires) == {"outp": pytest.approx(4.0)}
     assert ground["outp"] == pytest.approx(4 * PER_UM, rel=1e-6)
     assert coupling == {}
 
@@ -57,17 +64,34 @@ def test_only_nearest_neighbour_couples(tmp_path):
     assert set(coupling) == {("cmo", "outp"), ("cm1", "cmo")}
 
 
-def test_bottom_pins_to_trim_and_past_it(tmp_path):
-    core, cmfb, trim = blocks(tmp_path, [("dp", -6, 0.5), ("inp", -18, 0.5)], [("ck1", 0, 19.5)])
-    wires = {wire.net: wire.length for wire in floorplan.route(core, cmfb, trim, ["dp", "vdd"])}
-    assert wires["dp"] == pytest.approx(4.0)
-    assert wires["inp"] == pytest.approx(14.0)
+def test_bottom_pins_to_trim_and_out(tmp_path):
+    ports = ["dp", "vdd"]
+    core, cmfb, trim = blocks(tmp_path, [("dp", -6, 0.5), ("inp", -18, 0.5)], [("ck1", 0, 19.5)], ports)
+    assert core.y == pytest.approx(5.0)
+    assert floorplan.spice_lines(*floorplan.loads(floorplan.route(core, cmfb, trim, ports)), [])[2].startswith("cw_dp")
+    assert trim.x + trim.width / 2 == pytest.approx(-24.0)
+    wires = lengths(floorplan.route(core, cmfb, trim, ports))
+    assert wires["dp"] == pytest.approx(2.0 + 18.0)
+    assert wires["inp"] == pytest.approx(5.0)
+
+
+def test_channel_tracks_couple_over_their_overlap(tmp_path):
+    ports = ["dn", "dp"]
+    core, cmfb, trim = blocks(tmp_path, [("dn", 6, 0.5), ("dp", -6, 0.5)], [("ck1", 0, 19.5)], ports)
+    assert floorplan.channel_nets(core, ports) == ["dp", "dn"]
+    wires = floorplan.route(core, cmfb, trim, ports)
+    assert lengths(wires) == {"dp": pytest.approx(2.0 + 18.0), "dn": pytest.approx(4.0 + 30.0),
+                              "vss": pytest.approx(18.0)}
+    coupling = floorplan.loads(wires)[1]
+    shield = 74.0 / 1.0 * 18.0 / 1000
+    assert coupling == {("dp", "vss"): pytest.approx(shield, rel=1e-6),
+                        ("dn", "vss"): pytest.approx(shield, rel=1e-6),
+                        ("dn", "dp"): pytest.approx(74.0 / 12.0 * 2.0 / 1000, rel=1e-6)}
 
 
 def test_jog_between_offset_pins(tmp_path):
     core, cmfb, trim = blocks(tmp_path, [("o1p", -5, 29.5)], [("o1p", -7, 0.5)])
-    wire = floorplan.route(core, cmfb, trim, [])[0]
-    assert wire.length == pytest.approx(6.0)
+    assert lengths(floorplan.route(core, cmfb, trim, [])) == {"o1p": pytest.approx(6.0)}
 
 
 def test_pin_on_one_facing_edge_only_fails(tmp_path):
@@ -77,9 +101,8 @@ def test_pin_on_one_facing_edge_only_fails(tmp_path):
 
 
 def test_trim_port_not_on_bottom_edge_fails(tmp_path):
-    core, cmfb, trim = blocks(tmp_path, [("dp", -20, 15)], [("ck1", 0, 19.5)])
     with pytest.raises(floorplan.FloorplanError, match="bottom edge"):
-        floorplan.route(core, cmfb, trim, ["dp"])
+        blocks(tmp_path, [("dp", -20, 15)], [("ck1", 0, 19.5)], ["dp"])
 
 
 def test_pin_inside_the_cell_fails(tmp_path):
@@ -110,11 +133,11 @@ def test_loads_written_then_read_back(tmp_path):
     spice = tmp_path / "ota.spice"
     spice.write_text(".subckt ota a b vss\nxcore a b vss core\n.ends ota\n")
     assert floorplan.current(spice) is None
-    lines = floorplan.spice_lines({"a": 0.35}, {("a", "b"): 0.074}, [floorplan.Wire("a", 0, 0, 4)])
+    lines = floorplan.spice_lines({"a": 0.35}, {("a", "b"): 0.074}, [floorplan.Wire("a", 0, 0, 0, 4)])
     floorplan.update(spice, lines)
     assert floorplan.current(spice) == lines
     floorplan.update(spice, lines)
     assert spice.read_text().count(floorplan.MARKER) == 1
     assert spice.read_text().rstrip().endswith(".ends ota")
-    other = floorplan.spice_lines({"a": 0.36}, {}, [floorplan.Wire("a", 0, 0, 4)])
+    other = floorplan.spice_lines({"a": 0.36}, {}, [floorplan.Wire("a", 0, 0, 0, 4)])
     assert floorplan.current(spice) != other
