@@ -41,10 +41,10 @@ xr_ncb vnc_deg2 vss vss sky130_fd_pr__res_high_po w=2.85 l=52
 * nominal gate of the first-stage loads
 * The source copies the cascoded tail, so the replica load carries exactly one third of a load's
 * current and vbn1 is what the loads need with the first-stage nodes at vrep.
-* one tail finger and a twelfth at L = 2: the loads also carry the trim pair's 4.2 uA, and
-* without it the first-stage CM sits 19 mV high and the output CM 30 mV low at ff_hot
-xp_n1 n1_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=65 l=2 ad=18.85 as=18.85 pd=130.58 ps=130.58
-xp_n1c vbn1 vbpc n1_mid vdd sky130_fd_pr__pfet_01v8 w=27.1 l=1 ad=7.86 as=7.86 pd=54.78 ps=54.78
+* one tail finger and an eighth at L = 2: the loads also carry the trim pair's 6.3 uA, and
+* without it the first-stage CM sits high and the output CM low
+xp_n1 n1_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=67.5 l=2 ad=19.58 as=19.58 pd=135.58 ps=135.58
+xp_n1c vbn1 vbpc n1_mid vdd sky130_fd_pr__pfet_01v8 w=28.13 l=1 ad=8.16 as=8.16 pd=56.84 ps=56.84
 * replica NMOS cascode finger
 xn_n1c vbn1 vbnc vbn1_mid vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24
 * replica load finger, gate on the cascode drain so its vds equals the load's

@@ -4,17 +4,20 @@
 .subckt trim dp dn vbt vbpc ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
 + vdd vss
 
-* tail, about 4.2 uA
-* half of one tail finger, and so 1/12 of the tail current; same L and vds as the fingers
-xp_tail aux_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xp_tailc aux_tail vbpc aux_mid vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* tail, about 6.3 uA
+* three quarters of one tail finger, and so 1/8 of the tail current; same L and vds as the fingers
+xp_tail aux_mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xp_tailc aux_tail vbpc aux_mid vdd sky130_fd_pr__pfet_01v8 w=18.75 l=1 ad=5.44 as=5.44 pd=38.08 ps=38.08
 
 * auxiliary pair
-* the input pair's device, L and current density at 1/12 of its width, so gm is 1/12 of the
-* pair's at every corner; well on vdd as the pair's is. Its noise power is
-* 1/12 of the pair's too: 9 uV of the 97 uV input noise at ff_hot.
-xp_auxp dp trim_p aux_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.33 l=1 ad=2.42 as=2.42 pd=17.24 ps=17.24
-xp_auxn dn trim_n aux_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8.33 l=1 ad=2.42 as=2.42 pd=17.24 ps=17.24
+* the input pair's device, L and current density at 1/8 of its width, so gm is 1/8 of the
+* pair's at every corner; well on vdd as the pair's is. Its noise power is 1/8 of the pair's
+* too, about 11 uV at the input at ff_hot beside the pair's 32 uV.
+* The weight and the gate swing share the range. A 1/6 pair at +-64 mV was more linear but
+* cost 1.4 dB of gain at fs_hot, through its drain conductance and current at dp and dn. A
+* 1/12 pair at +-130 mV compressed, with its end steps half those at mid-code.
+xp_auxp dp trim_p aux_tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
+xp_auxn dn trim_n aux_tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 
 * top two bits thermometer-coded, so the largest steps cannot reverse
 xtherm1 trim7 trim8 vss vss vdd vdd therm1 sky130_fd_sc_hd__or2_1
@@ -77,20 +80,22 @@ xr_t1 leg_t1 trim_p vss sky130_fd_pr__res_high_po w=0.35 l=400
 xr_t2 leg_t2 trim_p vss sky130_fd_pr__res_high_po w=0.35 l=400
 xr_t3 leg_t3 trim_p vss sky130_fd_pr__res_high_po w=0.35 l=400
 
-* attenuation to 1/6 around vcmi
-* With the DAC's 100 kohm, 200 kohm to ladder_top and 22.2 kohm to ladder_bottom put trim_p at
-* 0.6 V at mid-code and swing it by 1/6 of the 0.9 V span: +-75 mV, +-6.25 mV at the input in
-* 0.024 mV steps against +-1.7 mV of measured offset.
-xr_up ladder_top trim_p vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr_down trim_p ladder_bottom vss sky130_fd_pr__res_high_po w=0.35 l=22
+* attenuation to 1/5 around vcmi
+* With the DAC's 100 kohm, 300 kohm to ladder_top and 27.3 kohm to ladder_bottom put trim_p at
+* 0.6 V at mid-code and swing it by 1/5 of the 0.9 V span: +-90 mV, about +-10 mV at the input
+* in 0.04 mV steps. Steps at the ends are about 30 % smaller than at mid-code.
+* l = 26.5 for 27.3 kohm, because the heads add 0.9 kohm. Every 0.3 um here moves mid-code
+* by 0.15 mV at the input.
+xr_up ladder_top trim_p vss sky130_fd_pr__res_high_po w=0.35 l=300
+xr_down trim_p ladder_bottom vss sky130_fd_pr__res_high_po w=0.35 l=26.5
 
 * fixed gate at vcmi, 1 to 5 like the vcmi divider
 xr_ref_down trim_n ladder_bottom vss sky130_fd_pr__res_high_po w=0.35 l=400
 xr_ref_up ladder_top trim_n vss sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * gate decoupling
-* 2 pF each: the DAC and divider noise is then kT/C on the gates, 5.5 uV of the input noise
-* at ff_hot after the 1/12 weight. 33 ns on trim_p, so a new code settles within a cycle.
+* 2 pF each: the DAC and divider noise is then kT/C on the gates, about 8 uV of the input
+* noise at ff_hot after the 1/8 weight. 40 ns on trim_p, so a new code settles within a cycle.
 xc_p trim_p vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_n trim_n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

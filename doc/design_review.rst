@@ -324,6 +324,20 @@ with the work that answers them. No limit was eased for any of them.
        go into the datasheet with the channel bench.
      - thresholds (the search now runs phase 2 between strobe and read). The
        channel row comes with the channel bench. Not built yet.
+   * - V2
+     - The trim spanned ±6.25 mV at the OTA input, about 2.7 σ of the 2.2 mV
+       offset sigma that the plan assumed, so about 1 % of parts would end
+       on an end code.
+     - Degrades yield
+     - A short offset bench finds the input that balances the outputs at
+       codes 256, 0 and 511. Over 30 seeds the sigma is 1.47 mV, bounded at
+       1.95 mV, and the trim reaches at least 4.5 times the bound: the
+       auxiliary pair carries 1/8 of the input pair's gm (was 1/12) and the
+       gates swing ±90 mV (was ±75 mV), for 9.6 to 10.2 mV each side in 38
+       to 41 uV steps (note "Trim: range against the pair's linearity and
+       the OTA's gain").
+     - Own rows offset_sigma (30 samples), trim_range and trim_step (every
+       corner), with trim_monotonic, noise and ota_gain_swing.
    * - V3
      - The output short ran on phi1 only, so the OTA ran open loop through the
        non-overlap gap and began each amplification from up to 0.78 V

@@ -104,9 +104,10 @@ of phi2, when the latches and the DAC have long agreed.
 The trim pins cancel the OTA offset. Each part is trimmed once, at 27 C and
 1.8 V with the input at 0 V, by a successive-approximation search on the
 residue, and keeps its code over temperature and supply. A rising code lowers
-outp − outn by about 0.11 mV (0.024 mV at the OTA input), over ±6.25 mV at the
-OTA input in all, and code 256 is near zero trim. The trim voltage is a fraction
-of the ladder span, so ladder_top and ladder_bottom also feed the trim DAC.
+outp − outn by about 0.18 mV (0.04 mV at the OTA input), over about ±10 mV at
+the OTA input in all, and code 256 is near zero trim. The trim voltage is a
+fraction of the ladder span, so ladder_top and ladder_bottom also feed the trim
+DAC.
 
 ## Results
 
