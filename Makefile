@@ -4,14 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 # Targets that write into doc/ stop unless RUN names the run behind their figures,
 # so a local run can't quietly replace a plot or table that names a CI run.
-DOC_TARGETS := datasheet-plots runtimes linearity crossed crossed-residue layout-picture
+DOC_TARGETS := datasheet-plots runtimes linearity crossed crossed-residue layout-picture floorplan
 ifneq ($(filter $(DOC_TARGETS),$(MAKECMDGOALS)),)
 ifeq ($(strip $(RUN)),)
 $(error $(filter $(DOC_TARGETS),$(MAKECMDGOALS)) writes into doc/ and needs RUN, the run its figures come from, e.g. make $(firstword $(filter $(DOC_TARGETS),$(MAKECMDGOALS))) RUN="CI run of commit 1234567")
 endif
 endif
 
-.PHONY: all tables layout layout-picture mim-unit test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity crossed crossed-residue clean
+.PHONY: all tables layout layout-cells floorplan layout-picture mim-unit test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity crossed crossed-residue clean
 
 all: tables layout
 
@@ -21,10 +21,16 @@ tables:
 
 # ota_core and ota_cmfb as GDS, for signoff/ota.toml and the extracted stage benches
 # each drawn cell from its own script, then the check that cells/ota.spice carries this floorplan's wire loads
-layout:
+layout: layout-cells
+	$(PYTHON) layout/floorplan.py --gds build/gds --check
+
+layout-cells:
 	$(PYTHON) layout/ota_core.py --out build/gds
 	$(PYTHON) layout/ota_cmfb.py --out build/gds
-	$(PYTHON) layout/floorplan.py --gds build/gds --check
+
+# the OTA floorplan: its picture in doc/ and the wire loads of the parent nets in cells/ota.spice
+floorplan: layout-cells
+	$(PYTHON) layout/floorplan.py --gds build/gds --write-loads --picture doc/ota_floorplan.png --note "Drawn at $(RUN)."
 
 # the picture in doc/, drawn by KLayout from the GDS above
 layout-picture: layout
