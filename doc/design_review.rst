@@ -11,8 +11,8 @@ the first landing, C1 from the crossed corners and M1 from the model bench.
 V1 to V10 come from a review of the complete stage (every cell, bench, the
 layout script and its extraction, the model, the flow and the documents, with
 the stage simulated at crossed corners), and U1 to U5 from the review of the
-plan change that answers it. The rows of V2, V5 to V9 and V11 to V16 follow
-with the work that answers them. No limit was eased for any of them.
+plan change that answers it. The rows of V11 to V16 follow with the work
+that answers them. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,8 @@ with the work that answers them. No limit was eased for any of them.
      - Blocks residue_mismatch
      - A 9-bit trim, the code nearest to zero offset, and a run that fails
        when the search ends on an end code. Sized from the measured offsets,
-       it spans ±6.25 mV at the OTA input in 0.024 mV steps.
+       it spanned ±6.25 mV at the OTA input in 0.024 mV steps, widened
+       under V2.
      - residue_mismatch, ten samples each trimmed in its own run. The residue
        post step prints each sample's code.
    * - R3
@@ -163,9 +164,10 @@ with the work that answers them. No limit was eased for any of them.
        then changes nothing that the stage benches see, and the faults check
        fails.
      - Blocks the faults check
-     - cmfb_reference_swap is a patch of layout/ota.py that draws the output
+     - cmfb_reference_swap is a patch of the layout script that draws the output
        CMFB's refresh switches to vrep, rebuilt by make layout. The layout
-       fault of the drawn OTA (mim_top_via) is a patch of the same script.
+       fault of the drawn OTA (mim_top_via) is a patch of the shared device
+       primitives (layout/devices.py).
      - The faults group of signoff/patvel.toml (output_common_mode) and of
        signoff/ota.toml (LVS).
    * - T4
@@ -372,6 +374,74 @@ with the work that answers them. No limit was eased for any of them.
        the strobe, and the hold reset"). The hold is reset in phase 2 (U5).
      - Own rows hold_before_strobe and hold_after_top_plates (clocks bench,
        every corner), thresholds, threshold_driver_shift and residue.
+   * - V5
+     - The wires between ota_core and ota_cmfb were drawn and estimated
+       nowhere. Every port sat on a trunk at the left edge of its cell, so
+       outp, outn, o1p, o1n, cmo and cm1 would run 100 to 250 um in the
+       parent with no load in cells/ota.spice, where 0.8 fF from the outputs
+       into cm1 had once inverted a common-mode loop.
+     - Hides a stability risk
+     - The two cells share their pins on facing edges at the same x, so each
+       of those nets crosses a 4 um gap. layout/floorplan.py places both
+       cells and the trim (its footprint estimated from its devices), routes
+       the parent wires with a shielded channel to the trim, and writes each
+       net's load and the coupling of neighbouring wires into cells/ota.spice
+       and doc/ota_floorplan.png.
+     - ``make layout`` fails when the committed loads differ from the drawn
+       cells' (tests/test_floorplan.py covers the reading, routing and load
+       sums). Every stage bench that includes the ota wrapper.
+   * - V6
+     - ota_cmfb was not mirrored. With the phase-2 nets merged, outp and outn
+       saw 35.0 and 49.6 fF of wiring to cmo, so the output common mode moved
+       with the differential output, and no row held the outputs away from
+       zero.
+     - Degrades output_common_mode at full swing
+     - ota_cmfb is drawn as one half and its mirror, each loop on its own
+       columns with a vss shield between them. The merged capacitance to cmo
+       is now 316.75 fF from each output and to cm1 162.00 fF from each
+       first-stage node. The first bench read after five cycles, before the
+       loop had settled (note "Common-mode swing bench: read before the loop
+       had settled"); at ten cycles and fs_hot the two polarities read 1.7
+       and 9.5 mV on the old drawing and 6.82 and 6.83 mV on the new.
+     - Own row output_common_mode_swing (every corner), with
+       output_common_mode and the planted fault cmfb_reference_swap.
+   * - V7
+     - The degeneration resistors lay side by side without dummies, and the
+       load, NMOS cascode and PMOS cascode centroids were 3.4, 1.9 and about
+       8 um apart. The trim can't follow a gradient that drifts with
+       temperature, and a capacitance-only extraction can't see one.
+     - Degrades residue_mismatch_temperature in silicon
+     - Each degeneration is two 26 um bars in one row D A B B A D. The loads
+       and NMOS cascodes are cross-quads of four fingers each, and the PMOS
+       cascodes a cross-quad of four wells on their own sources. The split
+       bars carry one more head resistance each, which moved the output
+       common mode by 8 mV until the bias replicas were built from the same
+       bar (note "OTA core: split degeneration shifted the output common
+       mode").
+     - LVS of ota_core (signoff/ota.toml), and ota_gain_swing,
+       common_mode and residue on the extracted core.
+   * - V8
+     - Each guard ring reached metal through two corner contacts, about
+       1.3 kΩ of li to the far side of the tail's ring.
+     - Degrades latch-up margin and substrate noise
+     - Every ring is contacted along its whole length, tap to li to a met1
+       ring, in the one ring primitive of layout/devices.py, and wires cross
+       rings on met2 or above.
+     - DRC and LVS of both cells (signoff/ota.toml).
+   * - V9
+     - layout/ota.py had grown a band placer and trunk router that routed any
+       list of islands by net name, with no notion of symmetry, which is how
+       V6 came about.
+     - Degrades matching
+     - The router is gone. ota_core and ota_cmfb each have a short script of
+       their own that draws the cell's wiring explicitly, the left half from
+       the p side and the right half as its mirror with the nets swapped.
+       Magic's 116.6 fF from outp to zp on top of the Miller units was
+       settled on one unit extracted alone: Magic adds the met4 sheet over
+       the capm plate as met4-to-met3 wiring (25.8 fF of a 601 fF unit),
+       which the device already holds, so it is counted twice (note "OTA
+       layout: Magic counts the MIM plate area twice").
+     - signoff/ota.toml (DRC, LVS, ota_phase_margin) and ``make mim-unit``.
    * - V10
      - ``make residue-tt`` stopped in a fresh clone for want of the GDS, the
        README kept a stale one-corner table, and the make targets that write

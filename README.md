@@ -207,71 +207,90 @@ doc/crossed_corners_residue.rst). Before the fs_hot repair that crossing read
 
 ## OTA layout
 
-The OTA's two leaf cells are drawn by gdstk scripts, ota_core by
-`layout/ota.py` and ota_cmfb by `layout/ota_cmfb.py`, which write
-build/gds/ota_core.gds and build/gds/ota_cmfb.gds (`make layout`, which
-`make all` also runs). Both use the device primitives of `layout/devices.py`.
-Every device size is in the tables at the top of each script, one line a
-device, with the schematic's total width and length and the number of fingers
-or units drawn. The GDS is never committed.
+The OTA's two leaf cells are drawn by two short gdstk scripts,
+`layout/ota_core.py` and `layout/ota_cmfb.py`, on the device primitives of
+`layout/devices.py` (transistor strips, resistor bars, MIM units, vias and
+guard rings). They write build/gds/ota_core.gds and build/gds/ota_cmfb.gds
+(`make layout`, which `make all` also runs). The GDS is never committed.
+Each script draws its cell symmetric about a vertical centre line at x = 0.
+The left half is drawn from the p-side devices and the right half is its
+mirror with every p net swapped for its n net, so both halves of every
+differential net see the same wiring. The wiring is drawn explicitly in each
+script, without a router.
 
-![ota_core (left) and ota_cmfb (right)](doc/ota_layout.png)
-
-In ota_core each row of devices is drawn as a band: the diffusion in its own
-guard ring, its sources and drains taken up to met2 tracks above the ring and
-its gates down to met2 tracks below it. Every net has a vertical met3 trunk at
-the left edge, where the tracks end on a via, and every port is labelled on
-its trunk.
-The resistors, the Miller capacitors and the tail sit in a second column of
-ota_core and reach the same trunks on met4 tracks. The picture is made by
-`make layout-picture`.
+![ota_core (bottom) and ota_cmfb (top), stacked as in the floorplan](doc/ota_layout.png)
 
 | Devices | Drawn as |
 |---|---|
-| input pair | two rows in a 2 × 2 common centroid (AB over BA), four fingers of 25 um each, a dummy tied to the tail at each row end, in one n-well on vdd |
-| first-stage loads, NMOS cascodes | single fingers taken in turn (ABABAB) in one vss ring |
-| second stages, NMOS and PMOS | two-finger units in the order ABBAABBA, sharing the source |
-| tail, tail cascode, PMOS cascodes | the schematic's fingers (six of 60 um, six of 25 um, three of 80 um at L = 2), each PMOS cascode in a well on its own source |
-| degeneration and nulling resistors | straight res_high_po bars, 2.85 × 52 um and 1.41 × 4 um, in one vss ring |
-| Miller capacitors | four cap_mim_m3_1 units of 17.15 um a side, in two rows ABBA over BAAB |
-| CMFB networks | 16 transmission gates and the first-stage reset as one NMOS row and one PMOS row, 8 MIM units |
+| tail and tail cascode | six 60 um fingers straddling the centre line between two halves of the cascode, in one n-well on vdd |
+| input pair | one row D ABBA D of two-finger units (25 um fingers), the dummies tied to the tail, in one n-well on vdd |
+| PMOS cascodes | eight 30 um fingers, a cross-quad of four wells (AB over BA), each well on its own source (dp or dn) |
+| NMOS cascodes and first-stage loads | four fingers each, two cross-quads in one vss ring, the loads nearest cm1 |
+| degeneration | each resistor as two series bars of 2.85 × 26 um, one row D A B B A D with the dummies on vss |
+| second stages, nulling resistors | the p side's in the left column and the n side's mirrored in the right |
+| Miller capacitors | four 17.15 um units a side, ABBA down the left column and BAAB down the right |
+| CMFB networks | the output loop in the outer columns and the first-stage loop in the inner ones, with a vss shield between them; the first-stage reset on the centre line |
 
-ota_cmfb is drawn as its left half from the table lines of each side, and the
-n side's half is mirrored about the vertical centre line, so outp and outn (and
-o1p and o1n) see the same wiring and the same capacitance to cmo (and cm1). The
-sense capacitors sit at the bottom edge over their pins, the refresh
-capacitors above them. Above those come the NMOS row, the met2 tracks that
-join each switch to its met3 lane, the PMOS row, and the rails under the pins
-of the top edge. The output loop takes the outer columns and the first-stage
-loop the inner ones, with a vss met3 shield between them. The two first-stage
-sense capacitors share one cm1 bottom plate on the centre line, and the
-first-stage reset switch sits on that line as well. The cell is 56.4 um wide
-and 42.8 um high. Every pin is a met3 stub ending on the edge, with x measured
-from the centre line:
+Every guard ring is contacted along its whole length, tap to li to a met1
+ring, and wires cross the rings on met2 or above. No wire of outp, outn or cmo
+runs beside or across cm1, the gate of the first-stage loads (note "OTA
+layout: output CM loop inverted by 0.8 fF into cm1"). The splitting of the
+degeneration into two bars adds one head resistance each, so the bias cell
+builds its replicas from the same 26 um bar (note "OTA core: split
+degeneration shifted the output common mode").
 
-| Edge | Pins (x in um) |
+### Floorplan and wire loads
+
+ota_cmfb sits on top of ota_core with their centre lines aligned, and the
+trim sits beside the core. Every net between the two drawn cells has a met3
+pin on their facing edges at the same x, so it crosses the 4 um gap as a
+straight wire. The core's bottom edge carries dp, dn, vbt and vbpc into a
+channel below it, one track each with a vss shield between tracks, that runs
+to the trim. The inputs, vbnc and vcp leave the same edge downward, towards
+the MDAC and the bias.
+
+![OTA floorplan](doc/ota_floorplan.png)
+
+| Edge | Pins, x from the centre line in um |
 |---|---|
-| bottom, facing ota_core | outp -14.0, cmo -10.0 and +10.0, o1p -5.0, cm1 0.0, o1n +5.0, outn +14.0 |
-| top | refc -23.7, vbp -19.0, ck1 -13.6, vrep -8.3, vdd -1.7, vss +1.7, vbn1 +8.3, ck2 +13.6, ck1_b +18.0, ck2_b +22.7 |
+| ota_core top, facing ota_cmfb | outp −14, cmo −10 and +10, o1p −5, cm1 0, o1n +5, outn +14 |
+| ota_core bottom | vbnc 0, vbt ±3, vbpc ±6, inp −9, inn +9, dp −12, dn +12, vcp ±15, vss ±18, vdd ±21 |
+| ota_cmfb bottom, facing ota_core | the same seven as the core's top |
+| ota_cmfb top | refc −23.7, vbp −19.0, ck1 −13.6, vrep −8.3, vdd −1.7, vss +1.7, vbn1 +8.3, ck2 +13.6, ck1_b +18.0, ck2_b +22.7 |
 
-Two rules keep the extraction close to the schematic. Mirrored devices keep
-the finger width of their replica in the bias cell, and no wire of outp, outn
-or cmo passes next to or across cm1, the gate of the first-stage loads (see
-the note "OTA layout: output CM loop inverted by 0.8 fF into cm1").
+`layout/floorplan.py` reads both GDS files for their size and pins, estimates
+the trim's footprint from the devices of its schematic, places the three
+blocks and routes the parent wires. Each wire is met3 of 0.4 um, with the
+area and fringe capacitance to substrate and the sidewall coupling to its
+nearest parallel neighbour taken from the coefficients of Magic's sky130A
+tech file. The result is the block of estimated wire loads at the end of
+cells/ota.spice, written with the picture by `make floorplan RUN="commit
+1234567"`. `make layout` fails when the committed loads are not those of the
+layout it has just drawn. The largest loads are the channel's: about 4 to
+6.5 fF on dp, dn, vbt and vbpc, and 3 to 9 fF from each of them to its vss
+shields. The nets between the drawn cells carry 0.35 fF each (0.7 fF for cmo).
+
+### Checks
 
 `signoff run signoff/ota.toml` checks the drawn cells alone: KLayout's and
 Magic's DRC, LVS against cells/ota_core.spice and cells/ota_cmfb.spice, the
 extraction (capacitance only) and the row ota_phase_margin, the differential
 phase margin of the extracted OTA in the phase-2 network of benches/ota_loop.sp
-with a 1 pF next-stage load a side. In the CI run above it ended `SIGNOFF PASS`,
-with the margin between 76.3 deg (ff_hot) and 80.5 deg at the five corners. The planted fault
-`mim_top_via` (the via3 of every MIM top plate left out) is caught by LVS.
+with a 1 pF next-stage load a side. OTA_PHASE_MARGIN_SENTENCE The planted fault
+`mim_top_via` (the via3 of every MIM top plate left out, in the shared
+capacitor of `layout/devices.py`) is caught by LVS.
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
 simulates their extraction with the other blocks as schematic. The planted
-fault `cmfb_reference_swap` is a slip in the layout script (the output CMFB
-refresh switches drawn to vrep) with `build = "make layout"`, so its run
-simulates the faulty drawing.
+fault `cmfb_reference_swap` is a slip in the table of ota_cmfb's switches (the
+output loop's refresh switches drawn to vrep) with `build = "make layout"`, so
+its run simulates the faulty drawing.
+
+Magic counts the area of each MIM unit's met4 sheet as met4-to-met3 wiring on
+top of the device, 25.8 fF for a 17.15 um unit of about 601 fF (`make
+mim-unit` extracts one unit alone). The capm plate screens met3 from met4, so
+that capacitance is counted twice, and the extracted Miller capacitors read
+about 4.3 % large (note "OTA layout: Magic counts the MIM plate area twice").
 
 ## Encoder
 
