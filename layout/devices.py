@@ -1,5 +1,8 @@
 """Drawing primitives of sky130A shared by the OTA's cell scripts: layers, vias and devices."""
 
+import argparse
+from pathlib import Path
+
 import gdstk
 
 # GDS layers of sky130A
@@ -171,6 +174,25 @@ class Resistor:
         return up, down
 
 
+def mim_plates(drawing, x, y, side, plate=True):
+    """One cap_mim_m3_1 unit's plates, met3 box corner at (x, y), met4 sheet on a via3 array.
+
+    plate=False leaves out the met3 box, for units that share one bottom plate. Returns the capm box.
+    """
+    cx, cy = x + 0.3, y + 0.3
+    if plate:
+        drawing.rect(MET3, x, y, x + side + 0.6, y + side + 0.6)
+    drawing.rect(CAPM, cx, cy, cx + side, cy + side)
+    drawing.rect(MET4, cx + 0.2, cy + 0.2, cx + side - 0.2, cy + side - 0.2)
+    count = int((side - 0.8 - 0.2) / 0.4 + 1e-6) + 1
+    offset = snap((side - (0.2 + (count - 1) * 0.4)) / 2)
+    for column in range(count):
+        for row in range(count):
+            drawing.rect(VIA3, cx + offset + column * 0.4, cy + offset + row * 0.4,
+                         cx + offset + column * 0.4 + 0.2, cy + offset + row * 0.4 + 0.2)
+    return cx, cy, cx + side, cy + side
+
+
 class Capacitor:
     """A square cap_mim_m3_1 unit: bottom plate on met3, top plate on met4, both taken down."""
 
@@ -181,16 +203,7 @@ class Capacitor:
 
     def draw(self, drawing, x, y):
         side = self.side
-        cx, cy = x + 0.3, y + 0.3
-        drawing.rect(MET3, x, y, x + self.width, y + self.height)
-        drawing.rect(CAPM, cx, cy, cx + side, cy + side)
-        drawing.rect(MET4, cx + 0.2, cy + 0.2, cx + side - 0.2, cy + side - 0.2)
-        count = int((side - 0.8 - 0.2) / 0.4 + 1e-6) + 1
-        offset = snap((side - (0.2 + (count - 1) * 0.4)) / 2)
-        for column in range(count):
-            for row in range(count):
-                drawing.rect(VIA3, cx + offset + column * 0.4, cy + offset + row * 0.4,
-                             cx + offset + column * 0.4 + 0.2, cy + offset + row * 0.4 + 0.2)
+        cx, cy, _, _ = mim_plates(drawing, x, y, side)
 
         # The top plate leaves on met4 and drops to met3 2 um below the bottom plate, because
         # met3 that is not a bottom plate must keep 1.2 um from one.
@@ -248,3 +261,13 @@ def write(cell, out):
     path = out / f"{cell.name}.gds"
     library.write_gds(path)
     print(f"wrote {path}")
+
+
+def main(draw, description):
+    """Command line of a cell script: draws the cell and writes it into --out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default="build/gds", help="folder for the GDS file")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    write(draw(), out)

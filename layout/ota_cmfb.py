@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Draws ota_cmfb, the OTA's two switched-capacitor CMFB networks, mirrored about x = 0."""
 
-import argparse
-from pathlib import Path
-
 import gdstk
 
-from devices import (BOUNDARY, CAPM, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP, VIA3,
-                     Drawing, Mos, snap, write)
+from devices import (BOUNDARY, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP,
+                     Drawing, Mos, main, mim_plates, snap)
 
 # Transmission gates: a, b, enable, its complement, wn, wp (a is the node away from the centre line)
 SWITCHES = {
@@ -88,21 +85,6 @@ MIRROR = {"outp": "outn", "o1p": "o1n", "ref_tp": "ref_tn", "ref_bp": "ref_bn",
 P_NAME = {n: p for p, n in MIRROR.items()}
 
 
-def mim(d, x, y, side, plate=True):
-    """A cap_mim_m3_1 unit with its lower left plate corner at (x, y); returns the capm box."""
-    cx, cy = x + 0.3, y + 0.3
-    if plate:
-        d.rect(MET3, x, y, x + side + 0.6, y + side + 0.6)
-    d.rect(CAPM, cx, cy, cx + side, cy + side)
-    d.rect(MET4, cx + 0.2, cy + 0.2, cx + side - 0.2, cy + side - 0.2)
-    count = int((side - 0.8 - 0.2) / 0.4 + 1e-6) + 1
-    offset = snap((side - (0.2 + (count - 1) * 0.4)) / 2)
-    for column in range(count):
-        for row in range(count):
-            d.square(VIA3, cx + offset + column * 0.4 + 0.1, cy + offset + row * 0.4 + 0.1, 0.2)
-    return cx, cy, cx + side, cy + side
-
-
 def tap_strip(d, net, x0, x1, y0):
     """A horizontal tap 0.41 um high, contacted along its length to a met1 strip."""
     t = 0.41
@@ -165,7 +147,7 @@ def half(side):
     # output loop, sense capacitor: its pins below, its top plate up to the outp lane
     top, bottom, size = caps["xc_o"]
     x0, y0 = BOTTOM_PINS["cmo"] + 0.2 - size - 0.6, SENSE_Y
-    left, low, right, high = mim(d, x0, y0, size)
+    left, low, right, high = mim_plates(d, x0, y0, size)
     pin_top = BOTTOM_PINS[name(top)]
     d.vbar(MET4, pin_top, 0.8, low + 0.6, 0.4)
     d.via3(pin_top, 1.0)
@@ -183,7 +165,7 @@ def half(side):
 
     # first-stage loop, sense capacitor on the shared cm1 plate
     top, bottom, size = caps["xc_1"]
-    left, low, right, high = mim(d, -0.8 - size, SENSE_Y, size, plate=False)
+    left, low, right, high = mim_plates(d, -0.8 - size, SENSE_Y, size, plate=False)
     pin_top = BOTTOM_PINS[name(top)]
     d.vbar(MET4, pin_top, 0.8, low + 0.6, 0.4)
     d.via3(pin_top, 1.0)
@@ -197,7 +179,7 @@ def half(side):
     # refresh capacitors, top edges level, both plates taken up to their lanes
     for key, plate_right in (("xc_r", -13.62), ("xc_r1", -2.3)):
         top, bottom, size = caps[key]
-        left, low, right, high = mim(d, plate_right - size - 0.6, REFRESH_TOP - size - 0.6, size)
+        left, low, right, high = mim_plates(d, plate_right - size - 0.6, REFRESH_TOP - size - 0.6, size)
         top_x, bottom_x = ROUTES[name(top)][1], ROUTES[name(bottom)][1]
         d.vbar(MET4, top_x, high - 0.6, LANDING_Y + 0.2, 0.4)
         d.via3(top_x, LANDING_Y)
@@ -317,14 +299,5 @@ def ota_cmfb():
     return d.cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds", help="folder for the GDS file")
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    write(ota_cmfb(), out)
-
-
 if __name__ == "__main__":
-    main()
+    main(ota_cmfb, __doc__)

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Draws ota_core for sky130A, mirrored about its centre line at x = 0."""
 
-import argparse
-from pathlib import Path
-
-from devices import BOUNDARY, MET1, MET2, MET3, MET4, PSDM, Capacitor, Drawing, Mos, Resistor, draw_ring, write
+from devices import BOUNDARY, MET1, MET2, MET3, MET4, PSDM, Capacitor, Drawing, Mos, Resistor, draw_ring, main
 
 PAIRS = [("outp", "outn"), ("o1p", "o1n"), ("inp", "inn"), ("dp", "dn"), ("sp", "sn"), ("degp", "degn"),
          ("zp", "zn"), ("midp", "midn")]
@@ -338,14 +335,5 @@ def draw():
     return d.cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds", help="folder for the GDS file")
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    write(draw(), out)
-
-
 if __name__ == "__main__":
-    main()
+    main(draw, __doc__)

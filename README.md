@@ -277,7 +277,7 @@ Magic's DRC, LVS against cells/ota_core.spice and cells/ota_cmfb.spice, the
 extraction (capacitance only) and the row ota_phase_margin, the differential
 phase margin of the extracted OTA in the phase-2 network of benches/ota_loop.sp
 with a 1 pF next-stage load a side. OTA_PHASE_MARGIN_SENTENCE The planted fault
-`mim_top_via` (the via3 of every MIM top plate left out, in the shared
+`mim_top_via` (the via3 of each Miller capacitor unit's top plate left out, in the shared
 capacitor of `layout/devices.py`) is caught by LVS.
 
 In signoff/patvel.toml both cells carry their layout, so every stage bench
