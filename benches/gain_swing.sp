@@ -1,4 +1,5 @@
 * OTA low-frequency gain with the outputs held at +-0.45 V a side, and the first-stage margins
+.include $ROOT/cells/ota.spice
 
 * supply, references and bias current
 vdd vdd 0 {vdd}
@@ -40,6 +41,7 @@ rtrim8 high trim8 50
 xcore ota_inp ota_inn outp outn o1p o1n cmo cm1 dp dn vbt vbpc vbnc vcp vdd 0 ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd 0 ota_cmfb
 xtrim dp dn vbt vbpc ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 trim
+xwires cm1 cmo dn dp ota_inn ota_inp o1n o1p outn outp vbnc vbpc vbt vcp 0 ota_wires
 xcl_p outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

@@ -66,6 +66,7 @@ xcl_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcore ota_inp ota_inn outp outn o1p o1n cmo_gate cm1_gate dp dn vbt vbpc vbnc vcp vdd 0 ota_core
 xcmfb outp outn o1p o1n cmo cm1 ck1_cmfb ck1_b_cmfb ck2_cmfb ck2_b_cmfb refc vbp vbn1 vrep vdd 0 ota_cmfb
 xtrim dp dn vbt vbpc ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 trim
+xwires cm1 cmo dn dp ota_inn ota_inp o1n o1p outn outp vbnc vbpc vbt vcp 0 ota_wires
 
 * loop breaks: series source toward the OTA, current into the network side
 vbrk_p top_p ota_inn dc 0 ac 0

@@ -8,8 +8,13 @@ xcmfb outp outn o1p o1n cmo cm1 ck1 ck1_b ck2 ck2_b refc vbp vbn1 vrep vdd vss o
 xtrim dp dn vbt vbpc ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
 + vdd vss trim
 
+* parent wires, from the floorplan
+xwires cm1 cmo dn dp inn inp o1n o1p outn outp vbnc vbpc vbt vcp vss ota_wires
+.ends ota
+
 * estimated wire loads, written by layout/floorplan.py
 * met3 at 0.4 um: ground from area and fringe, coupling only between neighbouring wires
+.subckt ota_wires cm1 cmo dn dp inn inp o1n o1p outn outp vbnc vbpc vbt vcp vss
 cw_cm1 cm1 vss 0.348f $ 4.0 um
 cw_cmo cmo vss 0.695f $ 8.0 um
 cw_dn dn vss 6.520f $ 75.0 um
@@ -42,4 +47,4 @@ cc_vbnc_vbt vbnc vbt 0.1973f
 cc_vbpc_vbt vbpc vbt 0.1973f
 cc_vbpc_vss vbpc vss 8.8060f
 cc_vbt_vss vbt vss 7.4740f
-.ends ota
+.ends ota_wires

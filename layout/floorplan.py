@@ -257,36 +257,42 @@ def loads(wires):
 
 
 def spice_lines(ground, coupling, wires):
-    lines = [MARKER, "* met3 at 0.4 um: ground from area and fringe, coupling only between neighbouring wires"]
-    for net in sorted(set(ground) - set(RAILS)):
+    """The subcircuit ota_wires: each parent net's load to vss and the coupling of neighbours."""
+    nets = sorted(set(ground) - set(RAILS))
+    lines = [MARKER, "* met3 at 0.4 um: ground from area and fringe, coupling only between neighbouring wires",
+             f".subckt ota_wires {' '.join(nets)} vss"]
+    for net in nets:
         length = sum(wire.length for wire in wires if wire.net == net)
         lines.append(f"cw_{net} {net} vss {ground[net]:.3f}f $ {length:.1f} um")
     for (first, second), value in sorted(coupling.items()):
         lines.append(f"cc_{first}_{second} {first} {second} {value:.4f}f")
+    lines.append(".ends ota_wires")
     return lines
 
 
 def update(spice_path, lines):
-    """Replaces the marked block at the end of the ota subcircuit."""
+    """Replaces ota_wires at the end of ota.spice, or appends it."""
     text = Path(spice_path).read_text()
-    match = re.search(r"^\.ends ota\s*$", text, re.M)
-    if not match:
-        raise FloorplanError(f"{spice_path}: no '.ends ota'")
     start = text.find(MARKER)
-    head = text[:start].rstrip("\n") + "\n\n" if start >= 0 else text[:match.start()].rstrip("\n") + "\n\n"
-    Path(spice_path).write_text(head + "\n".join(lines) + "\n" + text[match.start():])
+    head = text[:start] if start >= 0 else text
+    Path(spice_path).write_text(head.rstrip("\n") + "\n\n" + "\n".join(lines) + "\n")
 
 
 def current(spice_path):
-    """The marked block now in ota.spice, or None."""
+    """ota_wires as ota.spice now has it, or None; the wrapper must instantiate it on the same ports."""
     text = Path(spice_path).read_text()
     start = text.find(MARKER)
     if start < 0:
         return None
-    end = re.search(r"^\.ends ota\s*$", text[start:], re.M)
-    if not end:
-        raise FloorplanError(f"{spice_path}: no '.ends ota' after the wire loads")
-    return text[start:start + end.start()].rstrip("\n").split("\n")
+    lines = text[start:].rstrip("\n").split("\n")
+    header = next((line for line in lines if line.startswith(".subckt ota_wires ")), None)
+    if header is None or lines[-1] != ".ends ota_wires":
+        raise FloorplanError(f"{spice_path}: ota_wires is not whole")
+    ports = header.split()[2:]
+    if not re.search(rf"^xwires\s+{re.escape(' '.join(ports))}\s+ota_wires\s*$", text[:start], re.M):
+        raise FloorplanError(f"{spice_path}: the ota wrapper does not instantiate ota_wires on its ports "
+                             f"({' '.join(ports)})")
+    return lines
 
 
 def picture(blocks, wires, path, note):

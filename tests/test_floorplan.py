@@ -68,7 +68,7 @@ def test_bottom_pins_to_trim_and_out(tmp_path):
     ports = ["dp", "vdd"]
     core, cmfb, trim = blocks(tmp_path, [("dp", -6, 0.5), ("inp", -18, 0.5)], [("ck1", 0, 19.5)], ports)
     assert core.y == pytest.approx(5.0)
-    assert floorplan.spice_lines(*floorplan.loads(floorplan.route(core, cmfb, trim, ports)), [])[2].startswith("cw_dp")
+    assert floorplan.spice_lines(*floorplan.loads(floorplan.route(core, cmfb, trim, ports)), [])[3].startswith("cw_dp")
     assert trim.x + trim.width / 2 == pytest.approx(-24.0)
     wires = lengths(floorplan.route(core, cmfb, trim, ports))
     assert wires["dp"] == pytest.approx(2.0 + 18.0)
@@ -131,13 +131,26 @@ xr a b b sky130_fd_pr__res_high_po w=0.35 l=100
 
 def test_loads_written_then_read_back(tmp_path):
     spice = tmp_path / "ota.spice"
-    spice.write_text(".subckt ota a b vss\nxcore a b vss core\n.ends ota\n")
+    wrapper = ".subckt ota a b vss\nxcore a b vss core\nxwires a b vss ota_wires\n.ends ota\n"
+    spice.write_text(wrapper)
     assert floorplan.current(spice) is None
-    lines = floorplan.spice_lines({"a": 0.35}, {("a", "b"): 0.074}, [floorplan.Wire("a", 0, 0, 0, 4)])
+    lines = floorplan.spice_lines({"a": 0.35, "b": 0.1}, {("a", "b"): 0.074}, [floorplan.Wire("a", 0, 0, 0, 4)])
+    assert lines[2] == ".subckt ota_wires a b vss"
     floorplan.update(spice, lines)
     assert floorplan.current(spice) == lines
     floorplan.update(spice, lines)
     assert spice.read_text().count(floorplan.MARKER) == 1
-    assert spice.read_text().rstrip().endswith(".ends ota")
-    other = floorplan.spice_lines({"a": 0.36}, {}, [floorplan.Wire("a", 0, 0, 0, 4)])
+    assert spice.read_text().startswith(wrapper)
+    other = floorplan.spice_lines({"a": 0.36, "b": 0.1}, {}, [floorplan.Wire("a", 0, 0, 0, 4)])
     assert floorplan.current(spice) != other
+
+
+def test_wrapper_on_other_ports_fails(tmp_path):
+    spice = tmp_path / "ota.spice"
+    spice.write_text(".subckt ota a b vss\nxwires a vss ota_wires\n.ends ota\n")
+    floorplan.update(spice, floorplan.spice_lines({"a": 0.35, "b": 0.1}, {}, []))
+    with pytest.raises(floorplan.FloorplanError, match="does not instantiate"):
+        floorplan.current(spice)
+    spice.write_text(spice.read_text().replace(".ends ota_wires\n", ""))
+    with pytest.raises(floorplan.FloorplanError, match="not whole"):
+        floorplan.current(spice)

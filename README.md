@@ -263,10 +263,11 @@ the trim's footprint from the devices of its schematic, places the three
 blocks and routes the parent wires. Each wire is met3 of 0.4 um, with the
 area and fringe capacitance to substrate and the sidewall coupling to its
 nearest parallel neighbour taken from the coefficients of Magic's sky130A
-tech file. The result is the block of estimated wire loads at the end of
+tech file. The result is the subcircuit ota_wires at the end of
 cells/ota.spice, written with the picture by `make floorplan RUN="commit
-1234567"`. `make layout` fails when the committed loads are not those of the
-layout it has just drawn. The largest loads are the channel's: about 4 to
+1234567"`. The ota wrapper instantiates it, and so do benches/loop.sp and
+benches/gain_swing.sp, which build the OTA from its cells. `make layout` fails
+when the committed loads are not those of the layout it has just drawn. The largest loads are the channel's: about 4 to
 6.5 fF on dp, dn, vbt and vbpc, and 3 to 9 fF from each of them to its vss
 shields. The nets between the drawn cells carry 0.35 fF each (0.7 fF for cmo).
 
