@@ -480,13 +480,13 @@ tests/cases/make_record_cases.py.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, common_mode, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
-| layout/ | the OTA layout script and the script of its picture |
+| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, and the fixture around the top |
+| layout/ | the scripts of ota_core and ota_cmfb with their device primitives, the OTA floorplan and its wire loads, the picture script, and one MIM unit for extraction (layout/mim_unit) |
 | measure/ | residue extraction, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots and tables, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
 | model/ | the real-number stage model with its bench, and the ideal back end of the encoder bench |
 | flow/ | the encoder's OpenROAD configuration, constraints and run script |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/, the encoder benches in tests/rtl/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code and the floorplan's wire loads, with their inputs in tests/cases/, the encoder benches in tests/rtl/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
 | doc/ | the datasheet with its plots (doc/plots), design review, run times, the layout picture and notes on design failures |

@@ -184,7 +184,15 @@ histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
 
 ![OTA layout](ota_layout.png)
 
-The drawn OTA core (left) and CMFB (right), from `make layout-picture`.
+The drawn OTA, ota_cmfb on top of ota_core as the floorplan stacks them, each
+cell symmetric about its vertical centre line, from `make layout-picture` at
+commit 3328432 (the scale bar is 20 um).
+
+![OTA floorplan](ota_floorplan.png)
+
+The OTA floorplan from `make floorplan` at the same commit. The trim is a
+schematic block, and its footprint is estimated from its devices. The parent
+wires give the estimated wire loads of cells/ota.spice.
 
 ## Encoder
 
