@@ -2,7 +2,7 @@ Run times
 =========
 
 This page is written by ``python3 -m measure.runtimes`` from the run folders of
-one ``signoff run`` (CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20)). Each run is one single-threaded process
+one ``signoff run`` (CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21)). Each run is one single-threaded process
 (ngspice, and for the model ngspice then Icarus, for the encoder Icarus, for the
 flow OpenROAD on one core), and signoff ran eight at a time on eight cores, so
 the seconds from a run's launch to its last log line stand for its CPU time.
@@ -18,18 +18,25 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - fs_hot
      - Mismatch samples
    * - clocks
-     - 50
+     - 53
+     - 52
+     - 51
      - 49
-     - 51
-     - 51
-     - 50
+     - 48
      - 
    * - common_mode
-     - 86
-     - 76
-     - 79
-     - 77
-     - 83
+     - 103
+     - 105
+     - 101
+     - 108
+     - 105
+     - 
+   * - common_mode_swing
+     - 96
+     - 90
+     - 105
+     - 108
+     - 101
      - 
    * - encoder
      - 1
@@ -39,56 +46,63 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - 
      - 
    * - flow
-     - 233
+     - 239
      - 
      - 
      - 
      - 
      - 
    * - gain_swing
+     - 4
      - 3
      - 3
      - 3
-     - 7
-     - 2
+     - 3
      - 
    * - loop
+     - 227
+     - 212
+     - 193
      - 204
-     - 187
-     - 166
-     - 179
-     - 155
+     - 180
      - 
    * - model
-     - 1104
-     - 1085
-     - 1053
-     - 1130
-     - 1043
+     - 1185
+     - 1151
+     - 1129
+     - 1184
+     - 1095
      - 
    * - noise
      - 7 (temp 85)
-     - 6 (temp 85)
-     - 6 (temp 85)
-     - 4 (temp 85)
-     - 4 (temp 85)
+     - 7 (temp 85)
+     - 7 (temp 85)
+     - 14 (temp 85)
+     - 7 (temp 85)
      - 
+   * - offset
+     - 3
+     - 4
+     - 2
+     - 2
+     - 2
+     - 30 runs, 3 to 6
    * - residue
-     - 490
-     - 488
-     - 446
-     - 480
-     - 468
-     - 10 runs, 474 to 508
+     - 524
+     - 522
+     - 522
+     - 531
+     - 506
+     - 10 runs, 535 to 578
    * - residue_drift
      - 
      - 
      - 
      - 
      - 
-     - 20 runs, 211 to 269
+     - 20 runs, 257 to 281
    * - supply
-     - 60
+     - 67
      - 
      - 
      - 
@@ -96,24 +110,24 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - 
    * - tgate
      - 1
-     - 1
+     - 0
      - 0
      - 0
      - 0
      - 
    * - thresholds
-     - 583
+     - 587
+     - 203
      - 200
-     - 201
-     - 214
-     - 185
-     - 10 runs, 212 to 236
+     - 221
+     - 178
+     - 10 runs, 221 to 240
    * - trim_dac
      - 
      - 
      - 
      - 
      - 
-     - 10 runs, 4 to 6
+     - 10 runs, 5 to 6
 
-The runs add up to 383.9 minutes of simulation.
+The runs add up to 429.4 minutes of simulation.

@@ -1,6 +1,7 @@
 """Results table of the datasheet, from the values.csv of one signoff run."""
 
 import argparse
+import collections
 import math
 import pathlib
 import re
@@ -17,14 +18,19 @@ MODEL_END = "<!-- end of model parameters -->"
 PARAMETERS = (("gain", "", 1, 6), ("dac_gain", "", 1, 6), ("cubic", "1/V²", 1, 3), ("memory", "", 1, 3),
               ("offset", "mV", 1e3, 3), ("slew_v_per_ns", "V/ns", 1, 4), ("tau_ns", "ns", 1, 3),
               ("latch_tau_ns", "ns", 1, 3), ("noise_uv", "uV", 1, 3))
-WHERE = re.compile(r"^(?P<corner>\w+?)(?: sample (?P<sample>\d+))?(?: (?P<condition>\w+=\S+))?$")
+WHERE = re.compile(r"^(?P<corner>\w+?)(?: sample (?P<sample>\d+))?(?: (?P<condition>\w+=\S+))?"
+                   r"(?:, (?P<statistic>sigma|mean|sigma/mean|3sigma) of (?P<count>\d+) samples)?$")
+
+
+class Statistic(collections.namedtuple("Statistic", "kind count value")):
+    """A row judged on one statistic of its mismatch samples, such as their sigma."""
 
 # what each bench simulates, besides the cells that a run names as extracted
 LOGIC = {"encoder": "logic, Icarus", "flow": "routed layout, OpenROAD"}
 
 
 def read_values(path):
-    """{row: {corner: value}} and {row: [sample values]}, from values.csv."""
+    """{row: {corner: value}} and {row: [sample values] or Statistic}, from values.csv."""
     corners, samples = {}, {}
     for number, record in enumerate(records(path), 2):
         try:
@@ -37,7 +43,13 @@ def read_values(path):
             raise TableError(f"{path} line {number}: can't read where {record.get('where')!r}")
         if not math.isfinite(value):
             raise TableError(f"{path} line {number} holds {record['value']}")
-        if found["sample"]:
+        if found["statistic"]:
+            if name in samples:
+                raise TableError(f"{path} line {number}: row {name} has a statistic beside other samples")
+            samples[name] = Statistic(found["statistic"], int(found["count"]), value)
+        elif found["sample"]:
+            if isinstance(samples.get(name), Statistic):
+                raise TableError(f"{path} line {number}: row {name} has a statistic beside other samples")
             samples.setdefault(name, []).append(value)
         else:
             corners.setdefault(name, {})[found["corner"]] = value
@@ -83,7 +95,10 @@ def render(rows, corners, samples, spec_folder, corner_names):
             raise TableError(f"row {name} has no figure in the run")
         cells = [f"{at_corners[corner]:.4g}" if corner in at_corners else "" for corner in corner_names]
         spread = ""
-        if in_samples:
+        if isinstance(in_samples, Statistic):
+            spread = f"{in_samples.kind} {in_samples.value:.4g} of {in_samples.count}"
+            in_samples = [in_samples.value]
+        elif in_samples:
             spread = f"{min(in_samples):.4g} to {max(in_samples):.4g} ({len(in_samples)})"
         every = [*at_corners.values(), *in_samples]
         bench = row["figure"].split(".")[0]

@@ -14,6 +14,7 @@ ROWS = {
     "noise": {"figure": "noise.input_uv", "max": 110, "unit": "uV", "at": {"temp": 85}},
     "residue_mismatch": {"figure": "residue.error_pct", "max": 0.1, "unit": "%FS", "samples": 2},
     "phase_margin_differential": {"figure": "loop.pm_diff_deg", "min": 60, "unit": "deg"},
+    "offset_sigma": {"figure": "residue.offset_mv", "max": 1.0, "unit": "mV", "samples": 30, "statistic": "sigma"},
 }
 
 
@@ -34,6 +35,8 @@ def test_values_by_corner_sample_and_condition():
     assert corners["noise"] == {"tt": 91.36, "ff_hot": 96.2}
     assert samples["residue_mismatch"] == [0.0201, 0.0469]
     assert "residue_mismatch" not in corners
+    assert samples["offset_sigma"] == results.Statistic("sigma", 30, 1.2082)
+    assert "offset_sigma" not in corners
 
 
 def test_garbled_or_missing_values_fail(tmp_path):
@@ -51,9 +54,21 @@ def test_table_judges_max_and_min_rows_at_every_corner(tmp_path):
     assert "| 0.12 |" in lines["residue"]
     assert "| met |" in lines["noise"]
     assert "0.0201 to 0.0469 (2)" in lines["residue_mismatch"]
+    assert "| sigma 1.208 of 30 | missed |" in lines["offset_sigma"]
     assert "| missed |" in lines["phase_margin_differential"]
     assert lines["residue"].endswith("| extracted OTA core and CMFB |")
     assert lines["noise"].endswith("| schematic |")
+
+
+def test_statistic_beside_samples_or_garbled_fails(tmp_path):
+    header = "row,where,value,unit,netlist\n"
+    for body in ('offset_sigma,tt sample 1,1.0,mV,schematic\noffset_sigma,"tt, sigma of 30 samples",1.2,mV,schematic\n',
+                 'offset_sigma,"tt, sigma of 30 samples",1.2,mV,schematic\noffset_sigma,tt sample 1,1.0,mV,schematic\n',
+                 'offset_sigma,"tt, sigma of many samples",1.2,mV,schematic\n'):
+        path = tmp_path / "values.csv"
+        path.write_text(header + body)
+        with pytest.raises(TableError, match="offset_sigma|where"):
+            results.read_values(path)
 
 
 def test_row_without_a_figure_fails(tmp_path):

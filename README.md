@@ -104,18 +104,29 @@ of phi2, when the latches and the DAC have long agreed.
 The trim pins cancel the OTA offset. Each part is trimmed once, at 27 C and
 1.8 V with the input at 0 V, by a successive-approximation search on the
 residue, and keeps its code over temperature and supply. A rising code lowers
-outp − outn by about 0.18 mV (0.04 mV at the OTA input), over about ±10 mV at
-the OTA input in all, and code 256 is near zero trim. The trim voltage is a
-fraction of the ladder span, so ladder_top and ladder_bottom also feed the trim
-DAC.
+outp − outn by about 0.18 mV, and code 256 is near zero trim. The trim voltage
+is a fraction of the ladder span, so ladder_top and ladder_bottom also feed the
+trim DAC.
+
+The range is sized from the offset itself. benches/offset.sp finds the OTA
+input that balances the outputs, with the extracted core, at codes 256, 0
+and 511. Over 30 fixed seeds at tt the offset at code 256 has a sigma of
+1.21 mV (−1.66 to +2.72 mV), and the row offset_sigma bounds it at 1.95 mV,
+above the 95 % confidence limit of a sigma from 30 samples. The trim reaches
+9.57 mV (ss_cold) to 10.20 mV either side of code 256 at the OTA input, at
+least 4.5 times that bound, in mean steps of 38.4 to 40.6 uV. The steps are
+about 30 % smaller at the end codes than at mid-code, because the auxiliary
+pair compresses (note "Trim: range against the pair's linearity and the OTA's
+gain"). These figures come from the CI run of commit 573989d (see Results).
 
 ## Results
 
 CI signs off both configurations, signoff/patvel.toml (the stage) and
 signoff/ota.toml (the drawn OTA alone). The figures below come from
-`signoff run` inside `.ci/run` in a fresh clone of commit ab84cc3 (run of
-2026-12-20, 3692 s on 8 cores), where both ended `SIGNOFF PASS` and the
-pending list was empty. The OTA's core and CMFB networks are simulated from
+`signoff run` inside `.ci/run` in a fresh clone of commit 573989d (run of
+2026-12-21, 4251 s on 8 cores), where both ended `SIGNOFF PASS` and the
+pending list was empty. The commits after it change only documents, the
+datasheet's table script and its tests. The OTA's core and CMFB networks are simulated from
 their extracted layout (capacitance only), every other block from its
 schematic.
 
@@ -144,18 +155,18 @@ below gives the view of each row from those files.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.0194 %FS | tt | | met, extracted core |
-| residue | ≤ 0.1 %FS | 0.0221 %FS | ff_hot | 0.0066 to 0.0221 | met, extracted core |
-| residue_mismatch | ≤ 0.1 %FS | 0.0325 %FS | tt sample | 0.0194 to 0.0325 | met, extracted core |
-| residue_stretch | ≤ 0.05 %FS | 0.0221 %FS | ff_hot | | met (stretch), extracted core |
-| phase_margin_differential | ≥ 60° | 79.3° | ff_hot | 79.3 to 84.4 | met, extracted core |
-| phase_margin_common_mode | ≥ 50° | 91.3° | ss_cold | 91.3 to 92.2 | met, extracted core |
-| output_common_mode | ≤ 30 mV | 6.9 mV | ff_hot | 5.1 to 6.9 | met, extracted core |
+| residue_typical | ≤ 0.05 %FS | 0.0224 %FS | tt | | met, extracted core |
+| residue | ≤ 0.1 %FS | 0.0224 %FS | tt | 0.0065 to 0.0224 | met, extracted core |
+| residue_mismatch | ≤ 0.1 %FS | 0.0349 %FS | tt sample | 0.0192 to 0.0349 | met, extracted core |
+| residue_stretch | ≤ 0.05 %FS | 0.0224 %FS | tt | | met (stretch), extracted core |
+| phase_margin_differential | ≥ 60° | 79.8° | ff_hot | 79.8 to 84.8 | met, extracted core |
+| phase_margin_common_mode | ≥ 50° | 91.8° | ss_cold | 91.8 to 92.8 | met, extracted core |
+| output_common_mode | ≤ 30 mV | 8.6 mV | ff_hot | 5.8 to 8.6 | met, extracted core |
 | thresholds | ≤ 60 mV | 5.3 mV | fs_hot | 1.4 to 5.3 | met, schematic |
 | thresholds_mismatch | ≤ 60 mV | 19.3 mV | tt sample | 5.9 to 19.3 | met, schematic |
-| noise (85 C) | ≤ 110 uV | 97.6 uV | ff_hot | 88.9 to 97.6 | met, extracted core, estimate |
-| supply_current | ≤ 0.8 mA | 0.305 mA | tt | | met, extracted core |
-| model_agreement | ≤ 0.02 %FS | 0.0046 %FS | ss_cold | 0.0009 to 0.0046 | met, model against the extracted core |
+| noise (85 C) | ≤ 110 uV | 98.4 uV | ff_hot | 90.0 to 98.4 | met, extracted core, estimate |
+| supply_current | ≤ 0.8 mA | 0.311 mA | tt | | met, extracted core |
+| model_agreement | ≤ 0.02 %FS | 0.0051 %FS | ss_cold | 0.0009 to 0.0051 | met, model against the extracted core |
 | model_sndr | ≥ 70 dB | 71.0 dB | ff_hot | 71.0 to 71.6 | met (stretch), model |
 | encoder_bench | 0 codes | 0 | tt | | met, Icarus |
 | encoder_reset | 0 outputs | 0 | tt | | met, Icarus |
@@ -167,9 +178,13 @@ The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| ota_gain_swing, OTA gain with the outputs at ±0.45 V a side | ≥ 86 dB | 87.8 dB | fs_hot | met, extracted core (96.7 to 100.2 dB elsewhere) |
-| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0278 %FS | ff_hot sample | met, extracted core (from 0.0088) |
-| trim_monotonic, smallest step of the trim DAC over 512 codes | ≥ 0 | 85.7 uV | tt sample | met, schematic (nominal 299 uV) |
+| ota_gain_swing, OTA gain with the outputs at ±0.45 V a side | ≥ 86 dB | 87.0 dB | fs_hot | met, extracted core (95.5 to 99.1 dB elsewhere) |
+| output_common_mode_swing, output CM error with the outputs at ±0.45 V differential | ≤ 30 mV | 8.2 mV | ff_hot | met, extracted core (6.1 to 8.2 mV) |
+| offset_sigma, sigma of the OTA input offset over 30 seeds | ≤ 1.95 mV | 1.21 mV | tt | met, extracted core |
+| trim_range, smaller reach of the trim either side of code 256 at the OTA input | ≥ 8.78 mV | 9.57 mV | ss_cold | met, extracted core (up to 10.20 mV) |
+| trim_step, mean trim step at the OTA input | ≤ 50 uV | 40.6 uV | fs_hot | met, extracted core (from 38.4 uV) |
+| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0265 %FS | ff_hot sample | met, extracted core (from 0.0073) |
+| trim_monotonic, smallest step of the trim DAC's gate voltage over 512 codes | ≥ 0 | 100.8 uV | tt sample | met, schematic (up to 310.6 uV) |
 | threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.43 mV | tt | met, schematic |
 | switch_resistance, smallest transmission gate at 0.9 V | ≤ 2000 ohm | 1702 ohm | ss_cold | met, schematic |
 | clock_gap, non-overlap of the buffered phases | ≥ 5 ns | 10.36 ns | ss_cold | met, schematic |
@@ -180,18 +195,18 @@ The project adds rows of its own, all met in the same run:
 
 The gain_swing bench also prints the vds of each first-stage device beside
 the vdsat of a kit device of the schematic's size at the same terminal
-voltages. In this run the input pair was 53 mV (ss_cold) to 77 mV over vdsat
-and its cascode 84 mV (fs_hot) to 485 mV.
+voltages. In this run the input pair was 50 mV (ss_cold) to 74 mV over vdsat
+and its cascode 85 mV (fs_hot) to 485 mV.
 
-The trim search ended on code 265 at every corner without mismatch, and on
-codes 49 to 346 in the ten samples, each within 0.055 mV of zero offset at the
-output. The planted faults were caught: `cmfb_reference_swap` (the output CMFB
-refreshed from vrep, drawn into the layout) fails output_common_mode with 243
-to 332 mV, `comparator_tap_copy` (comparator 2 wired to the taps of
+The trim search ended on code 255 at every corner without mismatch, and on
+codes 220 to 296 in the ten samples, each within 0.094 mV of zero offset at
+the output. The planted faults were caught: `cmfb_reference_swap` (the output
+CMFB refreshed from vrep, drawn into the layout) fails output_common_mode with
+243 to 334 mV, `comparator_tap_copy` (comparator 2 wired to the taps of
 comparator 3, which moves a threshold that the model takes) fails thresholds
 with 232 to 234 mV, `capture_rising_edge` (t registered as phi2 rises) fails
-encoder_bench with 239 codes, and `mim_top_via` (the via3 of every MIM top
-plate left out) fails LVS of the drawn OTA.
+encoder_bench with 239 codes, and `mim_top_via` (the via3 of each Miller
+capacitor unit's top plate left out) fails LVS of ota_core.
 The ladder, the vcmi divider and the trim DAC draw about 54 uA from the ladder
 pins, beside the supply current. Run times of every bench are in
 doc/runtimes.rst.
@@ -203,7 +218,8 @@ passives) were run once outside CI with `make crossed` and
 crossings. The residue there read 0.011 to 0.028 %FS, and ota_gain_swing
 87.9 dB at the least, at fs_hot_rc_typical (doc/crossed_corners.rst and
 doc/crossed_corners_residue.rst). Before the fs_hot repair that crossing read
-0.073 %FS.
+0.073 %FS. That commit predates the first-stage reset, the redrawn OTA and the
+wider trim, and the crossings have not been run again since.
 
 ## OTA layout
 
@@ -277,7 +293,8 @@ shields. The nets between the drawn cells carry 0.35 fF each (0.7 fF for cmo).
 Magic's DRC, LVS against cells/ota_core.spice and cells/ota_cmfb.spice, the
 extraction (capacitance only) and the row ota_phase_margin, the differential
 phase margin of the extracted OTA in the phase-2 network of benches/ota_loop.sp
-with a 1 pF next-stage load a side. OTA_PHASE_MARGIN_SENTENCE The planted fault
+with a 1 pF next-stage load a side. In the CI run above it ended `SIGNOFF PASS`, with the margin between
+75.2 deg (ff_hot) and 78.4 deg at the five corners. The planted fault
 `mim_top_via` (the via3 of each Miller capacitor unit's top plate left out, in the shared
 capacitor of `layout/devices.py`) is caught by LVS.
 

@@ -20,7 +20,7 @@ CMFB loops and an offset trim; its core and CMFB are drawn.
 | References | refp, refc, refn at 1.35, 0.9, 0.45 V, ladder_top and ladder_bottom at 1.35 and 0.45 V, each through 10 ohm with 1 nF |
 | Bias | 10 uA into ibias |
 | Load | the next stage, 1 pF a side sampled on phi2 |
-| Trim | a 9-bit code on trim0 … trim8, set once at 27 C and 1.8 V |
+| Trim | a 9-bit code on trim0 … trim8, set once at 27 C and 1.8 V, reaching 9.57 to 10.20 mV either side of code 256 at the OTA input in mean steps of 38 to 41 uV (offset sigma 1.21 mV over 30 seeds, bounded at 1.95 mV), from the CI run of commit 573989d |
 
 ## Ports
 
@@ -55,23 +55,23 @@ estimate from `.noise` in the amplification phase plus the sampling kT/C,
 because ngspice has no periodic noise analysis.
 
 <!-- results table: written by python3 -m measure.results, do not edit by hand -->
-Figures of CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20).
+Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Mismatch samples | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.01943 |  |  |  |  |  | met | extracted OTA core and CMFB |
-| residue | ≤ 0.1 %FS | 0.01943 | 0.01023 | 0.01137 | 0.0221 | 0.00663 |  | met | extracted OTA core and CMFB |
-| residue_mismatch | ≤ 0.1 %FS |  |  |  |  |  | 0.01936 to 0.03252 (10) | met | extracted OTA core and CMFB |
-| residue_stretch | ≤ 0.05 %FS (stretch) | 0.01943 | 0.01023 | 0.01137 | 0.0221 | 0.00663 |  | met (stretch) | extracted OTA core and CMFB |
-| phase_margin_differential | ≥ 60 deg | 81.75 | 84.37 | 82.73 | 79.29 | 82.42 |  | met | extracted OTA core and CMFB |
-| phase_margin_common_mode | ≥ 50 deg | 91.75 | 91.32 | 92.15 | 92.07 | 91.99 |  | met | extracted OTA core and CMFB |
-| output_common_mode | ≤ 30 mV | 6.449 | 5.135 | 6.31 | 6.945 | 5.212 |  | met | extracted OTA core and CMFB |
+| residue_typical | ≤ 0.05 %FS | 0.02237 |  |  |  |  |  | met | extracted OTA core and CMFB |
+| residue | ≤ 0.1 %FS | 0.02237 | 0.01383 | 0.00967 | 0.02186 | 0.00648 |  | met | extracted OTA core and CMFB |
+| residue_mismatch | ≤ 0.1 %FS |  |  |  |  |  | 0.01919 to 0.03492 (10) | met | extracted OTA core and CMFB |
+| residue_stretch | ≤ 0.05 %FS (stretch) | 0.02237 | 0.01383 | 0.00967 | 0.02186 | 0.00648 |  | met (stretch) | extracted OTA core and CMFB |
+| phase_margin_differential | ≥ 60 deg | 82.19 | 84.79 | 83.16 | 79.77 | 82.83 |  | met | extracted OTA core and CMFB |
+| phase_margin_common_mode | ≥ 50 deg | 92.26 | 91.8 | 92.78 | 92.78 | 92.55 |  | met | extracted OTA core and CMFB |
+| output_common_mode | ≤ 30 mV | 7.317 | 5.834 | 7.267 | 8.551 | 6.9 |  | met | extracted OTA core and CMFB |
 | thresholds | ≤ 60 mV | 2.96 | 1.43 | 2.9 | 4.97 | 5.34 |  | met | schematic |
 | thresholds_mismatch | ≤ 60 mV |  |  |  |  |  | 5.89 to 19.32 (10) | met | schematic |
-| noise | ≤ 110 uV, at temp 85 | 92.32 | 89.48 | 89.48 | 97.6 | 88.88 |  | met | extracted OTA core and CMFB |
-| supply_current | ≤ 0.8 mA | 0.3051 |  |  |  |  |  | met | extracted OTA core and CMFB |
-| model_agreement | ≤ 0.02 %FS | 0.00097 | 0.0046 | 0.00156 | 0.00299 | 0.00094 |  | met | model against the stage, extracted OTA core and CMFB |
-| model_sndr | ≥ 70 dB (stretch) | 71.33 | 71.57 | 71.2 | 70.96 | 71.26 |  | met (stretch) | model against the stage, extracted OTA core and CMFB |
+| noise | ≤ 110 uV, at temp 85 | 93.21 | 90.77 | 90.77 | 98.37 | 90 |  | met | extracted OTA core and CMFB |
+| supply_current | ≤ 0.8 mA | 0.311 |  |  |  |  |  | met | extracted OTA core and CMFB |
+| model_agreement | ≤ 0.02 %FS | 0.00089 | 0.00505 | 0.0017 | 0.00287 | 0.0012 |  | met | model against the stage, extracted OTA core and CMFB |
+| model_sndr | ≥ 70 dB (stretch) | 71.31 | 71.57 | 71.16 | 70.96 | 71.22 |  | met (stretch) | model against the stage, extracted OTA core and CMFB |
 | encoder_bench | ≤ 0 codes | 0 |  |  |  |  |  | met | logic, Icarus |
 | encoder_reset | ≤ 0 outputs | 0 |  |  |  |  |  | met | logic, Icarus |
 | flow_violations | ≤ 0 markers | 0 |  |  |  |  |  | met | routed layout, OpenROAD |
@@ -84,9 +84,13 @@ Figures of CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20).
 | hold_after_top_plates | ≥ 0 ns | 0.172 | 0.219 | 0.2319 | 0.175 | 0.215 |  | met | schematic |
 | dac_selects | ≤ 0 selects | 0 | 0 | 0 | 0 | 0 |  | met | schematic |
 | threshold_driver_shift | ≤ 10 mV | 0.43 |  |  |  |  |  | met | schematic |
-| ota_gain_swing | ≥ 86 dB | 100.2 | 100 | 97.72 | 96.66 | 87.8 |  | met | extracted OTA core and CMFB |
-| trim_monotonic | ≥ 0 uV |  |  |  |  |  | 85.7 to 263.9 (10) | met | schematic |
-| residue_mismatch_temperature | ≤ 0.1 %FS |  |  |  |  |  | 0.0088 to 0.02781 (20) | met | extracted OTA core and CMFB |
+| ota_gain_swing | ≥ 86 dB | 99.08 | 99.07 | 96.47 | 95.46 | 86.98 |  | met | extracted OTA core and CMFB |
+| output_common_mode_swing | ≤ 30 mV | 7.042 | 6.105 | 7.337 | 8.178 | 6.894 |  | met | extracted OTA core and CMFB |
+| trim_monotonic | ≥ 0 uV |  |  |  |  |  | 100.8 to 310.6 (10) | met | schematic |
+| residue_mismatch_temperature | ≤ 0.1 %FS |  |  |  |  |  | 0.00726 to 0.02652 (20) | met | extracted OTA core and CMFB |
+| offset_sigma | ≤ 1.95 mV |  |  |  |  |  | sigma 1.208 of 30 | met | extracted OTA core and CMFB |
+| trim_range | ≥ 8.78 mV | 9.898 | 9.572 | 10.1 | 10.16 | 10.2 |  | met | extracted OTA core and CMFB |
+| trim_step | ≤ 50 uV | 39.51 | 38.36 | 40.3 | 40.45 | 40.65 |  | met | extracted OTA core and CMFB |
 <!-- end of results table -->
 
 The residue error is the largest |Vres − (4·Vin − D·Vref)| over 27 held
@@ -107,19 +111,19 @@ reached by slewing, then settling with tau_ns. These are the figures that the
 run above gave it:
 
 <!-- model parameters: written by python3 -m measure.results, do not edit by hand -->
-Figures of CI run of commit ab84cc3 (.ci/run in a fresh clone, 2026-12-20).
+Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| gain |  | 4.00177 | 4.00145 | 4.00125 | 4.00092 | 3.99983 |
-| dac_gain |  | 1.0004 | 1.00034 | 1.0003 | 1.00021 | 0.999953 |
-| cubic | 1/V² | -0.000244 | -0.000264 | -0.000198 | 6.59e-05 | -3.17e-05 |
-| memory |  | -2.28e-06 | -1.22e-05 | -9.02e-06 | 1.76e-06 | -4.77e-06 |
-| offset | mV | -0.0119 | 0.0196 | -0.047 | -0.0426 | -0.0514 |
-| slew_v_per_ns | V/ns | 0.01659 | 0.01553 | 0.0147 | 0.01755 | 0.01409 |
-| tau_ns | ns | 30.4 | 32.9 | 38.2 | 27.9 | 38.6 |
+| gain |  | 4.00174 | 4.00127 | 4.00122 | 4.00093 | 3.99982 |
+| dac_gain |  | 1.00039 | 1.0003 | 1.0003 | 1.00021 | 0.99995 |
+| cubic | 1/V² | -0.000241 | -0.000223 | -0.000193 | 6.2e-05 | -5.31e-05 |
+| memory |  | -2.83e-06 | -2.08e-05 | -9.56e-06 | 2.3e-06 | 3.5e-06 |
+| offset | mV | 0.075 | 0.106 | 0.0251 | 0.0397 | 0.0258 |
+| slew_v_per_ns | V/ns | 0.01643 | 0.01539 | 0.01446 | 0.01747 | 0.01388 |
+| tau_ns | ns | 30.9 | 33.6 | 38.9 | 28.7 | 39.4 |
 | latch_tau_ns | ns | 0.0953 | 0.118 | 0.138 | 0.0754 | 0.117 |
-| noise_uv | uV | 84.1 | 76.7 | 89.5 | 97.6 | 88.9 |
+| noise_uv | uV | 84.9 | 78.1 | 90.8 | 98.4 | 90 |
 | thresholds | mV | -560.3 -334.5 -110.3 110.3 334.5 560.3 | -561.9 -336.1 -111.2 111.2 336.1 561.9 | -560.3 -334.6 -110.5 110.5 334.6 560.3 | -558.4 -332.5 -109.4 109.4 332.5 558.4 | -557.8 -332.2 -109.0 109.0 332.2 557.8 |
 <!-- end of model parameters -->
 
@@ -178,7 +182,7 @@ INL and DNL of the model at tt from `make linearity`: 2^20 samples of a sine
 of 1049 cycles (1000.4 Hz) at 0.05 dB over full scale, read by the code
 density. This record is too long for CI, so it is a make target on the
 parameters of the run above, run once after it. It read DNL of −0.12 to
-+0.19 LSB, INL of −0.22 to +0.19 LSB and no missing code. The INL is the
++0.18 LSB, INL of −0.20 to +0.19 LSB and no missing code. The INL is the
 sawtooth of the gain and DAC errors. The DNL is mostly the scatter of a
 histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
 
