@@ -332,8 +332,10 @@ that answers them. No limit was eased for any of them.
        on an end code.
      - Degrades yield
      - A short offset bench finds the input that balances the outputs at
-       codes 256, 0 and 511. Over 30 seeds the sigma is 1.47 mV, bounded at
-       1.95 mV, and the trim reaches at least 4.5 times the bound: the
+       codes 256, 0 and 511. Over 30 seeds the sigma was 1.47 mV on the OTA
+       drawn before V5 to V9 and is 1.21 mV on the redrawn one (CI run of
+       commit 573989d). It is bounded at 1.95 mV, and the trim reaches at
+       least 4.5 times the bound: the
        auxiliary pair carries 1/8 of the input pair's gm (was 1/12) and the
        gates swing ±90 mV (was ±75 mV), for 9.6 to 10.2 mV each side in 38
        to 41 uV steps (note "Trim: range against the pair's linearity and
@@ -401,8 +403,9 @@ that answers them. No limit was eased for any of them.
        is now 316.75 fF from each output and to cm1 162.00 fF from each
        first-stage node. The first bench read after five cycles, before the
        loop had settled (note "Common-mode swing bench: read before the loop
-       had settled"); at ten cycles and fs_hot the two polarities read 1.7
-       and 9.5 mV on the old drawing and 6.82 and 6.83 mV on the new.
+       had settled"). At ten cycles and fs_hot the two polarities read 1.7
+       and 9.5 mV on the old drawing. In the CI run of commit 573989d they
+       agree within 0.006 mV at every corner, 6.1 to 8.2 mV in all.
      - Own row output_common_mode_swing (every corner), with
        output_common_mode and the planted fault cmfb_reference_swap.
    * - V7

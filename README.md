@@ -89,7 +89,7 @@ runs in build/signoff/patvel.sim.residue/spec/residue/tt.
 | vdd, vss | supply | 1.71 to 1.89 V | the only supply |
 | inp, inn | in | 0.9 V ± 0.45 V each | differential input, 1.8 V peak-to-peak |
 | refp, refc, refn | in | 1.35, 0.9, 0.45 V | DAC references, switched charge only |
-| ladder_top, ladder_bottom | in | 1.35, 0.45 V | threshold ladder, vcmi divider and trim DAC, about 54 uA |
+| ladder_top, ladder_bottom | in | 1.35, 0.45 V | threshold ladder, vcmi divider and trim DAC, about 53 uA |
 | ibias | in | 10 uA | bias current into a diode-connected NMOS |
 | phi1, phi1a, phi2, phi2a | in | 0 to vdd | 1 MHz non-overlapping phases, the advanced ones fall first |
 | trim0 … trim8 | in | 0 or vdd | OTA offset trim code, trim8 the most significant bit, static |
@@ -207,7 +207,7 @@ comparator 3, which moves a threshold that the model takes) fails thresholds
 with 232 to 234 mV, `capture_rising_edge` (t registered as phi2 rises) fails
 encoder_bench with 239 codes, and `mim_top_via` (the via3 of each Miller
 capacitor unit's top plate left out) fails LVS of ota_core.
-The ladder, the vcmi divider and the trim DAC draw about 54 uA from the ladder
+The ladder, the vcmi divider and the trim DAC draw 52.6 uA at tt from the ladder
 pins, beside the supply current. Run times of every bench are in
 doc/runtimes.rst.
 
