@@ -51,15 +51,15 @@ From the top of a clone, we then build, test and sign off with three commands:
 
 | Command | Does | Time |
 |---|---|---|
-| `make all` | gm/ID and delay tables in build/tables, GDS of ota_core and ota_cmfb in build/gds | 120 s on three cores |
-| `make test` | the pytest tests of the measurement code | 10 s |
-| `make signoff` | `signoff run` of signoff/ota.toml, then of signoff/patvel.toml | about an hour on eight cores |
+| `make all` | gm/ID and delay tables in build/tables, GDS of ota_core and ota_cmfb in build/gds, and the check of the OTA's wire loads against that layout | 120 s on three cores |
+| `make test` | the pytest tests of the measurement code and the floorplan | 10 s |
+| `make signoff` | `signoff run` of signoff/ota.toml, then of signoff/patvel.toml | about 70 minutes on eight cores |
 | `make residue-tt` | the residue bench alone at tt, without mismatch | about 8 minutes |
 
 The first two were timed in a fresh clone on a shared eight-core machine. The
-sign-off time comes from the CI run of commit ab84cc3 (3692 s for the whole
-CI job at five corners, 384 minutes of single-core simulation in
-doc/runtimes.rst), and the residue time from doc/runtimes.rst. Every target
+sign-off time comes from the CI run of commit 573989d (4251 s for the whole
+CI job at five corners, 429 minutes of single-core simulation in
+doc/runtimes.rst and 774 s of planted faults), and the residue time from doc/runtimes.rst. Every target
 that runs a stage bench (`residue-tt`, `signoff`, `crossed`,
 `crossed-residue`) first builds the layout, because the benches simulate the
 extracted OTA cells.
