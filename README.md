@@ -283,9 +283,14 @@ tech file. The result is the subcircuit ota_wires at the end of
 cells/ota.spice, written with the picture by `make floorplan RUN="commit
 1234567"`. The ota wrapper instantiates it, and so do benches/loop.sp and
 benches/gain_swing.sp, which build the OTA from its cells. `make layout` fails
-when the committed loads are not those of the layout it has just drawn. The largest loads are the channel's: about 4 to
-6.5 fF on dp, dn, vbt and vbpc, and 3 to 9 fF from each of them to its vss
-shields. The nets between the drawn cells carry 0.35 fF each (0.7 fF for cmo).
+when the committed loads are not those of the layout it has just drawn. The
+largest loads are the channel's: about 4 to 6.5 fF on dp, dn, vbt and vbpc,
+and 3 to 9 fF from each of them to its vss shields. The nets between the drawn
+cells carry 0.35 fF each (0.7 fF for cmo). The nets that leave the OTA at its
+outline (the clocks, refc and the CMFB levels on ota_cmfb's top edge, the
+ladder pins and the trim code on the trim's outer edges) have no wire inside
+the OTA, and their wires belong to the floorplan of the stage, which is not
+drawn yet.
 
 ### Checks
 
