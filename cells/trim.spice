@@ -12,7 +12,7 @@ xp_tailc aux_tail vbpc aux_mid vdd sky130_fd_pr__pfet_01v8 w=18.75 l=1 ad=5.44 a
 * auxiliary pair
 * the input pair's device, L and current density at 1/8 of its width, so gm is 1/8 of the
 * pair's at every corner; well on vdd as the pair's is. Its noise power is 1/8 of the pair's
-* too, about 11 uV at the input at ff_hot beside the pair's 32 uV.
+* too, so its rms at the input is the pair's over the square root of 8.
 * The weight and the gate swing share the range. A 1/6 pair at +-64 mV was more linear but
 * cost 1.4 dB of gain at fs_hot, through its drain conductance and current at dp and dn. A
 * 1/12 pair at +-130 mV compressed, with its end steps half those at mid-code.
@@ -94,8 +94,8 @@ xr_ref_down trim_n ladder_bottom vss sky130_fd_pr__res_high_po w=0.35 l=400
 xr_ref_up ladder_top trim_n vss sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * gate decoupling
-* 2 pF each: the DAC and divider noise is then kT/C on the gates, about 8 uV of the input
-* noise at ff_hot after the 1/8 weight. 40 ns on trim_p, so a new code settles within a cycle.
+* 2 pF each: the DAC and divider noise is then kT/C on the gates, 70 uV across both at 85 C
+* and about 9 uV at the input after the 1/8 weight. 40 ns on trim_p, so a new code settles within a cycle.
 xc_p trim_p vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_n trim_n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
