@@ -3,7 +3,7 @@ Crossed corners
 
 Figures from the extracted layout of ota_cmfb and ota_core with the other
 blocks as schematic, written by ``python3 -m measure.crossed`` from the run
-folder of ``make crossed`` (commit cc6f994). The crossings are the extra
+folder of ``make crossed`` (commit 8b284ee). The crossings are the extra
 corners of ``crossed/patvel_crossed.toml``. They lie inside the
 specification's ranges of supply and temperature, are run once outside CI, and
 gate nothing. Mismatch samples were not run.
@@ -72,34 +72,34 @@ gate nothing. Mismatch samples were not run.
      - fs_hot_rc_typical
    * - phase_margin_differential
      - ≥ 60 deg
-     - 84.14 met
-     - 79.38 met
-     - 81.23 met
-     - 82.39 met
-     - 82.86 met
-     - 81.44 met
-     - 81.97 met
-     - 80.93 met
+     - 84.56 met
+     - 79.87 met
+     - 81.76 met
+     - 82.78 met
+     - 83.29 met
+     - 81.88 met
+     - 82.42 met
+     - 81.39 met
    * - phase_margin_common_mode
      - ≥ 50 deg
-     - 91.66 met
-     - 92.02 met
-     - 91.12 met
-     - 92.51 met
-     - 91.36 met
-     - 92.33 met
-     - 91.43 met
-     - 91.83 met
+     - 92.06 met
+     - 92.74 met
+     - 91.75 met
+     - 93.24 met
+     - 91.82 met
+     - 93.11 met
+     - 91.93 met
+     - 92.41 met
    * - output_common_mode
      - ≤ 30 mV
-     - 5.151 met
-     - 6.648 met
-     - 4.829 met
-     - 6.736 met
-     - 5.833 met
-     - 7.31 met
-     - 4.157 met
-     - 4.798 met
+     - 6.239 met
+     - 8.03 met
+     - 5.777 met
+     - 8.132 met
+     - 5.883 met
+     - 7.73 met
+     - 5.543 met
+     - 6.834 met
    * - thresholds
      - ≤ 60 mV
      - 0.89 met
@@ -112,14 +112,14 @@ gate nothing. Mismatch samples were not run.
      - 6.01 met
    * - noise
      - ≤ 110 uV, at temp 85
-     - 87.34 met
-     - 98.31 met
-     - 99.75 met
-     - 86.68 met
-     - 92.62 met
-     - 92.62 met
-     - 93.71 met
-     - 93.71 met
+     - 88.28 met
+     - 99.15 met
+     - 100.9 met
+     - 87.45 met
+     - 93.58 met
+     - 93.58 met
+     - 94.8 met
+     - 94.8 met
    * - switch_resistance
      - ≤ 2000 ohm
      - 539.7 met
@@ -182,17 +182,17 @@ gate nothing. Mismatch samples were not run.
      - 0 met
    * - ota_gain_swing
      - ≥ 86 dB
-     - 100.9 met
-     - 94.47 met
-     - 100.1 met
-     - 95.49 met
-     - 99.22 met
-     - 96.74 met
-     - 98.91 met
-     - 87.93 met
+     - 99.97 met
+     - 93.27 met
+     - 99.21 met
+     - 93.79 met
+     - 97.96 met
+     - 95.01 met
+     - 98.05 met
+     - 87.17 met
 
 Every row shown is met at every crossing.
 
-Rows of other benches, not in this table: model_agreement, model_sndr, residue, residue_stretch.
+Rows of other benches, not in this table: model_agreement, model_sndr, output_common_mode_swing, residue, residue_stretch, trim_range, trim_step.
 
-Not run at the crossings: encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_typical (set at tt only), supply_current (set at tt only), threshold_driver_shift (set at tt only), thresholds_mismatch (mismatch), trim_monotonic (mismatch).
+Not run at the crossings: encoder_bench (set at tt only), encoder_reset (set at tt only), flow_hold_slack (set at tt only), flow_setup_slack (set at tt only), flow_violations (set at tt only), offset_sigma (mismatch), residue_mismatch (mismatch), residue_mismatch_temperature (mismatch), residue_mismatch_temperature (set at ss_cold, ff_hot only), residue_typical (set at tt only), supply_current (set at tt only), threshold_driver_shift (set at tt only), thresholds_mismatch (mismatch), trim_monotonic (mismatch).

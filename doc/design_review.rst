@@ -240,9 +240,10 @@ that answers them. No limit was eased for any of them.
        held at all eight crossings.
      - Missed a stretch row outside the locked corners
      - Traced to the input pair in triode (V1) and repaired with U1. The same
-       crossing, now named fs_hot_rc_typical, reads 0.025 % FS, and every row
-       holds at all eight crossings (make crossed and make crossed-residue,
-       commit cc6f994).
+       crossing, now named fs_hot_rc_typical, read 0.025 % FS on commit
+       cc6f994 and 0.004 % FS on commit 8b284ee, after the redrawn OTA and
+       the wider trim, and every row held at all eight crossings both times
+       (make crossed and make crossed-residue).
      - make crossed-residue, and fs_hot among the locked corners.
    * - M1
      - A model fitted with offset, input gain, DAC gain and a cubic term

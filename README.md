@@ -214,12 +214,14 @@ doc/runtimes.rst.
 The crossed corners (slow and cold at 1.89 V, fast and hot at 1.71 V, passives
 against transistors, sf and fs at both temperature ends, fs hot with typical
 passives) were run once outside CI with `make crossed` and
-`make crossed-residue`, on commit cc6f994. Every row held at all eight
-crossings. The residue there read 0.011 to 0.028 %FS, and ota_gain_swing
-87.9 dB at the least, at fs_hot_rc_typical (doc/crossed_corners.rst and
-doc/crossed_corners_residue.rst). Before the fs_hot repair that crossing read
-0.073 %FS. That commit predates the first-stage reset, the redrawn OTA and the
-wider trim, and the crossings have not been run again since.
+`make crossed-residue`, on commit 8b284ee, whose circuits are those of the CI
+run above. Every row in their tables held at all eight crossings. The residue
+there read 0.0043 to 0.0239 %FS (sf_cold the worst), ota_gain_swing 87.17 dB
+at the least, at fs_hot_rc_typical, and the noise estimate 100.9 uV at the
+most, at ss_cold_rc_low taken to 85 C (doc/crossed_corners.rst and
+doc/crossed_corners_residue.rst). threshold_driver_shift, which its bench
+prints at tt only, has no figure there, so `signoff sim` reports it unmeasured
+and the make target says that some rows missed or failed.
 
 ## OTA layout
 

@@ -210,7 +210,8 @@ latency and flow.
 ## What this datasheet does not cover
 
 The crossed corners (sf, fs, ss at 1.89 V, ff at 1.71 V, passives against
-transistors) were run once outside CI on commit cc6f994 and are in
-doc/crossed_corners.rst and doc/crossed_corners_residue.rst. Every row held
-there, with the residue at 0.011 to 0.028 % FS. No figure here comes from an extraction of
+transistors) were run once outside CI on commit 8b284ee, whose circuits are
+those of the run above, and are in doc/crossed_corners.rst and
+doc/crossed_corners_residue.rst. Every row in those tables held there, with
+the residue at 0.0043 to 0.0239 % FS. No figure here comes from an extraction of
 anything but the OTA core and CMFB, and the noise is an estimate.
