@@ -1,4 +1,4 @@
-* OTA input offset and the reach of its trim, from operating points at trim codes 256, 0 and 511
+* OTA input offset and the reach and steps of its trim, from operating points at seven trim codes
 .include $ROOT/cells/ota.spice
 
 * supply, references and bias current
@@ -72,14 +72,19 @@ lcm1 cm1_dc xota.cm1 1G
 .control
 let high = @vdd[dc]
 
-* codes 256, 0 and 511, one operating point each
-let codes = vector(3)
+* codes 256, 0 and 511, then the single steps at mid-code and at both ends, one operating
+* point each; mid-code is where the thermometer bits and the R-2R part all switch at once
+let codes = vector(7)
 let codes[0] = 256
 let codes[1] = 0
 let codes[2] = 511
-let balance = vector(3)
+let codes[3] = 255
+let codes[4] = 257
+let codes[5] = 1
+let codes[6] = 510
+let balance = vector(7)
 let run = 0
-while run < 3
+while run < 7
   let rest = codes[run]
   let index = 0
   while index < 9
@@ -103,11 +108,36 @@ let offset_mv = 1e3*balance[0]
 let reach_low_mv = 1e3*abs(balance[1] - balance[0])
 let reach_high_mv = 1e3*abs(balance[2] - balance[0])
 let trim_reach_mv = min(reach_low_mv, reach_high_mv)
-let trim_step_uv = 1e6*abs(balance[2] - balance[1])/511
+let mean_step_uv = 1e6*abs(balance[2] - balance[1])/511
+let mid_step_uv = 1e6*max(abs(balance[0] - balance[3]), abs(balance[4] - balance[0]))
+let end_step_uv = 1e6*max(abs(balance[5] - balance[1]), abs(balance[2] - balance[6]))
+
+* a step that runs backwards is no step of the trim
+let backwards = 0
+if (balance[0] - balance[3])*(balance[2] - balance[1]) <= 0
+  let backwards = 1
+end
+if (balance[4] - balance[0])*(balance[2] - balance[1]) <= 0
+  let backwards = 1
+end
+if (balance[5] - balance[1])*(balance[2] - balance[1]) <= 0
+  let backwards = 1
+end
+if (balance[2] - balance[6])*(balance[2] - balance[1]) <= 0
+  let backwards = 1
+end
+let trim_step_uv = max(mean_step_uv, max(mid_step_uv, end_step_uv))
 echo "offset_mv = $&offset_mv"
 echo "reach_code0_mv = $&reach_low_mv"
 echo "reach_code511_mv = $&reach_high_mv"
 echo "trim_reach_mv = $&trim_reach_mv"
-echo "trim_step_uv = $&trim_step_uv"
+echo "mean_step_uv = $&mean_step_uv"
+echo "mid_step_uv = $&mid_step_uv"
+echo "end_step_uv = $&end_step_uv"
+if backwards > 0
+  echo "note: a single step at mid-code or at an end moved the balance against the span"
+else
+  echo "trim_step_uv = $&trim_step_uv"
+end
 .endc
 .end

@@ -114,10 +114,14 @@ and 511. Over 30 fixed seeds at tt the offset at code 256 has a sigma of
 1.21 mV (−1.66 to +2.72 mV), and the row offset_sigma bounds it at 1.95 mV,
 above the 95 % confidence limit of a sigma from 30 samples. The trim reaches
 9.57 mV (ss_cold) to 10.20 mV either side of code 256 at the OTA input, at
-least 4.5 times that bound, in mean steps of 38.4 to 40.6 uV. The steps are
-about 30 % smaller at the end codes than at mid-code, because the auxiliary
-pair compresses (note "Trim: range against the pair's linearity and the OTA's
-gain"). These figures come from the CI run of commit 573989d (see Results).
+least 4.5 times that bound, in mean steps of 38.4 to 40.6 uV. These figures
+come from the CI run of commit 573989d (see Results). The single step at
+mid-code is the largest on nominal devices, 44.3 to 44.4 uV at the five
+corners, and the end steps are 29 to 35 uV, because the auxiliary pair
+compresses (`signoff sim` of the offset bench after that run). With mismatch
+the mid-code step reaches 63 uV, over 50 uV in 6 of 30 seeds, where the R-2R
+part hands over to a thermometer leg. That spread is not repaired (note
+"Trim: range against the pair's linearity and the OTA's gain").
 
 ## Results
 
@@ -182,7 +186,7 @@ The project adds rows of its own, all met in the same run:
 | output_common_mode_swing, output CM error with the outputs at ±0.45 V differential | ≤ 30 mV | 8.2 mV | ff_hot | met, extracted core (6.1 to 8.2 mV) |
 | offset_sigma, sigma of the OTA input offset over 30 seeds | ≤ 1.95 mV | 1.21 mV | tt | met, extracted core |
 | trim_range, smaller reach of the trim either side of code 256 at the OTA input | ≥ 8.78 mV | 9.57 mV | ss_cold | met, extracted core (up to 10.20 mV) |
-| trim_step, mean trim step at the OTA input | ≤ 50 uV | 40.6 uV | fs_hot | met, extracted core (from 38.4 uV) |
+| trim_step, mean trim step at the OTA input | ≤ 50 uV | 40.6 uV | fs_hot | met, extracted core (from 38.4 uV); since that run the row also takes the single steps at mid-code and the ends, 44.4 uV at the most |
 | residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0265 %FS | ff_hot sample | met, extracted core (from 0.0073) |
 | trim_monotonic, smallest step of the trim DAC's gate voltage over 512 codes | ≥ 0 | 100.8 uV | tt sample | met, schematic (up to 310.6 uV) |
 | threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.43 mV | tt | met, schematic |

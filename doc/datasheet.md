@@ -93,6 +93,12 @@ Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 | trim_step | ≤ 50 uV | 39.51 | 38.36 | 40.3 | 40.45 | 40.65 |  | met | extracted OTA core and CMFB |
 <!-- end of results table -->
 
+Since that run the trim_step row takes the largest of the mean step and the
+single steps at mid-code and at both ends. `signoff sim` of the offset bench
+on nominal devices gave 44.30 to 44.40 uV at the five corners (the mid-code
+step). With mismatch the mid-code step reaches 63 uV in 30 seeds at tt, and
+that spread is not a row.
+
 The residue error is the largest |Vres − (4·Vin − D·Vref)| over 27 held
 inputs: 0 V, ±0.9 V, and ±20 and ±80 mV around each threshold, read as phi2a
 falls, in % of 1.8 V. model_agreement is the largest difference between the

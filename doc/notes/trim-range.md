@@ -20,3 +20,14 @@ and an eighth) at 1/5 attenuation (+-90 mV). It reaches 9.6 to 10.2 mV at the fi
 38 to 41 uV mean steps, with end steps about 30 % under those at mid-code, and ota_gain_swing
 reads 87.1 dB at fs_hot. All figures are from `signoff sim` of the offset and gain_swing benches
 with the extracted core.
+
+The trim_step row first read only the mean step, the span over 511 codes. The
+offset bench now also takes the single steps at mid-code (255 to 256 to 257)
+and at both ends. On nominal devices the mid-code step is the largest, 44.3 to
+44.4 uV at the five corners, and the end steps are 29 to 35 uV. With mismatch
+(30 seeds at tt) the mid-code step spreads from 43.5 to 63.2 uV, and 6 of the
+30 seeds exceed 50 uV. At that code the whole 7-bit R-2R part hands over to
+one thermometer leg, so the mismatch of 400 kohm units shows there as a step
+up to 1.4 times the nominal one. The row is judged on nominal devices and is
+met. The spread is not repaired: a smaller nominal step no longer reaches
+8.78 mV at ss_cold, so the repair is a tenth bit or larger resistor units.
