@@ -2,59 +2,11 @@
 .include $ROOT/cells/mdac.spice
 .include $ROOT/cells/ota.spice
 
-vdd vdd 0 {vdd}
-vrefp refp_s 0 1.35
-rrefp refp_s refp 10
-crefp refp 0 1n
-vrefc refc_s 0 0.9
-rrefc refc_s refc 10
-crefc refc 0 1n
-vrefn refn_s 0 0.45
-rrefn refn_s refn 10
-crefn refn 0 1n
-vltop ltop_s 0 1.35
-rltop ltop_s ladder_top 10
-cltop ladder_top 0 1n
-vlbot lbot_s 0 0.45
-rlbot lbot_s ladder_bottom 10
-clbot ladder_bottom 0 1n
+.include $ROOT/benches/common_mode_fixture.spice
+
 * +-0.1125 V differential in, so +-0.45 V out at code 0
 vinp in_hi 0 0.95625
 vinn in_lo 0 0.84375
-iref vdd ibias 10u
-
-vhigh high 0 {vdd}
-vlow low 0 0
-rsel_off low sel_off 50
-rsel_offb high sel_off_b 50
-
-vck1 ck1_s 0 pulse({vdd} 0 490n 1n 1n 509n 1000n)
-vck1b ck1b_s 0 pulse(0 {vdd} 490n 1n 1n 509n 1000n)
-vck1a ck1a_s 0 pulse({vdd} 0 485n 1n 1n 514n 1000n)
-vck2 ck2_s 0 pulse(0 {vdd} 500n 1n 1n 489n 1000n)
-vck2b ck2b_s 0 pulse({vdd} 0 500n 1n 1n 489n 1000n)
-vmid mid_s 0 pulse(0 {vdd} 502n 1n 1n 487n 1000n)
-vmidb midb_s 0 pulse({vdd} 0 502n 1n 1n 487n 1000n)
-rck1 ck1_s ck1 50
-rck1b ck1b_s ck1_b 50
-rck1a ck1a_s ck1a 50
-rck2 ck2_s ck2 50
-rck2b ck2b_s ck2_b 50
-rmid mid_s mid 50
-rmidb midb_s mid_b 50
-
-xbias ibias vcmi_h vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
-
-* offset trim at mid-code
-rtrim0 low trim0 50
-rtrim1 low trim1 50
-rtrim2 low trim2 50
-rtrim3 low trim3 50
-rtrim4 low trim4 50
-rtrim5 low trim5 50
-rtrim6 low trim6 50
-rtrim7 low trim7 50
-rtrim8 high trim8 50
 
 * outputs at +0.45 V differential
 rinp_h in_hi inp_h 50
