@@ -1,30 +1,7 @@
 * OTA low-frequency gain with the outputs held at +-0.45 V a side, and the first-stage margins
 .include $ROOT/cells/ota.spice
 
-* supply, references and bias current
-vdd vdd 0 {vdd}
-vrefc refc_s 0 0.9
-rrefc refc_s refc 10
-crefc refc 0 1n
-vltop ltop_s 0 1.35
-rltop ltop_s ladder_top 10
-cltop ladder_top 0 1n
-vlbot lbot_s 0 0.45
-rlbot lbot_s ladder_bottom 10
-clbot ladder_bottom 0 1n
-vvcmi vcmi_s 0 0.6
-rvcmi vcmi_s vcmi 10
-cvcmi vcmi 0 1n
-iref vdd ibias 10u
-xbias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
-
-* CMFB switches held in phase 2
-vhigh high 0 {vdd}
-vlow low 0 0
-rck1 low ck1 50
-rck1b high ck1_b 50
-rck2 high ck2 50
-rck2b low ck2_b 50
+.include $ROOT/benches/ota_dc_fixture.spice
 
 * offset trim at mid-code
 rtrim0 low trim0 50
