@@ -339,8 +339,10 @@ that answers them. No limit was eased for any of them.
        least 4.5 times the bound: the
        auxiliary pair carries 1/8 of the input pair's gm (was 1/12) and the
        gates swing ±90 mV (was ±75 mV), for 9.6 to 10.2 mV each side in 38
-       to 41 uV steps (note "Trim: range against the pair's linearity and
-       the OTA's gain").
+       to 41 uV mean steps. The single step at mid-code is 44.4 uV at the
+       most on nominal devices, but reaches 63 uV with mismatch (6 of 30
+       seeds over 50 uV), which is not repaired (note "Trim: range against
+       the pair's linearity and the OTA's gain").
      - Own rows offset_sigma (30 samples), trim_range and trim_step (every
        corner), with trim_monotonic, noise and ota_gain_swing.
    * - V3

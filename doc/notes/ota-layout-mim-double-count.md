@@ -4,7 +4,7 @@ Magic's extraction of ota_core put 116.6 fF between outp and zp on top of the
 four Miller capacitor units. `make mim-unit` draws one 17.15 um unit alone (the
 Capacitor of layout/devices.py, with a met3 stub to each plate) and extracts it
 with `signoff extract`. Beside the cap_mim_m3_1 device (about 601 fF from the kit's
-area and perimeter terms) the netlist holds 25.8 fF from the bottom to the top
+typical area and perimeter terms at the drawn 17.15 um) the netlist holds 25.8 fF from the bottom to the top
 plate. The met4 sheet over the capm layer is 16.75 um square (281 um²), and
 the tech file's met4-over-met3 overlap of 84.03 aF/um² gives 23.6 fF for it,
 with fringe making up the rest. So Magic treats the capm region as met3 under
@@ -20,8 +20,9 @@ A larger Cc lowers the crossover, so the extracted phase margins read a little
 high and the settling a little slow, and the first stage's kT/Cc noise reads
 about 2 % low in rms. The CMFB's units carry a similar share by the same
 reckoning (3.7 % by area for a 6.92 um unit), alike on both sides, so the sense
-weights stay equal. A met4 frame of
-1 um in place of the full sheet cut the extra capacitance to 11.5 fF, because
-the frame's inner edges still fringe onto the plate. We keep the full sheet,
+weights stay equal. A trial drawing of the unit with a
+1 um met4 frame in place of the full sheet (extracted once, not kept in the
+project) cut the extra capacitance to 11.5 fF, because the frame's inner edges
+still fringe onto the plate. We keep the full sheet,
 which gives the top plate its lowest resistance, and read the figures above
 with this bias in mind.
