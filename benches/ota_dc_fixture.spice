@@ -2,15 +2,7 @@
 
 * supply, references and bias current
 vdd vdd 0 {vdd}
-vrefc refc_s 0 0.9
-rrefc refc_s refc 10
-crefc refc 0 1n
-vltop ltop_s 0 1.35
-rltop ltop_s ladder_top 10
-cltop ladder_top 0 1n
-vlbot lbot_s 0 0.45
-rlbot lbot_s ladder_bottom 10
-clbot ladder_bottom 0 1n
+.include $ROOT/benches/references.spice
 vvcmi vcmi_s 0 0.6
 rvcmi vcmi_s vcmi 10
 cvcmi vcmi 0 1n

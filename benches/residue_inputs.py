@@ -1,6 +1,8 @@
 """Writes the held-input PWL sources of benches/residue.sp, with --drift those of benches/residue_drift.sp,
-and with --step the inputs and forced decisions of benches/model_step.sp."""
+with --step the inputs and forced decisions of benches/model_step.sp, and with --supply the next stage's
+code of benches/supply.sp. Each deck also gets the next stage's code from its ideal residues."""
 
+import math
 import sys
 
 PERIOD_NS = 1000
@@ -9,6 +11,12 @@ SETTLING_CYCLES = 6
 THRESHOLDS_MV = (-562.5, -337.5, -112.5, 112.5, 337.5, 562.5)
 OFFSETS_MV = (-80, -20, 20, 80)
 DECIDE_NS = 490
+NEXT_CODE_NS = 995
+FULL_SCALE_MV = 900
+SUPPLY_SINE_MV = 800
+SUPPLY_SINE_HZ = 73e3
+SUPPLY_CYCLES = 10
+SAMPLE_NS = 487
 
 # held input (mV) and forced DAC code: ideal residues of 0, +-0.45 and +-0.9 V,
 # each reached with more than one code so that the input and DAC gains part
@@ -31,6 +39,42 @@ def step_codes():
     return [0] * SETTLING_CYCLES + [code for _, code in STEPS]
 
 
+def stage_code(value_mv):
+    return sum(value_mv > threshold for threshold in THRESHOLDS_MV) - 3
+
+
+def ideal_residue(value_mv, code=None):
+    code = stage_code(value_mv) if code is None else code
+    return 4 * value_mv - FULL_SCALE_MV * code
+
+
+def thermometer(code, bit):
+    return 1 if code + 3 >= bit else 0
+
+
+def next_code_lines(residues):
+    """Thermometer t1 to t6 of the next stage's code, set in the gap after phi2 falls from the
+    residue of that conversion and held through the next one."""
+    codes = [0] + [stage_code(residue) for residue in residues[:-1]]
+    lines = []
+    for bit in range(1, 7):
+        levels = [thermometer(code, bit) for code in codes]
+        points = [(0, levels[0])]
+        for cycle in range(1, len(levels)):
+            if levels[cycle] != levels[cycle - 1]:
+                start = (cycle - 1) * PERIOD_NS + NEXT_CODE_NS
+                points += [(start, levels[cycle - 1]), (start + 1, levels[cycle])]
+        points.append((len(levels) * PERIOD_NS, levels[-1]))
+        lines += source(f"next_t{bit}_source", points, lambda value: "{vdd}" if value else "0")
+    return lines
+
+
+def supply_inputs():
+    """The sine of benches/supply.sp at each sampling instant, in mV differential."""
+    return [SUPPLY_SINE_MV * math.sin(2 * math.pi * SUPPLY_SINE_HZ * (cycle * PERIOD_NS + SAMPLE_NS) * 1e-9)
+            for cycle in range(SUPPLY_CYCLES)]
+
+
 def source(name, points, level):
     fields = [f"{time}n {level(value)}" for time, value in points]
     lines = [f"v{name} {name} 0 pwl"]
@@ -49,7 +93,7 @@ def pwl_lines(name, sign, drift=False, held=None):
 
 def decision_lines(bit):
     """Latch output t<bit> for the forced codes, changed after each strobe as the latch would."""
-    levels = [1 if code + 3 >= bit else 0 for code in step_codes()]
+    levels = [thermometer(code, bit) for code in step_codes()]
     points = [(0, levels[0])]
     for cycle in range(1, len(levels)):
         start = cycle * PERIOD_NS + DECIDE_NS
@@ -64,17 +108,33 @@ def step_deck_lines():
     lines += pwl_lines("source_p", 1, held=held) + pwl_lines("source_n", -1, held=held)
     for bit in range(1, 7):
         lines += decision_lines(bit)
+    lines.append("* next stage's code from the ideal residues")
+    lines += next_code_lines([ideal_residue(value, code) for value, code in zip(held, step_codes())])
     return lines
 
 
-if __name__ == "__main__":
-    if sys.argv[1:] == ["--step"]:
-        print("\n".join(step_deck_lines()))
-        sys.exit(0)
-    drift = sys.argv[1:] == ["--drift"]
+def held_deck_lines(drift=False):
     held = held_inputs(drift)
     command = "benches/residue_inputs.py --drift" if drift else "benches/residue_inputs.py"
-    print(f"* written by {command}: {SETTLING_CYCLES} settling cycles at 0 V, then "
-          f"{len(held) - SETTLING_CYCLES} held inputs, {len(held)} us in all")
-    print("\n".join(pwl_lines("source_p", 1, drift) + pwl_lines("source_n", -1, drift)))
-    sys.exit(0)
+    lines = [f"* written by {command}: {SETTLING_CYCLES} settling cycles at 0 V, then "
+             f"{len(held) - SETTLING_CYCLES} held inputs, {len(held)} us in all"]
+    lines += pwl_lines("source_p", 1, drift) + pwl_lines("source_n", -1, drift)
+    lines.append("* next stage's code from the ideal residues")
+    lines += next_code_lines([ideal_residue(value) for value in held])
+    return lines
+
+
+def supply_deck_lines():
+    lines = [f"* written by benches/residue_inputs.py --supply: the next stage's code from the ideal residues "
+             f"of the sine at each sample, {SUPPLY_CYCLES} us"]
+    return lines + next_code_lines([ideal_residue(value) for value in supply_inputs()])
+
+
+if __name__ == "__main__":
+    modes = {"": held_deck_lines, "--drift": lambda: held_deck_lines(drift=True),
+             "--step": step_deck_lines, "--supply": supply_deck_lines}
+    mode = " ".join(sys.argv[1:])
+    if mode not in modes:
+        print(f"usage: {sys.argv[0]} [--drift | --step | --supply]", file=sys.stderr)
+        sys.exit(2)
+    print("\n".join(modes[mode]()))

@@ -223,22 +223,9 @@ def write_deck(path, header, netlist, vdd):
 .include {cells / 'subadc.spice'}
 .include {cells / 'mdac.spice'}
 
-* supply and ladder references, 10 ohm and 1 nF at each pin
+* supply, and the references as the hub's buffer drives them
 vsupply vdd 0 {vdd}
-vtop top_source 0 1.35
-rtop top_source ladder_top 10
-ctop top_source 0 1n
-vbottom bottom_source 0 0.45
-rbottom bottom_source ladder_bottom 10
-cbottom bottom_source 0 1n
-
-* DAC references, idle in phi1
-vrefp refp_source 0 1.35
-rrefp refp_source refp 10
-vrefc refc_source 0 0.9
-rrefc refc_source refc 10
-vrefn refn_source 0 0.45
-rrefn refn_source refn 10
+.include {ROOT / 'benches' / 'references.spice'}
 
 * input driver, {DRIVER_OHM:g} ohm a side unless altered
 vinp inp_source 0 pwl({pwl(COMMON_MODE, COMMON_MODE)})
