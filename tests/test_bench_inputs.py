@@ -1,0 +1,59 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import residue_inputs  # noqa: E402
+
+DECKS = {"residue.sp": [], "residue_drift.sp": ["--drift"], "model_step.sp": ["--step"], "supply.sp": ["--supply"]}
+
+
+@pytest.mark.parametrize("deck, arguments", DECKS.items())
+def test_decks_carry_generator_output(deck, arguments):
+    written = subprocess.run([sys.executable, str(ROOT / "benches" / "residue_inputs.py"), *arguments],
+                             capture_output=True, text=True, check=True).stdout
+    assert written.strip() in (ROOT / "benches" / deck).read_text()
+
+
+def test_stage_code_and_residue():
+    assert residue_inputs.stage_code(0) == 0
+    assert residue_inputs.stage_code(900) == 3
+    assert residue_inputs.stage_code(-900) == -3
+    assert residue_inputs.stage_code(132.5) == 1
+    assert residue_inputs.stage_code(-132.5) == -1
+    assert residue_inputs.ideal_residue(132.5) == pytest.approx(-370)
+    assert residue_inputs.ideal_residue(92.5) == pytest.approx(370)
+    assert residue_inputs.ideal_residue(900) == pytest.approx(900)
+
+
+def levels(lines, bit):
+    """Level of vnext_t<bit> in each conversion, read back from the written PWL."""
+    start = lines.index(f"vnext_t{bit}_source next_t{bit}_source 0 pwl")
+    fields = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        fields += line[1:].split()
+    points = [(float(fields[k][:-1]), fields[k + 1]) for k in range(0, len(fields), 2)]
+    return points
+
+
+def test_next_code_follows_previous_residue():
+    # residues of +0.9 V, then -0.9 V, then 0: the next stage uses each one conversion later
+    lines = residue_inputs.next_code_lines([900, -900, 0])
+    top = levels(lines, 6)
+    assert top[0] == (0, "0")
+    assert (995, "0") in top and (996, "{vdd}") in top
+    assert (1995, "{vdd}") in top and (1996, "0") in top
+    bottom = levels(lines, 1)
+    assert (1995, "{vdd}") in bottom and (1996, "0") in bottom
+
+
+def test_unknown_mode_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "residue_inputs.py"), "--nothing"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
