@@ -4,14 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 # Targets that write into doc/ stop unless RUN names the run behind their figures,
 # so a local run can't quietly replace a plot or table that names a CI run.
-DOC_TARGETS := datasheet-plots runtimes linearity crossed crossed-residue layout-picture floorplan
+DOC_TARGETS := datasheet-plots runtimes linearity crossed crossed-residue layout-picture floorplan model-fault
 ifneq ($(filter $(DOC_TARGETS),$(MAKECMDGOALS)),)
 ifeq ($(strip $(RUN)),)
 $(error $(filter $(DOC_TARGETS),$(MAKECMDGOALS)) writes into doc/ and needs RUN, the run its figures come from, e.g. make $(firstword $(filter $(DOC_TARGETS),$(MAKECMDGOALS))) RUN="CI run of commit 1234567")
 endif
 endif
 
-.PHONY: all tables layout layout-cells floorplan layout-picture mim-unit test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity crossed crossed-residue clean
+.PHONY: all tables layout layout-cells floorplan layout-picture mim-unit test residue-tt encoder-bench flow signoff runtimes datasheet-plots linearity model-fault crossed crossed-residue clean
 
 all: tables layout
 
@@ -90,6 +90,23 @@ linearity:
 		--note "Real-number model with the parameters of its tt block runs (extracted OTA core and CMFB, rest schematic). Run: $(RUN)." \
 		> $(LINEARITY_OUT)/figures.txt || { cat $(LINEARITY_OUT)/figures.txt; exit 1; }
 	cat $(LINEARITY_OUT)/figures.txt
+
+# the model bench at tt on the stage and on a copy with a planted sub-ADC fault, once and outside CI
+# The fault check reruns only the thresholds row, so this is the run that shows the model moving.
+MODEL_FAULT := tests/faults/comparator_tap_copy.patch
+MODEL_FAULT_OUT ?= build/model_fault
+model-fault: layout
+	rm -rf $(MODEL_FAULT_OUT)
+	mkdir -p $(MODEL_FAULT_OUT)/copy/build
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(MODEL_FAULT_OUT)/copy
+	cp -r build/gds $(MODEL_FAULT_OUT)/copy/build/
+	patch -d $(MODEL_FAULT_OUT)/copy -p1 < $(MODEL_FAULT)
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_FAULT_OUT)/clean & \
+	  (cd $(MODEL_FAULT_OUT)/copy && signoff sim $(CONFIG) model --corner tt --samples 0 --out ../patched); \
+	  patched=$$?; wait $$!; clean=$$?; test $$clean -eq 0 -a $$patched -eq 0 || echo "model-fault: a model run failed, see the table"
+	$(PYTHON) -m measure.model_fault $(MODEL_FAULT_OUT)/clean/spec/model/tt/command.log \
+		$(MODEL_FAULT_OUT)/patched/spec/model/tt/command.log --patch $(MODEL_FAULT) --run "$(RUN)" > build/model_fault.rst
+	mv build/model_fault.rst doc/model_fault.rst
 
 # crossed corners, once and outside CI; each writes its table into doc/
 CROSSED := crossed/patvel_crossed.toml

@@ -20,8 +20,11 @@ SAMPLE_NS = 487
 
 # held input (mV) and forced DAC code: ideal residues of 0, +-0.45 and +-0.9 V,
 # each reached with more than one code so that the input and DAC gains part
+# each reached with more than one code so that the input and DAC gains part, and last a full
+# residue against the sign of its input (450 mV at +3, -450 mV at -3), each followed by 0 V,
+# so that the last residue and the last input part in the memory term
 STEPS = ((0.0, 0), (225.0, 0), (-225.0, 0), (112.5, 0), (-112.5, 0), (900.0, 3), (-900.0, -3),
-         (675.0, 3), (-675.0, -3), (337.5, 1), (-337.5, -1))
+         (675.0, 3), (-675.0, -3), (337.5, 1), (-337.5, -1), (450.0, 3), (0.0, 0), (-450.0, -3), (0.0, 0))
 
 
 def held_inputs(drift=False):

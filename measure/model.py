@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FULL_SCALE = residue.FULL_SCALE
 VREF = 0.9
 SETTLING_CYCLES = 6
-STEP_HELD = 11
+STEP_HELD = 15
 RESIDUE_HELD = 27
 READ_AFTER_RISE = 485e-9
 KICK_GUARD = 5e-9
@@ -29,6 +29,7 @@ TONE_CYCLES = 65
 TONE_SAMPLES = 65536
 TONE_DBFS = -1.0
 SEED = 1
+PROBES_NS = (30.0, 60.0)
 
 SPICE_ERROR = re.compile(r"^\s*(error\b|error:)|simulation\(s\) aborted|Timestep too small|"
                          r"no such command|Unable to open|^Undefined parameter", re.I | re.M)
@@ -82,16 +83,19 @@ def printed(text, name):
 
 # amplification network
 
-def fit_network(records, previous):
+def fit_network(records, previous, memory_of="residue"):
     """offset, gain, dac_gain, cubic and memory of
-    vres = offset + gain*vin - dac_gain*D*vref + cubic*x^3 + memory*previous residue."""
+    vres = offset + gain*vin - dac_gain*D*vref + cubic*x^3 + memory*previous residue,
+    or with memory_of="vin" the previous input in place of the previous residue."""
     if len(records) < 8 or len(previous) != len(records):
         raise ModelError(f"{len(records)} held steps are too few for five parameters")
+    if memory_of not in ("residue", "vin"):
+        raise ModelError(f"no memory term of the previous {memory_of}")
     vin = np.array([record["vin"] for record in records])
     code = np.array([record["code"] for record in records], dtype=float)
     vref = np.array([record["vref"] for record in records])
     ideal = 4 * vin - code * vref
-    before = np.array([record["residue"] for record in previous])
+    before = np.array([record[memory_of] for record in previous])
     matrix = np.column_stack([np.ones_like(vin), vin, -code * vref, ideal**3, before])
     measured = np.array([record["residue"] for record in records])
     solution, *_ = np.linalg.lstsq(matrix, measured, rcond=None)
@@ -155,13 +159,55 @@ def network(folder, header, netlist):
     if len(held) != STEP_HELD:
         raise ModelError(f"{len(held)} held steps where {STEP_HELD} were set")
     fitted, worst = fit_network(held, records[SETTLING_CYCLES - 1:-1])
+    _, worst_by_input = fit_network(held, records[SETTLING_CYCLES - 1:-1], memory_of="vin")
     steps = [step_response(waves, record) for record in held if record["code"] == 0 and abs(record["vin"]) > 0.2]
     if len(steps) != 2:
         raise ModelError(f"{len(steps)} full-scale steps at code 0 where 2 were set")
     slews, taus = zip(*steps)
     fitted["slew_v_per_ns"] = float(np.mean(slews)) * 1e-9
     fitted["tau_ns"] = float(np.mean(taus)) * 1e9
-    return fitted, worst, code
+    early = [stage_probes(waves, record) for record in held]
+    return fitted, {"residue": worst, "vin": worst_by_input}, code, held, early
+
+
+def stage_probes(waves, record):
+    """The stage's residue PROBES_NS after phi2a rises, in the amplification that ends at the record's read."""
+    time = waves["time"]
+    logic = 0.5 * float(np.median(waves["v(vdd)"]))
+    rises = residue.crossings(time, waves["v(phi2a)"], logic, rising=True)
+    earlier = rises[rises < record["read"]]
+    if earlier.size == 0:
+        raise ModelError(f"no phi2a rise before the read at {record['read']:.4g} s")
+    differential = waves["v(outp)"] - waves["v(outn)"]
+    return [float(np.interp(earlier[-1] + 1e-9 * delay, time, differential)) for delay in PROBES_NS]
+
+
+def probe_records(path):
+    """Input, code, the residue at both probes and the final residue, a line a forced step, from the model."""
+    rows = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 5:
+                raise ValueError
+            rows.append((float(fields[0]), int(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])))
+        except ValueError:
+            raise ModelError(f"{path} line {number} is garbled: {line!r}") from None
+    return rows
+
+
+def probe_table(held, early, model_rows):
+    """Rows of input, code, then stage and model residue at each probe and at the read (V)."""
+    if len(model_rows) != len(held) or len(early) != len(held):
+        raise ModelError(f"{len(model_rows)} forced model steps against {len(held)} of the stage")
+    table = []
+    for record, stage_early, model in zip(held, early, model_rows):
+        if abs(model[0] - record["vin"]) > 1e-6 or model[1] != record["code"]:
+            raise ModelError(f"model step {model[0]:.6f} V, code {model[1]} against "
+                             f"{record['vin']:.6f} V, code {record['code']}")
+        table.append((record["vin"], record["code"], stage_early[0], model[2], stage_early[1], model[3],
+                      record["residue"], model[4]))
+    return table
 
 
 # comparators
@@ -273,13 +319,15 @@ def main(argv=None):
     try:
         # block runs
         latches = comparators(work / "comparators", header, netlist, vdd)
-        fitted, fit_worst, step_code = network(work / "step", header, netlist)
+        fitted, fit_worst, step_code, step_held, step_early = network(work / "step", header, netlist)
         noise_uv = printed(ngspice("noise.sp", work / "noise", header, netlist), "input_uv")
 
         parameters = dict(fitted)
         parameters.update(vref=VREF, threshold=latches["thresholds"], latch_delay_ns=latches["latch_delay_ns"],
                           latch_tau_ns=latches["latch_tau_ns"], noise_uv=0.0, seed=SEED)
         write_parameters(work / "agreement_parameters.txt", parameters)
+        write_parameters(work / "no_memory_parameters.txt", dict(parameters, memory=0.0))
+        write_parameters(work / "probe_parameters.txt", dict(parameters, tick_ns=1.0))
         parameters["noise_uv"] = noise_uv
         write_parameters(work / "model_parameters.txt", parameters)
 
@@ -295,6 +343,14 @@ def main(argv=None):
         simulate(work, "+model_params=agreement_parameters.txt", "+inputs=inputs.txt", "+out=held.txt")
         model = model_records(work / "held.txt")
         agreement_pct, rows = agreement(stage[SETTLING_CYCLES:], model[SETTLING_CYCLES:])
+        simulate(work, "+model_params=no_memory_parameters.txt", "+inputs=inputs.txt", "+out=held_no_memory.txt")
+        no_memory_pct, _ = agreement(stage[SETTLING_CYCLES:], model_records(work / "held_no_memory.txt")[SETTLING_CYCLES:])
+
+        # the model on the step run's forced codes, read early in phase 2 as well
+        (work / "steps.txt").write_text("".join(f"{record['vin']:.9f} {record['code']}\n" for record in step_held))
+        simulate(work, "+model_params=probe_parameters.txt", "+steps=steps.txt", f"+early_ns={PROBES_NS[0]:g}",
+                 f"+late_ns={PROBES_NS[1]:g}", "+out=probes.txt")
+        probes = probe_table(step_held, step_early, probe_records(work / "probes.txt"))
 
         # a tone into the ideal back end, with noise
         amplitude = VREF * 10 ** (TONE_DBFS / 20)
@@ -312,7 +368,15 @@ def main(argv=None):
     print("  thresholds_mv " + " ".join(f"{1e3 * value:.2f}" for value in parameters["threshold"]))
     print("  latch_delay_ns " + " ".join(f"{value:.3f}" for value in parameters["latch_delay_ns"]))
     print(f"  noise_uv {noise_uv:.2f} (estimate from .noise plus kT/C, used in the tone run only)")
-    print(f"  step fit worst {fit_worst * 1e3:.4f} mV, trim code {step_code}")
+    print(f"  step fit worst {fit_worst['residue'] * 1e3:.4f} mV with the memory of the last residue, "
+          f"{fit_worst['vin'] * 1e3:.4f} mV with that of the last input, trim code {step_code}")
+    early, late = PROBES_NS
+    print(f"step run, residue (mV) {early:g} and {late:g} ns after phi2a rises and at the read, stage against model")
+    print(f"held input (mV)  code  stage {early:g} ns  model {early:g} ns  stage {late:g} ns  model {late:g} ns"
+          "  stage read  model read")
+    for vin, code, stage_early, model_early, stage_late, model_late, stage_read, model_read in probes:
+        print(f"{vin * 1e3:15.2f}  {code:+4d}  {stage_early * 1e3:12.3f}  {model_early * 1e3:12.3f}  "
+              f"{stage_late * 1e3:12.3f}  {model_late * 1e3:12.3f}  {stage_read * 1e3:10.3f}  {model_read * 1e3:10.3f}")
     print(f"stage trim code {stage_code}, residue error {stage_pct:.5f} %FS")
     print("held input (mV)  stage code  model code  stage residue (mV)  model residue (mV)  difference (%FS)")
     for vin, stage_code_, model_code, stage_v, model_v, difference in rows:
@@ -320,6 +384,7 @@ def main(argv=None):
               f"{model_v * 1e3:17.3f}  {difference:16.5f}")
     print(f"tone: {tone.describe()}, {tone.tone_hz:.1f} Hz at {TONE_DBFS:g} dBFS, model noise on, seed {SEED}")
     print(f"agreement_pct = {agreement_pct:.5f}")
+    print(f"agreement_without_memory_pct = {no_memory_pct:.5f}")
     print(f"stage_error_pct = {stage_pct:.5f}")
     print(f"sndr_db = {tone.sndr_db:.2f}")
     print(f"sfdr_db = {tone.sfdr_db:.2f}")

@@ -1,11 +1,13 @@
 // Real-number model of the Patvel stage
 //
 // The stage samples vin as phi1 falls, and each of the six comparators decides
-// after a delay that grows as its overdrive shrinks, so a decision can land
-// after phi2 rises. While phi2 is high the residue slews, then settles
-// exponentially toward offset + gain*vin - dac_gain*D*vref + cubic*x^3 +
-// memory*previous, where x = 4*vin - D*vref, D is the count of ones in the
-// latches less three, as the DAC takes it, and previous is the last residue.
+// after a delay that grows as its overdrive shrinks. With the fitted latch
+// figures even a 1e-18 V overdrive decides within about 7 ns, inside the 12 to
+// 15 ns gap, so the code is in place when phi2 rises; a decision that came later
+// would restart the settling from the output of that moment. While phi2 is high
+// the residue slews, then settles exponentially toward offset + gain*vin -
+// dac_gain*D*vref + cubic*x^3 + memory*previous, where x = 4*vin - D*vref, D is
+// the count of ones in the latches less three, and previous is the last residue.
 // The residue holds after phi2 falls, and the output is shorted during phi1.
 
 `timescale 1ns / 1ps
@@ -106,8 +108,7 @@ module patvel_stage (
   endtask
 
   // DAC units as daclogic selects them: unit k adds t[3+k] + t[4-k] - 1 steps,
-  // and in a bubble both its selects close and it sits near refc, so D is the
-  // count of ones less three for any pattern
+  // so D is the count of ones less three for a thermometer code
   function automatic int dac_code(input logic [6:1] bits);
     return $countones(bits) - 3;
   endfunction

@@ -1,4 +1,4 @@
-// Model bench: held inputs from a file, or a sine into an ideal 10-bit back end
+// Model bench: held inputs from a file, held inputs with forced codes, or a sine into an ideal 10-bit back end
 
 `timescale 1ns / 1ps
 
@@ -33,6 +33,12 @@ module patvel_tb;
     return int'(scaled);
   endfunction
 
+  function automatic logic [6:1] pattern(input int code);
+    logic [6:1] bits;
+    for (int k = 1; k <= 6; k++) bits[k] = (code + 3 >= k);
+    return bits;
+  endfunction
+
   function automatic bit thermometer(input logic [6:1] bits);
     for (int k = 1; k < 6; k++)
       if (bits[k + 1] && !bits[k]) return 1'b0;
@@ -49,6 +55,12 @@ module patvel_tb;
     real amplitude;
     real value;
     int code;
+    string steps_path;
+    int steps;
+    real early_ns;
+    real late_ns;
+    real early;
+    real late;
 
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "bench: +out=FILE missing");
     out = $fopen(out_path, "w");
@@ -67,6 +79,32 @@ module patvel_tb;
       end
       if (!$feof(inputs)) $fatal(1, "bench: garbled line in %s", inputs_path);
       $fclose(inputs);
+    end
+
+    // forced codes: one line a cycle, input, code and the residue early_ns and late_ns into
+    // phase 2 and at its end; the latches are overridden, as the step bench forces the stage's
+    else if ($value$plusargs("steps=%s", steps_path)) begin
+      if (!$value$plusargs("early_ns=%f", early_ns) || !$value$plusargs("late_ns=%f", late_ns))
+        $fatal(1, "bench: forced codes need +early_ns and +late_ns");
+      if (!(early_ns > 0.0 && late_ns > early_ns && late_ns < SAMPLE_NS))
+        $fatal(1, "bench: probe times %f and %f ns do not fit phase 2", early_ns, late_ns);
+      steps = $fopen(steps_path, "r");
+      if (steps == 0) $fatal(1, "bench: cannot open %s", steps_path);
+      while ($fscanf(steps, "%f %d\n", value, code) == 2) begin
+        if (code < -3 || code > 3) $fatal(1, "bench: code %0d in %s is out of range", code, steps_path);
+        vin = value;
+        force stage.t = pattern(code);
+        phi1 = 1'b1;
+        #(SAMPLE_NS) phi1 = 1'b0;
+        #(AMPLIFY_NS - SAMPLE_NS) phi2 = 1'b1;
+        #(early_ns) early = vres;
+        #(late_ns - early_ns) late = vres;
+        #(SAMPLE_NS - late_ns) phi2 = 1'b0;
+        #(PERIOD_NS - AMPLIFY_NS - SAMPLE_NS);
+        $fwrite(out, "%.9f %0d %.9f %.9f %.9f\n", vin, code, early, late, vres);
+      end
+      if (!$feof(steps)) $fatal(1, "bench: garbled line in %s", steps_path);
+      $fclose(steps);
     end
 
     // sine: 12-bit codes, 512*(D + 3) + B

@@ -150,3 +150,57 @@ def test_printed_figure_once_and_a_number():
     for text in ("input_uv = 1\ninput_uv = 2\n", "ota_uv = 1\n", "input_uv = nan\n", "input_uv = x\n"):
         with pytest.raises(model.ModelError):
             model.printed(text, "input_uv")
+
+
+# memory term and early reads
+
+DECORRELATED = STEPS + ((0.45, 3), (0.0, 0), (-0.45, -3), (0.0, 0))
+
+
+def test_memory_of_last_residue_is_told_from_last_input():
+    records = stage_records(TRUE, DECORRELATED)
+    _, by_residue = model.fit_network(records[1:], records[:-1])
+    _, by_input = model.fit_network(records[1:], records[:-1], memory_of="vin")
+    assert by_residue < 1e-12
+    # 3.1e-4 of a 0.9 V residue taken against the sign of its input: about 0.28 mV left over
+    assert by_input > 1e-4
+    with pytest.raises(model.ModelError, match="memory"):
+        model.fit_network(records[1:], records[:-1], memory_of="code")
+
+
+def probe_waves():
+    """Two amplifications: phi2a rises at 500 ns and 1500 ns, the output ramps 1 mV/ns from each rise."""
+    time = np.linspace(0, 2e-6, 20001)
+    phi2a = np.where(((time > 500e-9) & (time < 985e-9)) | ((time > 1500e-9) & (time < 1985e-9)), 1.8, 0.0)
+    since = np.where(time >= 1500e-9, time - 1500e-9, np.where(time >= 500e-9, time - 500e-9, 0.0))
+    outp = 0.9 + 0.5e6 * since
+    outn = 0.9 - 0.5e6 * since
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(phi2a)": phi2a, "v(outp)": outp, "v(outn)": outn}
+
+
+def test_stage_probes_read_from_the_latest_rise():
+    waves = probe_waves()
+    early, late = model.stage_probes(waves, {"read": 1985e-9})
+    assert early == pytest.approx(30e-3, abs=1e-4)
+    assert late == pytest.approx(60e-3, abs=1e-4)
+    with pytest.raises(model.ModelError, match="no phi2a rise"):
+        model.stage_probes(waves, {"read": 400e-9})
+
+
+def test_probe_table_pairs_stage_and_model(tmp_path):
+    path = tmp_path / "probes.txt"
+    path.write_text("0.225000000 0 0.5 0.8 0.9\n-0.225000000 0 -0.4 -0.7 -0.9\n")
+    rows = model.probe_records(path)
+    held = [{"vin": 0.225, "code": 0, "residue": 0.899}, {"vin": -0.225, "code": 0, "residue": -0.898}]
+    table = model.probe_table(held, [[0.6, 0.85], [-0.5, -0.8]], rows)
+    assert table[0] == (0.225, 0, 0.6, 0.5, 0.85, 0.8, 0.899, 0.9)
+    assert table[1] == (-0.225, 0, -0.5, -0.4, -0.8, -0.7, -0.898, -0.9)
+    with pytest.raises(model.ModelError, match="against"):
+        model.probe_table(held[::-1], [[0.6, 0.85], [-0.5, -0.8]], rows)
+
+
+def test_garbled_probe_file_fails(tmp_path):
+    path = tmp_path / "probes.txt"
+    path.write_text("0.225 0 0.5 0.8\n")
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.probe_records(path)

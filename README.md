@@ -326,9 +326,10 @@ about 4.3 % large (note "OTA layout: Magic counts the MIM plate area twice").
 The encoder (`rtl/encoder.sv`) merges the stage's decision with the 10-bit
 code of the back end into the 12-bit output code = 512·(D + 3) + B, which
 spans 0 to 4095 with no overflow. D is the number of ones in t[6:1] minus
-three. The DAC's charge follows the same sum (each unit of daclogic adds
-t[3+k] + t[4−k] − 1 steps), so a bubble in the thermometer code gives the code
-of the residue that the stage really made. Every register is clocked on the
+three. For a thermometer code the DAC's charge follows the same sum (each unit
+of daclogic adds t[3+k] + t[4−k] − 1 steps). No transistor run has shown what
+the MDAC makes of a bubble, so the encoder's handling of one is a logic
+property only. Every register is clocked on the
 falling edge of phi2, when the SR latches and the DAC have agreed for the whole
 amplification phase.
 
@@ -354,7 +355,9 @@ input at the centre of an output code, so every code has a known answer. Its
 cases are the whole range with ideal thresholds, every threshold moved by
 ±100 mV (together, alternating and at random), each threshold alone at
 ±110 mV, and each comparator in turn deciding 20 ns after phi2 rises while its
-decision toggles every sample. A second encoder gets all 64 values of t,
+decision toggles every sample. The late case is forced by the bench: with the
+latch figures fitted at the five corners a decision lands at most about 7 ns
+after phi1a falls, inside the 12 to 15 ns gap before phi2 rises. A second encoder gets all 64 values of t,
 bubbles included, straight from the bench. The bench stops with an error if
 an offset case never moved a decision or a late case never flipped after
 phi2 rose. `tests/rtl/encoder_reset_tb.sv` holds rst_n low for one falling
@@ -421,9 +424,11 @@ themselves, two runs at a time (JOBS).
 falls it samples the input, with a seeded Gaussian noise term, and each
 comparator decides after a delay that grows as its overdrive shrinks
 (latch_delay + latch_tau · ln(1.8 V / overdrive)), so an input on a threshold
-decides late, as in the circuit. The DAC code is the count of ones in the
-latches less three, which is what `daclogic` and the MDAC make of any pattern,
-bubbles included. While phi2 is high the residue slews, then
+decides late, as in the circuit. With the fitted figures even a 1e-18 V
+overdrive decides within about 7 ns (ss_hot: 0.86 ns + 0.138 ns · ln(1.8e18)),
+inside the gap before phi2 rises. The DAC code is the count of ones in the
+latches less three, as `daclogic` and the MDAC make it of a thermometer code.
+While phi2 is high the residue slews, then
 settles with one time constant toward
 
     offset + gain·Vin − dac_gain·D·Vref + cubic·x³ + memory·previous,    x = 4·Vin − D·Vref

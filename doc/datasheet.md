@@ -209,8 +209,11 @@ wires give the estimated wire loads of cells/ota.spice.
 The encoder (`rtl/encoder.sv`) merges D with the back end's code into
 512·(D + 3) + B, with every register on the falling edge of phi2. Its bench
 drives the model, an ideal back end and the encoder with comparator offsets
-up to ±110 mV and with comparators that decide after phi2 rises, and counts
-the codes that differ from the ideal 12-bit code. The README has its ports,
+up to ±110 mV and with decisions forced to land after phi2 rises, and counts
+the codes that differ from the ideal 12-bit code. The forced late decisions
+are a test of the logic: with the latch figures fitted at the five corners a
+comparator decides at most about 7 ns after phi1a falls, inside the 12 to 15 ns
+gap before phi2 rises. The README has its ports,
 latency and flow.
 
 ## What this datasheet does not cover
