@@ -73,31 +73,30 @@ vt6_source t6_source 0 pwl
 + 15491n 0 16490n 0 16491n 0 17490n 0 17491n {vdd} 18490n {vdd}
 + 18491n 0 19490n 0 19491n 0 20490n 0 20491n 0
 * next stage's code from the ideal residues
-vnext_t1_source next_t1_source 0 pwl
-+ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 12995n {vdd}
-+ 12996n 0 13995n 0 13996n {vdd} 17995n {vdd} 17996n 0 18995n 0
-+ 18996n {vdd} 21000n {vdd}
-vnext_t2_source next_t2_source 0 pwl
-+ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 10995n {vdd}
-+ 10996n 0 11995n 0 11996n {vdd} 12995n {vdd} 12996n 0 13995n 0
-+ 13996n {vdd} 16995n {vdd} 16996n 0 18995n 0 18996n {vdd} 21000n {vdd}
-vnext_t3_source next_t3_source 0 pwl
-+ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 10995n {vdd}
-+ 10996n 0 11995n 0 11996n {vdd} 12995n {vdd} 12996n 0 13995n 0
-+ 13996n {vdd} 16995n {vdd} 16996n 0 18995n 0 18996n {vdd} 21000n {vdd}
-vnext_t4_source next_t4_source 0 pwl
+vnext_up next_up 0 pwl
 + 0n 0 7995n 0 7996n {vdd} 8995n {vdd} 8996n 0 9995n 0
 + 9996n {vdd} 10995n {vdd} 10996n 0 11995n 0 11996n {vdd} 12995n {vdd}
 + 12996n 0 15995n 0 15996n {vdd} 16995n {vdd} 16996n 0 19995n 0
 + 19996n {vdd} 21000n {vdd}
-vnext_t5_source next_t5_source 0 pwl
-+ 0n 0 7995n 0 7996n {vdd} 8995n {vdd} 8996n 0 9995n 0
-+ 9996n {vdd} 10995n {vdd} 10996n 0 11995n 0 11996n {vdd} 12995n {vdd}
-+ 12996n 0 15995n 0 15996n {vdd} 16995n {vdd} 16996n 0 19995n 0
-+ 19996n {vdd} 21000n {vdd}
-vnext_t6_source next_t6_source 0 pwl
-+ 0n 0 7995n 0 7996n {vdd} 8995n {vdd} 8996n 0 11995n 0
-+ 11996n {vdd} 12995n {vdd} 12996n 0 19995n 0 19996n {vdd} 21000n {vdd}
+vnext_up_b next_up_b 0 pwl
++ 0n {vdd} 7995n {vdd} 7996n 0 8995n 0 8996n {vdd} 9995n {vdd}
++ 9996n 0 10995n 0 10996n {vdd} 11995n {vdd} 11996n 0 12995n 0
++ 12996n {vdd} 15995n {vdd} 15996n 0 16995n 0 16996n {vdd} 19995n {vdd}
++ 19996n 0 21000n 0
+vnext_mid next_mid 0 pwl
++ 0n {vdd} 7995n {vdd} 7996n 0 13995n 0 13996n {vdd} 15995n {vdd}
++ 15996n 0 18995n 0 18996n {vdd} 19995n {vdd} 19996n 0 21000n 0
+vnext_mid_b next_mid_b 0 pwl
++ 0n 0 7995n 0 7996n {vdd} 13995n {vdd} 13996n 0 15995n 0
++ 15996n {vdd} 18995n {vdd} 18996n 0 19995n 0 19996n {vdd} 21000n {vdd}
+vnext_down next_down 0 pwl
++ 0n 0 8995n 0 8996n {vdd} 9995n {vdd} 9996n 0 10995n 0
++ 10996n {vdd} 11995n {vdd} 11996n 0 12995n 0 12996n {vdd} 13995n {vdd}
++ 13996n 0 16995n 0 16996n {vdd} 18995n {vdd} 18996n 0 21000n 0
+vnext_down_b next_down_b 0 pwl
++ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 10995n {vdd}
++ 10996n 0 11995n 0 11996n {vdd} 12995n {vdd} 12996n 0 13995n 0
++ 13996n {vdd} 16995n {vdd} 16996n 0 18995n 0 18996n {vdd} 21000n {vdd}
 rdrive_p source_p inp 100
 rdrive_n source_n inn 100
 

@@ -34,34 +34,34 @@ vsource_n source_n 0 pwl
 + 26602n 0.72125 27600n 0.72125 27602n 0.69125 28600n 0.69125 28602n 0.65875 29600n 0.65875
 + 29602n 0.62875 30600n 0.62875 30602n 0.60875 31600n 0.60875 31602n 0.57875
 * next stage's code from the ideal residues
-vnext_t1_source next_t1_source 0 pwl
-+ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 33000n {vdd}
-vnext_t2_source next_t2_source 0 pwl
-+ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 11995n {vdd}
-+ 11996n 0 12995n 0 12996n {vdd} 15995n {vdd} 15996n 0 16995n 0
-+ 16996n {vdd} 19995n {vdd} 19996n 0 20995n 0 20996n {vdd} 23995n {vdd}
-+ 23996n 0 24995n 0 24996n {vdd} 27995n {vdd} 27996n 0 28995n 0
-+ 28996n {vdd} 31995n {vdd} 31996n 0 33000n 0
-vnext_t3_source next_t3_source 0 pwl
-+ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 11995n {vdd}
-+ 11996n 0 13995n 0 13996n {vdd} 15995n {vdd} 15996n 0 17995n 0
-+ 17996n {vdd} 19995n {vdd} 19996n 0 21995n 0 21996n {vdd} 23995n {vdd}
-+ 23996n 0 25995n 0 25996n {vdd} 27995n {vdd} 27996n 0 29995n 0
-+ 29996n {vdd} 31995n {vdd} 31996n 0 33000n 0
-vnext_t4_source next_t4_source 0 pwl
+vnext_up next_up 0 pwl
 + 0n 0 7995n 0 7996n {vdd} 8995n {vdd} 8996n 0 9995n 0
 + 9996n {vdd} 11995n {vdd} 11996n 0 13995n 0 13996n {vdd} 15995n {vdd}
 + 15996n 0 17995n 0 17996n {vdd} 19995n {vdd} 19996n 0 21995n 0
 + 21996n {vdd} 23995n {vdd} 23996n 0 25995n 0 25996n {vdd} 27995n {vdd}
 + 27996n 0 29995n 0 29996n {vdd} 31995n {vdd} 31996n 0 33000n 0
-vnext_t5_source next_t5_source 0 pwl
-+ 0n 0 7995n 0 7996n {vdd} 8995n {vdd} 8996n 0 10995n 0
-+ 10996n {vdd} 11995n {vdd} 11996n 0 14995n 0 14996n {vdd} 15995n {vdd}
-+ 15996n 0 18995n 0 18996n {vdd} 19995n {vdd} 19996n 0 22995n 0
-+ 22996n {vdd} 23995n {vdd} 23996n 0 26995n 0 26996n {vdd} 27995n {vdd}
-+ 27996n 0 30995n 0 30996n {vdd} 31995n {vdd} 31996n 0 33000n 0
-vnext_t6_source next_t6_source 0 pwl
-+ 0n 0 7995n 0 7996n {vdd} 8995n {vdd} 8996n 0 33000n 0
+vnext_up_b next_up_b 0 pwl
++ 0n {vdd} 7995n {vdd} 7996n 0 8995n 0 8996n {vdd} 9995n {vdd}
++ 9996n 0 11995n 0 11996n {vdd} 13995n {vdd} 13996n 0 15995n 0
++ 15996n {vdd} 17995n {vdd} 17996n 0 19995n 0 19996n {vdd} 21995n {vdd}
++ 21996n 0 23995n 0 23996n {vdd} 25995n {vdd} 25996n 0 27995n 0
++ 27996n {vdd} 29995n {vdd} 29996n 0 31995n 0 31996n {vdd} 33000n {vdd}
+vnext_mid next_mid 0 pwl
++ 0n {vdd} 7995n {vdd} 7996n 0 33000n 0
+vnext_mid_b next_mid_b 0 pwl
++ 0n 0 7995n 0 7996n {vdd} 33000n {vdd}
+vnext_down next_down 0 pwl
++ 0n 0 8995n 0 8996n {vdd} 9995n {vdd} 9996n 0 11995n 0
++ 11996n {vdd} 13995n {vdd} 13996n 0 15995n 0 15996n {vdd} 17995n {vdd}
++ 17996n 0 19995n 0 19996n {vdd} 21995n {vdd} 21996n 0 23995n 0
++ 23996n {vdd} 25995n {vdd} 25996n 0 27995n 0 27996n {vdd} 29995n {vdd}
++ 29996n 0 31995n 0 31996n {vdd} 33000n {vdd}
+vnext_down_b next_down_b 0 pwl
++ 0n {vdd} 8995n {vdd} 8996n 0 9995n 0 9996n {vdd} 11995n {vdd}
++ 11996n 0 13995n 0 13996n {vdd} 15995n {vdd} 15996n 0 17995n 0
++ 17996n {vdd} 19995n {vdd} 19996n 0 21995n 0 21996n {vdd} 23995n {vdd}
++ 23996n 0 25995n 0 25996n {vdd} 27995n {vdd} 27996n 0 29995n 0
++ 29996n {vdd} 31995n {vdd} 31996n 0 33000n 0
 rdrive_p source_p inp 100
 rdrive_n source_n inn 100
 

@@ -17,18 +17,18 @@ vsource_n source_n 0 pwl
 + 2602n 0.90000 3600n 0.90000 3602n 0.90000 4600n 0.90000 4602n 0.90000 5600n 0.90000
 + 5602n 0.90000 6600n 0.90000 6602n 0.45000 7600n 0.45000 7602n 1.35000
 * next stage's code from the ideal residues
-vnext_t1_source next_t1_source 0 pwl
-+ 0n {vdd} 9000n {vdd}
-vnext_t2_source next_t2_source 0 pwl
-+ 0n {vdd} 9000n {vdd}
-vnext_t3_source next_t3_source 0 pwl
-+ 0n {vdd} 9000n {vdd}
-vnext_t4_source next_t4_source 0 pwl
+vnext_up next_up 0 pwl
 + 0n 0 7995n 0 7996n {vdd} 9000n {vdd}
-vnext_t5_source next_t5_source 0 pwl
+vnext_up_b next_up_b 0 pwl
++ 0n {vdd} 7995n {vdd} 7996n 0 9000n 0
+vnext_mid next_mid 0 pwl
++ 0n {vdd} 7995n {vdd} 7996n 0 9000n 0
+vnext_mid_b next_mid_b 0 pwl
 + 0n 0 7995n 0 7996n {vdd} 9000n {vdd}
-vnext_t6_source next_t6_source 0 pwl
-+ 0n 0 7995n 0 7996n {vdd} 9000n {vdd}
+vnext_down next_down 0 pwl
++ 0n 0 9000n 0
+vnext_down_b next_down_b 0 pwl
++ 0n {vdd} 9000n {vdd}
 rdrive_p source_p inp 100
 rdrive_n source_n inn 100
 

@@ -56,19 +56,22 @@ def thermometer(code, bit):
 
 
 def next_code_lines(residues):
-    """Thermometer t1 to t6 of the next stage's code, set in the gap after phi2 falls from the
-    residue of that conversion and held through the next one."""
+    """DAC selects of the next stage, by the sign of its code, set in the gap after phi2 falls
+    from the residue of that conversion and held through the next one."""
     codes = [0] + [stage_code(residue) for residue in residues[:-1]]
+    signs = {"up": lambda code: code > 0, "mid": lambda code: code == 0, "down": lambda code: code < 0}
     lines = []
-    for bit in range(1, 7):
-        levels = [thermometer(code, bit) for code in codes]
-        points = [(0, levels[0])]
-        for cycle in range(1, len(levels)):
-            if levels[cycle] != levels[cycle - 1]:
-                start = (cycle - 1) * PERIOD_NS + NEXT_CODE_NS
-                points += [(start, levels[cycle - 1]), (start + 1, levels[cycle])]
-        points.append((len(levels) * PERIOD_NS, levels[-1]))
-        lines += source(f"next_t{bit}_source", points, lambda value: "{vdd}" if value else "0")
+    for name, chosen in signs.items():
+        for complement in (False, True):
+            levels = [chosen(code) != complement for code in codes]
+            points = [(0, levels[0])]
+            for cycle in range(1, len(levels)):
+                if levels[cycle] != levels[cycle - 1]:
+                    start = (cycle - 1) * PERIOD_NS + NEXT_CODE_NS
+                    points += [(start, levels[cycle - 1]), (start + 1, levels[cycle])]
+            points.append((len(levels) * PERIOD_NS, levels[-1]))
+            node = f"next_{name}_b" if complement else f"next_{name}"
+            lines += source(node, points, lambda value: "{vdd}" if value else "0")
     return lines
 
 

@@ -19,18 +19,12 @@ rphi2 phi2_source phi2 50
 rphi2a phi2a_source phi2a 50
 
 * next stage, sampling on phi2 with its top plates opened at phi2a
-* Each bench writes its thermometer code vnext_t1 to vnext_t6 from the ideal residues.
+* Each bench writes the DAC selects vnext_up to vnext_down_b from the ideal residues.
 vnext1_b next1_b 0 pulse({vdd} 0 0 1n 1n 488n 1u)
 vnext2_b next2_b 0 pulse({vdd} 0 500n 1n 1n 488n 1u)
 vnext_cm next_cm 0 0.6
-rnext_t1 next_t1_source next_t1 50
-rnext_t2 next_t2_source next_t2 50
-rnext_t3 next_t3_source next_t3 50
-rnext_t4 next_t4_source next_t4 50
-rnext_t5 next_t5_source next_t5 50
-rnext_t6 next_t6_source next_t6 50
 xnext outp outn refp refc refn next_cm phi1 next1_b phi2 next2_b phi2a
-+ next_t1 next_t2 next_t3 next_t4 next_t5 next_t6 vdd 0 next_stage
++ next_up next_up_b next_mid next_mid_b next_down next_down_b vdd 0 next_stage
 
 * offset trim pins, at mid-code until a trim search alters the sources
 vtrim0 trim0_source 0 0

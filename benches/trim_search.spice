@@ -21,12 +21,12 @@ if $?forced_decisions
   alter vt6_source pwl = [ 0 0 1 0 ]
 end
 * the next stage holds code 0 through the search
-alter vnext_t1_source pwl = [ 0 1.8 1 1.8 ]
-alter vnext_t2_source pwl = [ 0 1.8 1 1.8 ]
-alter vnext_t3_source pwl = [ 0 1.8 1 1.8 ]
-alter vnext_t4_source pwl = [ 0 0 1 0 ]
-alter vnext_t5_source pwl = [ 0 0 1 0 ]
-alter vnext_t6_source pwl = [ 0 0 1 0 ]
+alter vnext_up pwl = [ 0 0 1 0 ]
+alter vnext_up_b pwl = [ 0 1.8 1 1.8 ]
+alter vnext_mid pwl = [ 0 1.8 1 1.8 ]
+alter vnext_mid_b pwl = [ 0 0 1 0 ]
+alter vnext_down pwl = [ 0 0 1 0 ]
+alter vnext_down_b pwl = [ 0 1.8 1 1.8 ]
 echo "trim search at 27 C and 1.8 V, input at 0 V" > trim.log
 
 * successive approximation, one cycle a bit after six settling cycles

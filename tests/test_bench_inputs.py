@@ -30,27 +30,30 @@ def test_stage_code_and_residue():
     assert residue_inputs.ideal_residue(900) == pytest.approx(900)
 
 
-def levels(lines, bit):
-    """Level of vnext_t<bit> in each conversion, read back from the written PWL."""
-    start = lines.index(f"vnext_t{bit}_source next_t{bit}_source 0 pwl")
+def points(lines, node):
+    """Time (ns) and level of each point of the written PWL of node."""
+    start = lines.index(f"v{node} {node} 0 pwl")
     fields = []
     for line in lines[start + 1:]:
         if not line.startswith("+"):
             break
         fields += line[1:].split()
-    points = [(float(fields[k][:-1]), fields[k + 1]) for k in range(0, len(fields), 2)]
-    return points
+    return [(float(fields[k][:-1]), fields[k + 1]) for k in range(0, len(fields), 2)]
 
 
-def test_next_code_follows_previous_residue():
+def test_next_selects_follow_previous_residue():
     # residues of +0.9 V, then -0.9 V, then 0: the next stage uses each one conversion later
     lines = residue_inputs.next_code_lines([900, -900, 0])
-    top = levels(lines, 6)
-    assert top[0] == (0, "0")
-    assert (995, "0") in top and (996, "{vdd}") in top
-    assert (1995, "{vdd}") in top and (1996, "0") in top
-    bottom = levels(lines, 1)
-    assert (1995, "{vdd}") in bottom and (1996, "0") in bottom
+    up = points(lines, "next_up")
+    assert up[0] == (0, "0")
+    assert (995, "0") in up and (996, "{vdd}") in up
+    assert (1995, "{vdd}") in up and (1996, "0") in up
+    down = points(lines, "next_down")
+    assert (1995, "0") in down and (1996, "{vdd}") in down
+    down_b = points(lines, "next_down_b")
+    assert (1995, "{vdd}") in down_b and (1996, "0") in down_b
+    mid = points(lines, "next_mid")
+    assert mid[0] == (0, "{vdd}") and (995, "{vdd}") in mid and (996, "0") in mid
 
 
 def test_unknown_mode_fails():
