@@ -448,7 +448,7 @@ at, with the OTA core and CMFB extracted:
 | Parameters | Block run |
 |---|---|
 | threshold1 … threshold6, latch_delay_ns1 … 6, latch_tau_ns | the sub-ADC threshold search of measure.thresholds, and each comparator's delay at 1 and 10 mV overdrive |
-| offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 11 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares |
+| offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 15 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares. Two of them leave a full residue against the sign of their input (450 mV at code +3, −450 mV at −3), each followed by 0 V, so that the memory of the last residue and of the last input part |
 | slew_v_per_ns, tau_ns | the same run: the steepest slope over 5 ns, from 10 ns into the phase when the switches have settled, and the last decade of settling (10 to 1 mV, before the next stage's kick at the read) of the two full-scale steps at code 0 |
 | noise_uv | benches/noise.sp, `.noise` in phase 2 plus kT/C, at the corner's temperature (an estimate) |
 
@@ -456,7 +456,12 @@ It then runs benches/residue.sp, the stage on the residue bench's held inputs,
 and the model in Icarus on the same inputs with the noise term off, because
 ngspice's devices are silent in transient. It prints the table of both
 residues for every held input and agreement_pct, the largest difference in
-% of 1.8 V. Last, the model with its noise term drives an ideal 10-bit back
+% of 1.8 V, with agreement_without_memory_pct beside it (the same model with
+memory = 0). It prints the worst step fit with the memory term taken from the
+last residue, as the trace named it, and from the last input, and for every
+step of the step run the stage's and the model's residue 30 and 60 ns after
+phi2a rises and at the read, since the agreement itself is read after full
+settling and never tests slew_v_per_ns or tau_ns. Last, the model with its noise term drives an ideal 10-bit back
 end with a −1 dBFS tone of 65 cycles in 65,536 samples (991.8 Hz, coherent)
 for sndr_db. `make linearity` runs the model for INL and DNL on 2^20 samples,
 with the parameters of a model run (MODEL_PARAMETERS, the tt run of the last

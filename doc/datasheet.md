@@ -17,9 +17,9 @@ CMFB loops and an offset trim; its core and CMFB are drawn.
 | Temperature | −20 to 85 C |
 | Clock | 1 MHz, phi1 and phi2 non-overlapping with 10 ns gaps, phi1a and phi2a fall 3 ns early |
 | Input | 0.9 V ± 0.45 V a side, 1.8 V peak-to-peak differential, through 100 ohm a side in the benches |
-| References | refp, refc, refn at 1.35, 0.9, 0.45 V, ladder_top and ladder_bottom at 1.35 and 0.45 V, each through 10 ohm with 1 nF |
+| References | refp, refc, refn at 1.35, 0.9, 0.45 V, ladder_top and ladder_bottom at 1.35 and 0.45 V, each from an on-chip buffer of at most 100 ohm output resistance with 50 pF on the pin (the benches use exactly that) |
 | Bias | 10 uA into ibias |
-| Load | the next stage, 1 pF a side sampled on phi2 |
+| Load | the next stage, 1 pF a side sampled on phi2, its top plate opened at phi2a, its bottom plate returned in phase 1 from refp, refc or refn by the sign of its own code |
 | Trim | a 9-bit code on trim0 … trim8, set once at 27 C and 1.8 V, reaching 9.57 to 10.20 mV either side of code 256 at the OTA input in mean steps of 38 to 41 uV (offset sigma 1.21 mV over 30 seeds, bounded at 1.95 mV), from the CI run of commit 573989d |
 
 ## Ports
