@@ -88,6 +88,18 @@ def report_slacks(path):
     return setup, hold, corners
 
 
+def port_budgets(sdc, path):
+    """Port delays of the final SDC, which must all count from a register's clock pin, not the ideal clock."""
+    delays = re.findall(r"^set_(input|output)_delay (.*)$", sdc, re.MULTILINE)
+    missing = {"input", "output"} - {kind for kind, _ in delays}
+    if missing:
+        raise FlowError(f"{path}: no {' or '.join(sorted(missing))} delay")
+    ideal = [f"set_{kind}_delay {rest}" for kind, rest in delays if " -reference_pin " not in rest]
+    if ideal:
+        raise FlowError(f"{path}: {len(ideal)} port delays count from the ideal clock, as {ideal[0]!r}")
+    return len(delays)
+
+
 def judge(work, platform="sky130hd", design="encoder", variant="base"):
     """violations, setup_slack_ns and hold_slack_ns of one finished flow under WORK_HOME."""
     work = pathlib.Path(work)
@@ -120,6 +132,7 @@ def judge(work, platform="sky130hd", design="encoder", variant="base"):
     for derate in DERATES:
         if derate not in sdc:
             raise FlowError(f"{results / '6_final.sdc'}: no '{derate}'")
+    port_budgets(sdc, results / "6_final.sdc")
 
     return {"drc_markers": markers, "antenna_nets": antennas, "violations": markers + antennas,
             "setup_slack_ns": setup, "hold_slack_ns": hold}

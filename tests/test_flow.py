@@ -101,6 +101,31 @@ def test_garbled_report_fails(work, path, old, new, message):
         flow.judge(work)
 
 
+def test_port_delays_of_the_case_run():
+    sdc = (CASES / RESULTS / "6_final.sdc").read_text()
+    assert flow.port_budgets(sdc, "6_final.sdc") == 6
+
+
+@pytest.mark.parametrize("dropped, message", [
+    (("set_input_delay",), "no input delay"),
+    (("set_output_delay",), "no output delay"),
+    (("set_input_delay", "set_output_delay"), "no input or output delay"),
+])
+def test_missing_port_delays_fail(work, dropped, message):
+    sdc = work / RESULTS / "6_final.sdc"
+    lines = sdc.read_text().splitlines(keepends=True)
+    sdc.write_text("".join(line for line in lines if not line.startswith(dropped)))
+    with pytest.raises(flow.FlowError, match=message):
+        flow.judge(work)
+
+
+def test_port_delay_against_the_ideal_clock_fails(work):
+    edit(work / RESULTS / "6_final.sdc", "-add_delay -reference_pin [get_pins {code[1]$_DFF_NN0_/CLK_N}] "
+         "[get_ports {code[11]}]\nset_output_delay 10", "-add_delay [get_ports {code[11]}]\nset_output_delay 10")
+    with pytest.raises(flow.FlowError, match="1 port delays count from the ideal clock"):
+        flow.judge(work)
+
+
 def test_unknown_corner_fails(work):
     edit(work / REPORTS / "6_finish.rpt", "Corner: fast", "Corner: typical")
     with pytest.raises(flow.FlowError, match="corners"):
