@@ -129,8 +129,11 @@ CI signs off both configurations, signoff/patvel.toml (the stage) and
 signoff/ota.toml (the drawn OTA alone). The figures below come from
 `signoff run` inside `.ci/run` in a fresh clone of commit 573989d (run of
 2026-12-21, 4251 s on 8 cores), where both ended `SIGNOFF PASS` and the
-pending list was empty. The commits after it change only documents, the
-datasheet's table script and its tests. The OTA's core and CMFB networks are simulated from
+pending list was empty. The commits after it change documents, measurement
+scripts and their tests, gather shared parts of the benches into fixtures,
+add single steps to the offset bench and change the encoder flow's
+constraints. The last two move trim_step and the flow's slack, which are given
+below the tables. The OTA's core and CMFB networks are simulated from
 their extracted layout (capacitance only), every other block from its
 schematic.
 
@@ -177,6 +180,11 @@ below gives the view of each row from those files.
 | flow_violations | 0 markers | 0 | | | met, routed with OpenROAD |
 | flow_setup_slack | ≥ 0 ns | 435.4 ns | slow and fast, 5 % derate | | met |
 | flow_hold_slack | ≥ 0 ns | 0.305 ns | slow and fast, 5 % derate | | met |
+
+Since that run the encoder flow counts its port budgets from the mean clock
+arrival and holds `code` to a stated receiver. `signoff sim` of the flow
+bench then gave 434.936 ns of setup slack and 0.310 ns of hold slack, both
+met (see Encoder).
 
 The project adds rows of its own, all met in the same run:
 
@@ -364,29 +372,73 @@ of `code` at every phi2 edge.
 `make flow` runs `flow/run.sh` in build/flow. It takes the encoder through the
 stock OpenROAD flow in $FLOW_HOME on sky130hd (`flow/encoder/config.mk`), on
 an 80 × 80 um die, with the ss_100C_1v60 and ff_n40C_1v95 libraries as the
-slow and fast corners, a 5 % derate and the input delays of t, backend and
-rst_n counted from the falling edge of phi2 (`flow/encoder/constraint.sdc`).
-`make lvs` is left out because it fails as installed. `measure/flow.py` reads
-the routing DRC report, the last antenna check, the final timing report and
-the flow's metrics, fails if they disagree, and prints the figures below. The
-final reports show phi2 falling at 500 ns, not 988 ns (see the note "Encoder
-flow: the clock loses its waveform at global routing").
+slow and fast corners and a 5 % derate. `make lvs` is left out because it
+fails as installed. `measure/flow.py` reads the routing DRC report, the last
+antenna check, the final timing report and the flow's metrics, fails if they
+disagree or if any port delay of the final constraints is not referred to a
+register's clock pin, and prints the figures below. The final reports show
+phi2 falling at 500 ns, not 988 ns (see the note "Encoder flow: the clock
+loses its waveform at global routing").
+
+Every port budget in `flow/encoder/constraint.sdc` counts from the falling
+edge of phi2 as it reaches the registers, that is from the mean clock arrival
+that `at_mean_arrival` of signoff's sdc.tcl gives. Before the clock tree
+exists this is the ideal edge, so the flow skips its own repair after the tree
+(SKIP_CTS_REPAIR_TIMING = 1). `flow/encoder/post_cts.tcl` runs instead: it
+sets clock_tree_built, reads the constraints again through ENCODER_SDC
+(because the stock flow has unset SDC_FILE by then), repairs setup and hold
+with a hold margin of 0.1 ns and legalises the placement. From then on each
+port delay is referred to the clock pin of the register nearest the mean
+arrival (code[1] in the present layout).
+
+| Port | Min | Max | Assumption |
+|---|---|---|---|
+| t[6:1] | 490 ns | 560 ns | the comparators decide as phi1 falls, and a late one settles about 40 ns after phi2 rises |
+| backend | 1 ns | 100 ns | the back end launches its code on the same falling edge |
+| rst_n | 12 ns | 500 ns | released while phi1 is high |
+| code | −0.8 ns | 10 ns | the back end's capture register, below |
+
+We assume that the back end takes `code` into a sky130_fd_sc_hd__dfrtn_1 on
+the next falling edge of phi2. Its Liberty at ss_100C_1v60 gives a setup time
+of at most 0.6 ns and a hold time of at most 0.3 ns for clock and data slews
+up to 0.5 ns, and its clock pin may arrive up to 0.5 ns before or after our
+mean arrival. The hold budget is therefore −(0.3 + 0.5) = −0.8 ns, with no
+wire delay counted in our favour. Setup and skew take 1.1 ns of the 10 ns
+maximum, which leaves 8.9 ns for the back end's wiring and buffers. A back end
+that does not meet these assumptions must be timed against them again.
 
 | Figure | Row | Value |
 |---|---|---|
 | failures | encoder_bench | 0 of 2868 stage samples and 256 direct codes |
 | unknown_outputs | encoder_reset | 0 bits over 36 phi2 edges |
 | violations | flow_violations | 0 (0 DRC markers, 0 antenna nets) |
-| setup_slack_ns | flow_setup_slack | 435.438 ns |
-| hold_slack_ns | flow_hold_slack | 0.305 ns |
+| setup_slack_ns | flow_setup_slack | 434.936 ns |
+| hold_slack_ns | flow_hold_slack | 0.310 ns |
 
-These come from `make encoder-bench` (1 s) and `make flow` (203 s on one
-core, 24 registers and 1244 um² of cells at 36 % of the core) in a fresh clone
-of commit edc1269, outside CI, and the CI run of commit d1f7f82 gave the same
-figures (the flow in 207 s). The planted fault `capture_rising_edge`
-registers t as phi2 rises and keeps the alignment with the back end. It gave
-239 failures, all in the late-comparator cases, where every toggled decision
-was taken from the previous sample and the code was 512 off.
+The encoder bench figures come from `make encoder-bench` (1 s) in a fresh
+clone of commit edc1269, and the CI run of commit d1f7f82 gave the same. The
+flow figures come from `signoff sim signoff/patvel.toml flow --corner tt
+--samples 0` on commit fad8af3 (the flow in 218 s on one core), outside CI,
+where flow_violations, flow_setup_slack and flow_hold_slack were met. The
+worst hold path now runs between two registers of the delay line (level[8] to
+level[5] at the fast corner), which a delay cell holds at the 0.1 ns margin
+and a little more. The code outputs keep 0.36 ns of hold slack at the fast
+corner and 3.10 ns at the slow one, read by an STA session of our own on the
+routed result (6_final.odb with its SPEF and SDC, one corner at a time).
+
+Before this change, the output delay of code was 0 ns against the ideal
+edge, the flow repaired with port budgets still counted from that edge, and
+it gave 435.438 ns of setup slack and 0.305 ns of hold slack, the worst on
+code[11]. That figure came from the constraints, not from the layout. With the budgets above, 24 endpoints missed
+hold by up to 0.66 ns once the tree was built, and repair_timing added 48
+delay cells (sky130_fd_sc_hd__dlygate4sd3_1), which take the cells from
+1244 to 1604 um², 47 % of the core (note "Encoder flow: hold at the code
+outputs after the tree").
+
+The planted fault `capture_rising_edge` registers t as phi2 rises and keeps
+the alignment with the back end. It gave 239 failures, all in the
+late-comparator cases, where every toggled decision was taken from the
+previous sample and the code was 512 off.
 
 ## Sign-off and documents
 
