@@ -46,7 +46,21 @@ def two_cycles(monkeypatch):
 
 def test_noise_figures_by_exact_name():
     values = datasheet.noise_figures(CASES / "datasheet_noise_run.log")
-    assert values == {"ota_uv": 58.3119, "ktc_uv": 70.3254, "input_uv": 91.3561}
+    assert values == {"ota_uv": 58.3119, "ktc_uv": 70.3254, "input_uv": 91.3561, "temp_c": 85.0}
+
+
+def test_noise_temperature_from_the_log(tmp_path):
+    good = (CASES / "datasheet_noise_run.log").read_text()
+    cold = tmp_path / "cold.log"
+    cold.write_text(good.replace("TEMP = 85.000000", "TEMP = -20.000000"))
+    assert datasheet.noise_figures(cold)["temp_c"] == -20.0
+    none = tmp_path / "none.log"
+    none.write_text(good.replace("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n", ""))
+    both = tmp_path / "both.log"
+    both.write_text(good + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    for path in (none, both):
+        with pytest.raises(datasheet.DatasheetError, match="temperature"):
+            datasheet.noise_figures(path)
 
 
 def test_noise_missing_garbled_or_inconsistent_fails(tmp_path):
@@ -143,11 +157,25 @@ def test_command_fails_before_drawing(tmp_path, two_cycles):
     assert not out.exists()
 
 
+def test_residue_error_lines_break_at_thresholds():
+    vin = np.array([0.6, -0.9, -0.05, 0.05, 0.5, 0.9, 0.0])
+    data = {"series": {"tt": (vin, np.zeros_like(vin))}, "source": "schematic"}
+    axes = datasheet.draw_residue_error(data, "test").axes[0]
+    lines = [line for line in axes.get_lines() if line.get_marker() == "o"]
+    # codes -3 (-0.9), 0 (-0.05 to 0.05), +2 (0.5) and +3 (0.6 and 0.9), each a line of its own
+    assert [list(line.get_xdata()) for line in lines] == [[-0.9], [-0.05, 0.0, 0.05], [0.5], [0.6, 0.9]]
+    assert [line.get_label() for line in lines][0] == "tt"
+    assert all(line.get_label().startswith("_") for line in lines[1:])
+
+
+def test_noise_bars_name_the_run_temperature(tmp_path):
+    data = {"series": {"ss_cold": {"ota_uv": 60.0, "ktc_uv": 66.0, "input_uv": 89.2, "temp_c": 85.0}},
+            "source": "schematic"}
+    axes = datasheet.draw_noise(data, "test").axes[0]
+    assert [label.get_text() for label in axes.get_xticklabels()] == ["ss_cold\n85 C"]
+
+
 def test_plots_are_drawn(tmp_path, two_cycles):
-    try:
-        import matplotlib  # noqa: F401
-    except ImportError:
-        pytest.skip("matplotlib is not installed, so only the reading is tested")
     tree = make_tree(tmp_path / "tree", corners=CORNERS)
     out = tmp_path / "plots"
     assert datasheet.main([str(tree), "--out", str(out), "--run", "test run",
