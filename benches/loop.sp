@@ -119,6 +119,10 @@ xota_t top_n_t top_p_t outp_t outn_t ck1_t ck1_b_t ck2_t ck2_b_t refc vbt vbp vb
 
 .control
 
+* Tian's loop gain from a voltage injection (voltage_run, current_run) and a current
+* injection (voltage, current) at the same break
+define tian(voltage_run, current_run, voltage, current) -1/(1 - 1/(2*(current_run*voltage - voltage_run*current) + voltage_run + current))
+
 let ok = 1
 
 * operating point
@@ -142,8 +146,8 @@ echo "load_drain_v = $&load_v"
 alter vbrk_p ac = 1
 alter vbrk_n ac = -1
 ac dec 20 100 1g
-let vv = (v(top_p) - v(top_n))/2
-let iv = (i(vbrk_p) - i(vbrk_n))/2
+let break_voltage = (v(top_p) - v(top_n))/2
+let break_current = (i(vbrk_p) - i(vbrk_n))/2
 let ota = (v(outp) - v(outn))/(v(ota_inp) - v(ota_inn))
 let gain_ota = db(ota[0])
 alter vbrk_p ac = 0
@@ -151,7 +155,9 @@ alter vbrk_n ac = 0
 alter ibrk_p ac = 1
 alter ibrk_n ac = -1
 ac dec 20 100 1g
-let t = -1/(1 - 1/(2*(ac1.iv*(v(top_p) - v(top_n))/2 - ac1.vv*(i(vbrk_p) - i(vbrk_n))/2) + ac1.vv + (i(vbrk_p) - i(vbrk_n))/2))
+let break_voltage = (v(top_p) - v(top_n))/2
+let break_current = (i(vbrk_p) - i(vbrk_n))/2
+let t = tian(ac1.break_voltage, ac1.break_current, break_voltage, break_current)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
@@ -176,12 +182,14 @@ alter ibrk_n ac = 0
 * output CM loop
 alter vbrk_o ac = 1
 ac dec 20 100 1g
-let vv = v(cmo)
-let iv = i(vbrk_o)
+let break_voltage = v(cmo)
+let break_current = i(vbrk_o)
 alter vbrk_o ac = 0
 alter ibrk_o ac = 1
 ac dec 20 100 1g
-let t = -1/(1 - 1/(2*(ac3.iv*v(cmo) - ac3.vv*i(vbrk_o)) + ac3.vv + i(vbrk_o)))
+let break_voltage = v(cmo)
+let break_current = i(vbrk_o)
+let t = tian(ac3.break_voltage, ac3.break_current, break_voltage, break_current)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
@@ -198,12 +206,14 @@ alter ibrk_o ac = 0
 * first-stage CM loop
 alter vbrk_1 ac = 1
 ac dec 20 100 1g
-let vv = v(cm1)
-let iv = i(vbrk_1)
+let break_voltage = v(cm1)
+let break_current = i(vbrk_1)
 alter vbrk_1 ac = 0
 alter ibrk_1 ac = 1
 ac dec 20 100 1g
-let t = -1/(1 - 1/(2*(ac5.iv*v(cm1) - ac5.vv*i(vbrk_1)) + ac5.vv + i(vbrk_1)))
+let break_voltage = v(cm1)
+let break_current = i(vbrk_1)
+let t = tian(ac5.break_voltage, ac5.break_current, break_voltage, break_current)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
