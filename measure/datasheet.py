@@ -5,7 +5,6 @@ import math
 import pathlib
 import re
 import sys
-import textwrap
 
 import numpy as np
 
@@ -163,12 +162,32 @@ def read_loop(tree, corners):
     return {"series": series, "source": source(folders.values())}
 
 
+def temperature(log):
+    """The one temperature, in C, at which ngspice ran every analysis of a log."""
+    path = pathlib.Path(log)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as problem:
+        raise DatasheetError(f"can't read {path}: {problem}") from None
+    found = set(re.findall(r"(?m)^Doing analysis at TEMP = (\S+) and TNOM", text))
+    if len(found) != 1:
+        raise DatasheetError(f"{path} names {len(found)} analysis temperatures, not one")
+    try:
+        value = float(found.pop())
+    except ValueError:
+        raise DatasheetError(f"{path}: garbled analysis temperature") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: analysis temperature {value}")
+    return value
+
+
 def noise_figures(log):
-    """OTA, sampling kT/C and total input noise in uV rms, printed by the noise bench."""
+    """OTA, sampling kT/C and total input noise in uV rms, printed by the noise bench, and its temperature."""
     values = {name: printed(log, name) for name in ("ota_uv", "ktc_uv", "input_uv")}
     if not math.isclose(values["input_uv"], math.hypot(values["ota_uv"], values["ktc_uv"]), rel_tol=1e-3):
         raise DatasheetError(f"{log}: input_uv {values['input_uv']:g} is not the root sum of squares "
                              f"of ota_uv {values['ota_uv']:g} and ktc_uv {values['ktc_uv']:g}")
+    values["temp_c"] = temperature(log)
     return values
 
 
@@ -183,10 +202,10 @@ def read_noise(tree, corners):
 def new_figure(title, line):
     from matplotlib.figure import Figure
 
-    figure = Figure(figsize=(8, 5), dpi=100)
-    figure.suptitle(title, fontsize=11)
-    figure.text(0.01, 0.015, "\n".join(textwrap.wrap(line, 150)), fontsize=7.5, color="0.3")
-    figure.subplots_adjust(left=0.1, right=0.9, top=0.9, bottom=0.19)
+    figure = Figure(figsize=plots.SIZE_INCHES, dpi=plots.DPI)
+    figure.suptitle(title, fontsize=12)
+    below = plots.caption(figure, line)
+    figure.subplots_adjust(left=0.1, right=0.9, top=0.9, bottom=below + 0.11)
     return figure
 
 
@@ -211,21 +230,28 @@ def draw_transfer(data, run):
     axes.set_ylabel("Vres, differential (V)")
     axes.set_xlim(-1.0, 1.0)
     axes.grid(True, linewidth=0.3)
-    axes.legend(loc="upper left", fontsize=8)
+    axes.legend(loc="upper left", fontsize=plots.TEXT_POINTS)
     return figure
 
 
 def draw_residue_error(data, run):
     figure = new_figure("Residue error against the ideal transfer", caption(data, run))
     axes = figure.add_subplot()
-    for corner, (vin, error) in data["series"].items():
+    # one line a code D, so none is drawn across a threshold, where the residue jumps
+    thresholds = np.array(residue.THRESHOLD_FRACTIONS) * VREF
+    for index, (corner, (vin, error)) in enumerate(data["series"].items()):
         order = np.argsort(vin)
-        axes.plot(vin[order], 100 * error[order] / FULL_SCALE, "o-", markersize=3, linewidth=0.8, label=corner)
+        vin, error = vin[order], 100 * error[order] / FULL_SCALE
+        code = np.searchsorted(thresholds, vin)
+        for number, start in enumerate(np.flatnonzero(np.diff(code, prepend=-1))):
+            end = start + np.count_nonzero(code == code[start])
+            axes.plot(vin[start:end], error[start:end], "o-", markersize=3, linewidth=0.8, color=f"C{index}",
+                      label=corner if number == 0 else None)
     for limit, style in zip(RESIDUE_LIMITS_PCT, ("--", "-")):
         for sign in (1, -1):
             axes.axhline(sign * limit, color="C3", linestyle=style, linewidth=0.8)
         axes.annotate(f"{limit:g} %FS", (0.99, limit), xycoords=("axes fraction", "data"),
-                      ha="right", va="bottom", fontsize=7, color="C3")
+                      ha="right", va="bottom", fontsize=plots.TEXT_POINTS, color="C3")
     largest = max(float(np.max(np.abs(error))) for _, error in data["series"].values())
     span = max(0.12, 110 * largest / FULL_SCALE)
     axes.set_ylim(-span, span)
@@ -234,7 +260,7 @@ def draw_residue_error(data, run):
     to_mv = (lambda pct: pct * FULL_SCALE * 10, lambda mv: mv / (FULL_SCALE * 10))
     axes.secondary_yaxis("right", functions=to_mv).set_ylabel("Vres - ideal (mV)")
     axes.grid(True, linewidth=0.3)
-    axes.legend(loc="lower left", fontsize=8, ncol=len(data["series"]))
+    axes.legend(loc="lower left", fontsize=plots.TEXT_POINTS, ncol=len(data["series"]))
     return figure
 
 
@@ -252,13 +278,13 @@ def draw_loop(data, run):
     phase.set_xlabel("frequency (Hz)")
     for axes in (magnitude, phase):
         axes.grid(True, which="both", linewidth=0.3)
-    magnitude.legend(loc="lower left", fontsize=8)
+    magnitude.legend(loc="lower left", fontsize=plots.TEXT_POINTS)
     return figure
 
 
 def draw_noise(data, run):
-    note = (f"Input-referred rms at {NOISE_TEMPERATURE} C, an estimate from .noise in phase 2 plus the "
-            "sampling kT/C. The parts add in quadrature.")
+    note = ("Input-referred rms, an estimate from .noise in phase 2 plus the sampling kT/C, which add in "
+            "quadrature. Each run takes its corner's process, supply and passives at the temperature under its name.")
     figure = new_figure("Input-referred noise", caption(data, run, note))
     axes = figure.add_subplot()
     parts = (("ota_uv", "phase 2 network, .noise over 4"), ("ktc_uv", "sampling kT/C"), ("input_uv", "total"))
@@ -267,17 +293,15 @@ def draw_noise(data, run):
     for index, (key, label) in enumerate(parts):
         positions = np.arange(len(names)) + (index - 1) * width
         bars = axes.bar(positions, [data["series"][name][key] for name in names], width, label=label)
-        axes.bar_label(bars, fmt="%.1f", fontsize=7)
+        axes.bar_label(bars, fmt="%.1f", fontsize=plots.TEXT_POINTS)
     axes.axhline(NOISE_LIMIT_UV, color="C3", linewidth=1, label=f"limit {NOISE_LIMIT_UV} uV")
-    axes.set_xticks(np.arange(len(names)), names)
+    axes.set_xticks(np.arange(len(names)), [f"{name}\n{data['series'][name]['temp_c']:g} C" for name in names])
     axes.set_ylabel("noise (uV rms)")
-    axes.set_ylim(0, NOISE_LIMIT_UV * 1.25)
-    axes.legend(loc="upper left", fontsize=8, ncol=4)
+    axes.set_ylim(0, NOISE_LIMIT_UV * 1.4)
+    axes.legend(loc="upper left", fontsize=plots.TEXT_POINTS, ncol=2)
     return figure
 
 
-# The datasheet's plots in order: file, reader of the run tree, drawing.
-# The model's spectrum and its INL and DNL are added here once the model bench exists.
 # model, tt: the tone record of the model bench
 
 class Drawn:
@@ -305,6 +329,8 @@ def draw_model_spectrum(data, run):
     return Drawn(plots.spectrum, data["result"], note)
 
 
+# file, reader of the run tree, drawing
+# The model's INL and DNL need a record too long for CI, so make linearity draws them.
 PLOTS = [
     ("residue_transfer.png", read_transfer, draw_transfer),
     ("residue_error.png", read_residue_error, draw_residue_error),

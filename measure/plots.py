@@ -6,6 +6,10 @@ import numpy as np
 
 SIZE_INCHES = (8, 5)
 DPI = 100
+# smallest text on a plot, captions and legends included, in points at the size above
+TEXT_POINTS = 10
+CAPTION_WIDTH = 100
+CAPTION_LINE = 0.04
 
 
 def figure(rows=1):
@@ -16,11 +20,16 @@ def figure(rows=1):
     return pyplot, *pyplot.subplots(rows, 1, figsize=SIZE_INCHES, dpi=DPI, sharex=True, squeeze=False)
 
 
+def caption(drawing, note):
+    """Writes the note under the plot and returns the share of the height it takes."""
+    lines = textwrap.wrap(note, CAPTION_WIDTH)
+    drawing.text(0.01, 0.01, "\n".join(lines), fontsize=TEXT_POINTS, color="0.3")
+    return 0.02 + CAPTION_LINE * len(lines)
+
+
 def save(pyplot, drawing, path, note=None):
     if note:
-        lines = textwrap.wrap(note, 150)
-        drawing.text(0.01, 0.01, "\n".join(lines), fontsize=7.5, color="0.3")
-        drawing.tight_layout(rect=(0, 0.02 + 0.025 * len(lines), 1, 1))
+        drawing.tight_layout(rect=(0, caption(drawing, note), 1, 1))
     else:
         drawing.tight_layout()
     drawing.savefig(path, dpi=DPI)
@@ -43,7 +52,7 @@ def spectrum(result, path, note=None):
         level = result.dbfs[int(round(bin_number))]
         axes.plot(kilohertz[int(round(bin_number))], level, "v", color=colour, markersize=5)
         axes.annotate(label, (kilohertz[int(round(bin_number))], level), textcoords="offset points",
-                      xytext=(0, 6), ha="center", fontsize=8, color=colour)
+                      xytext=(0, 6), ha="center", fontsize=TEXT_POINTS, color=colour)
 
     mark(result.tone_bin, "f0", "tab:red")
     for harmonic in result.harmonics:
