@@ -66,7 +66,8 @@ def extracted(folder):
     return sorted(names)
 
 
-def source(spec_folder, bench):
+def source(spec_folder, figure):
+    bench, name = figure.split(".", 1)
     if bench in LOGIC:
         return LOGIC[bench]
     folder = pathlib.Path(spec_folder, bench)
@@ -75,7 +76,12 @@ def source(spec_folder, bench):
     cells = extracted(folder)
     view = "extracted OTA core and CMFB" if cells == ["ota_cmfb", "ota_core"] else (
         "extracted " + " and ".join(cells) if cells else "schematic")
-    return f"model against the stage, {view}" if bench == "model" else view
+    if bench != "model":
+        return view
+    # agreement_pct sets the model against the stage; every other figure is the model's own
+    if name == "agreement_pct":
+        return f"model against the stage, {view}"
+    return f"model alone, parameters from the {view}"
 
 
 def verdict(row, values):
@@ -101,9 +107,8 @@ def render(rows, corners, samples, spec_folder, corner_names):
         elif in_samples:
             spread = f"{min(in_samples):.4g} to {max(in_samples):.4g} ({len(in_samples)})"
         every = [*at_corners.values(), *in_samples]
-        bench = row["figure"].split(".")[0]
         lines.append("| " + " | ".join([name, limit(row), *cells, spread, verdict(row, every),
-                                        source(spec_folder, bench)]) + " |")
+                                        source(spec_folder, row["figure"])]) + " |")
     return "\n".join(lines)
 
 
@@ -137,6 +142,8 @@ def render_parameters(spec_folder, corner_names):
     for name, unit, scale, digits in PARAMETERS:
         lines.append(f"| {name} | {unit} | " + " | ".join(f"{scale * found[corner][name]:.{digits}g}"
                                                          for corner in corner_names) + " |")
+    lines.append("| slew_v_per_ns × tau_ns | V | " + " | ".join(
+        f"{found[corner]['slew_v_per_ns'] * found[corner]['tau_ns']:.3f}" for corner in corner_names) + " |")
     lines.append("| thresholds | mV | " + " | ".join(
         " ".join(f"{value:.1f}" for value in found[corner]["thresholds_mv"]) for corner in corner_names) + " |")
     return "\n".join(lines)

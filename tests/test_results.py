@@ -60,6 +60,19 @@ def test_table_judges_max_and_min_rows_at_every_corner(tmp_path):
     assert lines["noise"].endswith("| schematic |")
 
 
+def test_model_rows_name_what_was_simulated(tmp_path):
+    spec = spec_tree(tmp_path)
+    folder = spec / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench model\n* ota_core, extracted by Magic\n"
+                                        "* ota_cmfb, extracted by Magic\n")
+    assert results.source(spec, "model.agreement_pct") == "model against the stage, extracted OTA core and CMFB"
+    assert results.source(spec, "model.sndr_db") == "model alone, parameters from the extracted OTA core and CMFB"
+    assert results.source(spec, "flow.hold_slack_ns") == "routed layout, OpenROAD"
+    with pytest.raises(TableError, match="supply"):
+        results.source(spec, "supply.current_ma")
+
+
 def test_statistic_beside_samples_or_garbled_fails(tmp_path):
     header = "row,where,value,unit,netlist\n"
     for body in ('offset_sigma,tt sample 1,1.0,mV,schematic\noffset_sigma,"tt, sigma of 30 samples",1.2,mV,schematic\n',
@@ -111,6 +124,8 @@ def test_model_parameters_by_corner(tmp_path):
     offset = next(line for line in table.splitlines() if line.startswith("| offset"))
     assert "| -0.039 |" in offset
     assert "-560.3 -334.4 -110.3 110.3 334.4 560.3" in table
+    product = next(line for line in table.splitlines() if line.startswith("| slew_v_per_ns × tau_ns"))
+    assert product == "| slew_v_per_ns × tau_ns | V | 0.493 | 0.510 | 0.527 | 0.544 | 0.561 |"
 
 
 def test_model_parameters_missing_or_garbled_fail(tmp_path):
