@@ -76,7 +76,8 @@ datasheet-plots:
 	$(PYTHON) -m measure.results $(RUN_FOLDER) --run "$(RUN)"
 
 # INL and DNL of the model, too long for CI: 2^20 samples of a 1 kHz sine (1049 cycles,
-# prime to the record) at 0.05 dB over full scale, so that both end codes fill
+# prime to the record) at 0.05 dB over full scale, so that both end codes fill.
+# The model keeps its noise term (noise_uv of the parameter file), so the caption says so.
 MODEL_PARAMETERS ?= $(RUN_FOLDER)/spec/model/tt/model_parameters.txt
 LINEARITY_OUT ?= build/linearity
 linearity:
@@ -85,9 +86,11 @@ linearity:
 	iverilog -g2012 -o $(LINEARITY_OUT)/model.vvp model/patvel.sv model/patvel_tb.sv
 	vvp -n $(LINEARITY_OUT)/model.vvp +model_params=$(abspath $(MODEL_PARAMETERS)) +samples=1048576 \
 		+tone_cycles=1049 +amplitude=0.90519 +out=$(abspath $(LINEARITY_OUT))/codes.txt
+	noise=$$(awk '$$1 == "noise_uv" { printf "%.1f", $$2 }' $(MODEL_PARAMETERS)); \
+	test -n "$$noise" || { echo "linearity: $(MODEL_PARAMETERS) has no noise_uv"; exit 1; }; \
 	$(PYTHON) -m measure.linearity $(LINEARITY_OUT)/codes.txt --bits 12 --input sine \
 		--plot doc/plots/model_linearity.png \
-		--note "Real-number model with the parameters of its tt block runs (extracted OTA core and CMFB, rest schematic). Run: $(RUN)." \
+		--note "Real-number model with the parameters of its tt block runs (extracted OTA core and CMFB, rest schematic), noise term on at $$noise uV rms. Run: $(RUN)." \
 		> $(LINEARITY_OUT)/figures.txt || { cat $(LINEARITY_OUT)/figures.txt; exit 1; }
 	cat $(LINEARITY_OUT)/figures.txt
 

@@ -95,7 +95,8 @@ def main(argv=None):
     parser.add_argument("--input", default="sine", choices=("sine", "ramp"))
     parser.add_argument("--skip", type=int, default=0, help="leading codes to drop")
     parser.add_argument("--plot", help="PNG of DNL and INL to write (needs matplotlib)")
-    parser.add_argument("--note", help="caption line of the plot, such as its source and run")
+    parser.add_argument("--note", help="what the record is, such as its source, conditions and run; "
+                        "printed and written as the plot's caption")
     options = parser.parse_args(argv)
     try:
         codes = record.read(options.record)
@@ -107,6 +108,8 @@ def main(argv=None):
         return 1
 
     print(f"record: {options.input}, {result.samples} samples, codes 1 to {2 ** options.bits - 2} judged")
+    if options.note:
+        print(f"note: {options.note}")
     print(f"samples = {result.samples}")
     print(f"hits_per_code = {result.samples / 2 ** options.bits:.2f}")
     for name, values in (("dnl", result.dnl), ("inl", result.inl)):

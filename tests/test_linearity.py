@@ -144,3 +144,11 @@ def test_main_prints_figures_and_plot(tmp_path, capsys):
     assert len(data) < 150_000
     assert linearity.main([str(path), "--bits", "8", "--plot", str(tmp_path / "absent" / "x.png")]) == 1
     assert "no plot written" in capsys.readouterr().err
+
+
+def test_main_prints_the_note(tmp_path, capsys):
+    path = tmp_path / "codes.txt"
+    record.write(path, converter(bits=8, samples=2 ** 14))
+    note = "Real-number model, noise term on at 84.9 uV rms. Run: test."
+    assert linearity.main([str(path), "--bits", "8", "--note", note]) == 0
+    assert f"note: {note}" in capsys.readouterr().out.splitlines()
