@@ -88,6 +88,28 @@ iwitness_probe 0 witness_probe dc 0 ac 1
 rwitness_probe witness_probe 0 1G
 btemp temp_c 0 v = temper
 
+* phase-1 copy with its own bias and input, for the capacitance that each top plate samples on
+* At the end of sampling a top plate carries its four units, the 10 fF wire of cells/mdac.spice,
+* the junction and overlap of its opened switch and the OTA's input, which here is shorted as
+* in phase 1. The top plates hold their level through 1 Gohm, far above their 70 kohm at 1 MHz.
+iref_s vdd ibias_s 10u
+xbias_s ibias_s vcmi_s vbt_s vbp_s vbpc_s vbnc_s vcp_s vbn1_s vrep_s vdd 0 bias
+vin_s in_sample 0 0.9
+xmdac_s in_sample in_sample top_p_s top_n_s outp_s outn_s refp refc refn ladder_top ladder_bottom vcmi_s
++ high low low low high
++ sel_off sel_off_b sel_off sel_off_b sel_off sel_off_b sel_off sel_off_b sel_off sel_off_b sel_off sel_off_b
++ sel_off sel_off_b sel_off sel_off_b sel_off sel_off_b vdd 0 mdac
+xota_s top_n_s top_p_s outp_s outn_s high low low high refc vbt_s vbp_s vbpc_s vbnc_s vcp_s vbn1_s vrep_s
++ ladder_top ladder_bottom trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0 ota
+rtop_p_s top_p_s vcmi_s 1G
+rtop_n_s top_n_s vcmi_s 1G
+bcmo_s cmo_dc_s 0 v = (v(outp_s) + v(outn_s))/2 + v(vbp_s) - v(refc)
+bcm1_s cm1_dc_s 0 v = (v(xota_s.o1p) + v(xota_s.o1n))/2 + v(vbn1_s) - v(vrep_s)
+lcmo_s cmo_dc_s xota_s.cmo 1G
+lcm1_s cm1_dc_s xota_s.cm1 1G
+itop_p_s 0 top_p_s dc 0 ac 1
+itop_n_s 0 top_n_s dc 0 ac 1 180
+
 * witness: a kit poly resistor into a kit capacitor, whose noise must come out near kT/C
 vwitness witness_source 0 dc 0.9 ac 0
 xrwitness witness_source witness 0 sky130_fd_pr__res_high_po w=1.41 l=4
@@ -108,29 +130,41 @@ let onoise = onoise_total
 noise v(witness) vwitness dec 20 1 1g 1
 let witness = onoise_total
 
-* sampling capacitance per side
+* sampling capacitance and top-plate parasitic per side
 ac lin 1 1meg 1meg
 let cside = 1/(2*pi*1e6*mag(v(csample)))
 let csample_pf = 1e12*cside
+let ctop = 1/(2*pi*1e6*mag((v(top_p_s) - v(top_n_s))/2)) - cside
+let ctop_pf = 1e12*ctop
 let cside_witness = 1/(2*pi*1e6*mag(v(witness_probe)))
 
 * input-referred: output noise over the closed-loop gain of 4, plus differential kT/C
+* The top plate samples kT on its units and its parasitic together, and only the units' share
+* of that charge is signal, so the term is 2kT (cside + ctop)/cside^2.
 let kb = 1.380649e-23
 let ota_uv = 1e6*noise2.onoise/4
-let ktc_uv = 1e6*sqrt(2*kb*op1.temp_k/cside)
+let ktc_uv = 1e6*sqrt(2*kb*op1.temp_k*(cside + ctop))/cside
 let input_uv = sqrt(ota_uv^2 + ktc_uv^2)
 let witness_uv = 1e6*noise4.witness
 let witness_ktc_uv = 1e6*sqrt(kb*op1.temp_k/cside_witness)
 echo "note: estimate from .noise in phase 2 plus the sampling kT/C; ngspice has no periodic noise analysis"
 echo "csample_pf = $&csample_pf"
+echo "ctop_pf = $&ctop_pf"
 echo "witness_uv = $&witness_uv"
 echo "witness_ktc_uv = $&witness_ktc_uv"
 echo "ota_uv = $&ota_uv"
 echo "ktc_uv = $&ktc_uv"
-if abs(witness_uv/witness_ktc_uv - 1) < 0.1
-  echo "input_uv = $&input_uv"
-else
+let valid = 1
+if abs(witness_uv/witness_ktc_uv - 1) >= 0.1
   echo "note: the witness poly resistor's noise is not kT/C, so the estimate is void"
+  let valid = 0
+end
+if ctop <= 0
+  echo "note: the phase-1 copy reads no top-plate parasitic, so the estimate is void"
+  let valid = 0
+end
+if valid > 0
+  echo "input_uv = $&input_uv"
 end
 .endc
 .end
