@@ -129,13 +129,13 @@ CI signs off both configurations, signoff/patvel.toml (the stage) and
 signoff/ota.toml (the drawn OTA alone). The figures below come from
 `signoff run` inside `.ci/run` in a fresh clone of commit 573989d (run of
 2026-12-21, 4251 s on 8 cores), where both ended `SIGNOFF PASS` and the
-pending list was empty. The commits after it change documents, measurement
-scripts and their tests, gather shared parts of the benches into fixtures,
-add single steps to the offset bench and change the encoder flow's
-constraints. The last two move trim_step and the flow's slack, which are given
-below the tables. The OTA's core and CMFB networks are simulated from
-their extracted layout (capacitance only), every other block from its
-schematic.
+pending list was empty. The commits after it change documents, measurement scripts and their
+tests, gather shared parts of the benches into fixtures, add single steps to
+the offset bench, count the top-plate parasitic in the noise estimate and
+change the encoder flow's constraints. The last three move trim_step, the
+noise and the flow's slack, which are given below the tables. The OTA's core
+and CMFB networks are simulated from their extracted layout (capacitance
+only), every other block from its schematic.
 
 The locked corners are in the table below.
 
@@ -150,6 +150,8 @@ The locked corners are in the table below.
 The mismatch rows are ten fixed-seed samples, each trimmed in its own run at
 27 C and 1.8 V. The noise is an estimate from `.noise` in the amplification
 phase plus the sampling kT/C, because ngspice has no periodic noise analysis.
+Since commit 60db102, which came after the CI run, the kT/C term also counts
+the parasitic capacitance on each top plate.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every
 corner with its plots.
 
@@ -182,9 +184,20 @@ below gives the view of each row from those files.
 | flow_hold_slack | ≥ 0 ns | 0.305 ns | slow and fast, 5 % derate | | met |
 
 Since that run the encoder flow counts its port budgets from the mean clock
-arrival and holds `code` to a stated receiver. `signoff sim` of the flow
-bench then gave 434.936 ns of setup slack and 0.310 ns of hold slack, both
-met (see Encoder).
+arrival and holds `code` to a stated receiver. `signoff sim` of the flow bench
+on commit fad8af3 then gave 434.936 ns of setup slack and 0.310 ns of hold
+slack, both met (see Encoder).
+
+The noise bench of commit 60db102 reads 0.32 to 0.34 pF of parasitic on each
+top plate (the 10 fF wire, the top-plate switch and the OTA's input), about
+16 % of the units, and the sampling kT/C rises by 7 to 9 %. `signoff sim` of
+that bench at 85 C gave 93.6 uV (fs_hot) to 103.5 uV (ff_hot) against the
+110 uV limit, so the noise row is still met, though ff_hot is now above the
+100 uV design target of item L2 in the design review (note "Noise: the kT/C
+term left out the top-plate parasitic"). The model takes this noise as its
+noise_uv, and `signoff sim` of the model bench of that commit at ff_hot, the
+corner with the least SNDR in the CI run, gave 70.79 dB against 70.96 dB
+there, so model_sndr still holds its 70 dB stretch target.
 
 The project adds rows of its own, all met in the same run:
 
@@ -427,13 +440,15 @@ corner and 3.10 ns at the slow one, read by an STA session of our own on the
 routed result (6_final.odb with its SPEF and SDC, one corner at a time).
 
 Before this change, the output delay of code was 0 ns against the ideal
-edge, the flow repaired with port budgets still counted from that edge, and
-it gave 435.438 ns of setup slack and 0.305 ns of hold slack, the worst on
-code[11]. That figure came from the constraints, not from the layout. With the budgets above, 24 endpoints missed
-hold by up to 0.66 ns once the tree was built, and repair_timing added 48
-delay cells (sky130_fd_sc_hd__dlygate4sd3_1), which take the cells from
-1244 to 1604 um², 47 % of the core (note "Encoder flow: hold at the code
-outputs after the tree").
+edge, and the flow repaired with port budgets still counted from that edge. A
+run of that flow on commit 71c35bd gave 435.438 ns of setup slack and
+0.305 ns of hold slack, the worst on code[11], and that figure came from the
+constraints, not from the layout. With the budgets above, 24 endpoints were
+below the 0.1 ns hold margin once the tree was built, code[11] the worst at
+−0.66 ns. repair_timing added 48 delay cells
+(sky130_fd_sc_hd__dlygate4sd3_1), which take the cells from 1244 to 1604 um²,
+47 % of the core (note "Encoder flow: hold at the code outputs after the
+tree").
 
 The planted fault `capture_rising_edge` registers t as phi2 rises and keeps
 the alignment with the back end. It gave 239 failures, all in the
@@ -497,7 +512,7 @@ at, with the OTA core and CMFB extracted:
 | threshold1 … threshold6, latch_delay_ns1 … 6, latch_tau_ns | the sub-ADC threshold search of measure.thresholds, and each comparator's delay at 1 and 10 mV overdrive |
 | offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 11 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares |
 | slew_v_per_ns, tau_ns | the same run: the steepest slope over 5 ns, from 10 ns into the phase when the switches have settled, and the last decade of settling (10 to 1 mV, before the next stage's kick at the read) of the two full-scale steps at code 0 |
-| noise_uv | benches/noise.sp, `.noise` in phase 2 plus kT/C, at the corner's temperature (an estimate) |
+| noise_uv | benches/noise.sp, `.noise` in phase 2 plus the kT/C of the units and the top-plate parasitic, at the corner's temperature (an estimate) |
 
 It then runs benches/residue.sp, the stage on the residue bench's held inputs,
 and the model in Icarus on the same inputs with the noise term off, because
@@ -507,7 +522,8 @@ residues for every held input and agreement_pct, the largest difference in
 end with a −1 dBFS tone of 65 cycles in 65,536 samples (991.8 Hz, coherent)
 for sndr_db. `make linearity` runs the model for INL and DNL on 2^20 samples,
 with the parameters of a model run (MODEL_PARAMETERS, the tt run of the last
-`signoff run` by default).
+`signoff run` by default). The noise term stays on there at that run's
+noise_uv, and the note that it prints and writes under the plot says so.
 
 ## Spectrum and linearity
 

@@ -45,13 +45,15 @@ Every row of the specification and the project's own rows, from one
 `signoff run signoff/patvel.toml` inside `.ci/run` in a fresh clone. The
 corners are tt (1.8 V, 27 C), ss_cold (1.71 V, −20 C), ss_hot (1.71 V, 85 C),
 ff_hot (1.89 V, 85 C) and fs_hot (slow NMOS and fast PMOS, 1.71 V, 85 C), with
-resistors and capacitors at their high (ss, fs) or low (ff) corner. The mismatch rows are ten fixed-seed samples at tt, and
+resistors and capacitors at their high (ss, fs) or low (ff) corner. The
+mismatch rows are ten fixed-seed samples at tt, and
 residue_mismatch_temperature takes the same ten seeds to ss_cold and ff_hot
 with the code trimmed at 27 C and 1.8 V. The Source column says what was
 simulated: the OTA core and CMFB from their extracted layout (capacitance
 only) with every other block as schematic, the schematic alone, the
-real-number model held against that stage, or the logic. The noise is an
-estimate from `.noise` in the amplification phase plus the sampling kT/C,
+real-number model held against that stage (model_agreement), the model alone
+with its parameters from those runs (model_sndr), or the logic. The noise is
+an estimate from `.noise` in the amplification phase plus the sampling kT/C,
 because ngspice has no periodic noise analysis.
 
 <!-- results table: written by python3 -m measure.results, do not edit by hand -->
@@ -71,7 +73,7 @@ Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 | noise | ≤ 110 uV, at temp 85 | 93.21 | 90.77 | 90.77 | 98.37 | 90 |  | met | extracted OTA core and CMFB |
 | supply_current | ≤ 0.8 mA | 0.311 |  |  |  |  |  | met | extracted OTA core and CMFB |
 | model_agreement | ≤ 0.02 %FS | 0.00089 | 0.00505 | 0.0017 | 0.00287 | 0.0012 |  | met | model against the stage, extracted OTA core and CMFB |
-| model_sndr | ≥ 70 dB (stretch) | 71.31 | 71.57 | 71.16 | 70.96 | 71.22 |  | met (stretch) | model against the stage, extracted OTA core and CMFB |
+| model_sndr | ≥ 70 dB (stretch) | 71.31 | 71.57 | 71.16 | 70.96 | 71.22 |  | met (stretch) | model alone, parameters from the extracted OTA core and CMFB |
 | encoder_bench | ≤ 0 codes | 0 |  |  |  |  |  | met | logic, Icarus |
 | encoder_reset | ≤ 0 outputs | 0 |  |  |  |  |  | met | logic, Icarus |
 | flow_violations | ≤ 0 markers | 0 |  |  |  |  |  | met | routed layout, OpenROAD |
@@ -92,6 +94,18 @@ Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 | trim_range | ≥ 8.78 mV | 9.898 | 9.572 | 10.1 | 10.16 | 10.2 |  | met | extracted OTA core and CMFB |
 | trim_step | ≤ 50 uV | 39.51 | 38.36 | 40.3 | 40.45 | 40.65 |  | met | extracted OTA core and CMFB |
 <!-- end of results table -->
+
+Since that run the encoder flow counts its port budgets from the mean clock
+arrival and holds `code` to a stated receiver (see the README). `signoff sim`
+of the flow bench on commit fad8af3 gave 434.936 ns of setup slack and
+0.310 ns of hold slack.
+
+Since that run the noise estimate counts the parasitic capacitance on each top
+plate in the sampling kT/C. `signoff sim` of the noise bench on commit 60db102
+gave 97.4 uV at tt, 94.2 uV at ss_cold and ss_hot, 103.5 uV at ff_hot and
+93.6 uV at fs_hot, all at 85 C. The model takes this figure as noise_uv, and
+`signoff sim` of the model bench on the same commit gave an SNDR of 70.79 dB
+at ff_hot, against 70.96 dB in the table.
 
 Since that run the trim_step row takes the largest of the mean step and the
 single steps at mid-code and at both ends. `signoff sim` of the offset bench
@@ -130,6 +144,7 @@ Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 | tau_ns | ns | 30.9 | 33.6 | 38.9 | 28.7 | 39.4 |
 | latch_tau_ns | ns | 0.0953 | 0.118 | 0.138 | 0.0754 | 0.117 |
 | noise_uv | uV | 84.9 | 78.1 | 90.8 | 98.4 | 90 |
+| slew_v_per_ns × tau_ns | V | 0.508 | 0.517 | 0.562 | 0.501 | 0.547 |
 | thresholds | mV | -560.3 -334.5 -110.3 110.3 334.5 560.3 | -561.9 -336.1 -111.2 111.2 336.1 561.9 | -560.3 -334.6 -110.5 110.5 334.6 560.3 | -558.4 -332.5 -109.4 109.4 332.5 558.4 | -557.8 -332.2 -109.0 109.0 332.2 557.8 |
 <!-- end of model parameters -->
 
@@ -137,8 +152,9 @@ The closed-loop gain sits between 0.004 % below and 0.044 % above 4, and the
 DAC step between 0.005 % below and 0.040 % above Vref, so the model's transfer at tt is a sawtooth of about
 ±0.4 LSB at 12 bits, one tooth a code D (see the INL below). The slew rate is
 the steepest slope of the differential output, 10 ns and more into the phase.
-With slew_v_per_ns·tau_ns between 0.49 and 0.56 V, a full-scale step slews
-for its first few hundred millivolts and then settles.
+With slew_v_per_ns × tau_ns between 0.50 V (ff_hot) and 0.56 V (ss_hot), as
+the table gives it for the same run, a full-scale step slews for its first few
+hundred millivolts and then settles.
 
 The memory term is the share of the last residue that the stage keeps
 through phase 1. It was 2 to 4e-4 while the Miller capacitors carried the
@@ -186,11 +202,12 @@ record with no window.
 
 INL and DNL of the model at tt from `make linearity`: 2^20 samples of a sine
 of 1049 cycles (1000.4 Hz) at 0.05 dB over full scale, read by the code
-density. This record is too long for CI, so it is a make target on the
-parameters of the run above, run once after it. It read DNL of −0.12 to
-+0.18 LSB, INL of −0.20 to +0.19 LSB and no missing code. The INL is the
-sawtooth of the gain and DAC errors. The DNL is mostly the scatter of a
-histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
+density. The model keeps its noise term on, at the noise_uv of the tt run
+(84.9 uV rms), as in the spectrum above. This record is too long for CI, so it
+is a make target on the parameters of the run above, run once after it. It
+read DNL of −0.12 to +0.18 LSB, INL of −0.20 to +0.19 LSB and no missing code.
+The INL is the sawtooth of the gain and DAC errors. The DNL is mostly the
+scatter of a histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
 
 ![OTA layout](ota_layout.png)
 

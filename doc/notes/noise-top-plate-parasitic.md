@@ -22,8 +22,9 @@ shorted. An AC current into its top plates reads Cs + Cp, and the bench prints
 Cp as ctop_pf. The copy does not move the phase-2 noise (ota_uv 61.1828 uV at
 tt, against 61.1826 uV without it in the CI run).
 
-`signoff sim` of the noise bench at 85 C, OTA core and CMFB extracted, gave
-these figures (the old kT/C from the CI run of commit 573989d):
+`signoff sim` of the noise bench of commit 60db102 at 85 C, OTA core and CMFB
+extracted, gave these figures (the old kT/C from the CI run of commit
+573989d):
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -34,4 +35,7 @@ these figures (the old kT/C from the CI run of commit 573989d):
 
 Cp is about 16 % of Cs (18 % at ff_hot, where the MIM units are smallest), so
 the kT/C term rises by 7 to 9 %. The noise row still holds, with 6.5 uV to
-spare at ff_hot against 11.6 uV before.
+spare at ff_hot against 11.6 uV before, but ff_hot is now above the design
+target of 100 uV in item L2 of the design review. Larger sampling units, a
+smaller input pair or a quieter OTA would bring it back, and none of them has
+been tried yet.
