@@ -582,7 +582,7 @@ tests/cases/make_record_cases.py.
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
 | model/ | the real-number stage model with its bench, and the ideal back end of the encoder bench |
-| flow/ | the encoder's OpenROAD configuration, constraints and run script |
+| flow/ | the encoder's OpenROAD configuration, constraints, repair after the clock tree and run script |
 | tests/ | pytest tests of the measurement code and the floorplan's wire loads, with their inputs in tests/cases/, the encoder benches in tests/rtl/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
 | doc/ | the datasheet with its plots (doc/plots), design review, run times, the layout picture and notes on design failures |
