@@ -129,10 +129,13 @@ CI signs off both configurations, signoff/patvel.toml (the stage) and
 signoff/ota.toml (the drawn OTA alone). The figures below come from
 `signoff run` inside `.ci/run` in a fresh clone of commit 573989d (run of
 2026-12-21, 4251 s on 8 cores), where both ended `SIGNOFF PASS` and the
-pending list was empty. The commits after it change only documents, the
-datasheet's table script and its tests. The OTA's core and CMFB networks are simulated from
-their extracted layout (capacitance only), every other block from its
-schematic.
+pending list was empty. The commits after it change documents, measurement scripts and their
+tests, gather shared parts of the benches into fixtures, add single steps to
+the offset bench, count the top-plate parasitic in the noise estimate and
+change the encoder flow's constraints. The last three move trim_step, the
+noise and the flow's slack, which are given below the tables. The OTA's core
+and CMFB networks are simulated from their extracted layout (capacitance
+only), every other block from its schematic.
 
 The locked corners are in the table below.
 
@@ -147,6 +150,8 @@ The locked corners are in the table below.
 The mismatch rows are ten fixed-seed samples, each trimmed in its own run at
 27 C and 1.8 V. The noise is an estimate from `.noise` in the amplification
 phase plus the sampling kT/C, because ngspice has no periodic noise analysis.
+Since commit 60db102, which came after the CI run, the kT/C term also counts
+the parasitic capacitance on each top plate.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every
 corner with its plots.
 
@@ -177,6 +182,22 @@ below gives the view of each row from those files.
 | flow_violations | 0 markers | 0 | | | met, routed with OpenROAD |
 | flow_setup_slack | ≥ 0 ns | 435.4 ns | slow and fast, 5 % derate | | met |
 | flow_hold_slack | ≥ 0 ns | 0.305 ns | slow and fast, 5 % derate | | met |
+
+Since that run the encoder flow counts its port budgets from the mean clock
+arrival and holds `code` to a stated receiver. `signoff sim` of the flow bench
+on commit fad8af3 then gave 434.936 ns of setup slack and 0.310 ns of hold
+slack, both met (see Encoder).
+
+The noise bench of commit 60db102 reads 0.32 to 0.34 pF of parasitic on each
+top plate (the 10 fF wire, the top-plate switch and the OTA's input), about
+16 % of the units, and the sampling kT/C rises by 7 to 9 %. `signoff sim` of
+that bench at 85 C gave 93.6 uV (fs_hot) to 103.5 uV (ff_hot) against the
+110 uV limit, so the noise row is still met, though ff_hot is now above the
+100 uV design target of item L2 in the design review (note "Noise: the kT/C
+term left out the top-plate parasitic"). The model takes this noise as its
+noise_uv, and `signoff sim` of the model bench of that commit at ff_hot, the
+corner with the least SNDR in the CI run, gave 70.79 dB against 70.96 dB
+there, so model_sndr still holds its 70 dB stretch target.
 
 The project adds rows of its own, all met in the same run:
 
@@ -367,29 +388,75 @@ of `code` at every phi2 edge.
 `make flow` runs `flow/run.sh` in build/flow. It takes the encoder through the
 stock OpenROAD flow in $FLOW_HOME on sky130hd (`flow/encoder/config.mk`), on
 an 80 × 80 um die, with the ss_100C_1v60 and ff_n40C_1v95 libraries as the
-slow and fast corners, a 5 % derate and the input delays of t, backend and
-rst_n counted from the falling edge of phi2 (`flow/encoder/constraint.sdc`).
-`make lvs` is left out because it fails as installed. `measure/flow.py` reads
-the routing DRC report, the last antenna check, the final timing report and
-the flow's metrics, fails if they disagree, and prints the figures below. The
-final reports show phi2 falling at 500 ns, not 988 ns (see the note "Encoder
-flow: the clock loses its waveform at global routing").
+slow and fast corners and a 5 % derate. `make lvs` is left out because it
+fails as installed. `measure/flow.py` reads the routing DRC report, the last
+antenna check, the final timing report and the flow's metrics, fails if they
+disagree or if any port delay of the final constraints is not referred to a
+register's clock pin, and prints the figures below. The final reports show
+phi2 falling at 500 ns, not 988 ns (see the note "Encoder flow: the clock
+loses its waveform at global routing").
+
+Every port budget in `flow/encoder/constraint.sdc` counts from the falling
+edge of phi2 as it reaches the registers, that is from the mean clock arrival
+that `at_mean_arrival` of signoff's sdc.tcl gives. Before the clock tree
+exists this is the ideal edge, so the flow skips its own repair after the tree
+(SKIP_CTS_REPAIR_TIMING = 1). `flow/encoder/post_cts.tcl` runs instead: it
+sets clock_tree_built, reads the constraints again through ENCODER_SDC
+(because the stock flow has unset SDC_FILE by then), repairs setup and hold
+with a hold margin of 0.1 ns and legalises the placement. From then on each
+port delay is referred to the clock pin of the register nearest the mean
+arrival (code[1] in the present layout).
+
+| Port | Min | Max | Assumption |
+|---|---|---|---|
+| t[6:1] | 490 ns | 560 ns | the comparators decide as phi1 falls, and a late one settles about 40 ns after phi2 rises |
+| backend | 1 ns | 100 ns | the back end launches its code on the same falling edge |
+| rst_n | 12 ns | 500 ns | released while phi1 is high |
+| code | −0.8 ns | 10 ns | the back end's capture register, below |
+
+We assume that the back end takes `code` into a sky130_fd_sc_hd__dfrtn_1 on
+the next falling edge of phi2. Its Liberty at ss_100C_1v60 gives a setup time
+of at most 0.6 ns and a hold time of at most 0.3 ns for clock and data slews
+up to 0.5 ns, and its clock pin may arrive up to 0.5 ns before or after our
+mean arrival. The hold budget is therefore −(0.3 + 0.5) = −0.8 ns, with no
+wire delay counted in our favour. Setup and skew take 1.1 ns of the 10 ns
+maximum, which leaves 8.9 ns for the back end's wiring and buffers. A back end
+that does not meet these assumptions must be timed against them again.
 
 | Figure | Row | Value |
 |---|---|---|
 | failures | encoder_bench | 0 of 2868 stage samples and 256 direct codes |
 | unknown_outputs | encoder_reset | 0 bits over 36 phi2 edges |
 | violations | flow_violations | 0 (0 DRC markers, 0 antenna nets) |
-| setup_slack_ns | flow_setup_slack | 435.438 ns |
-| hold_slack_ns | flow_hold_slack | 0.305 ns |
+| setup_slack_ns | flow_setup_slack | 434.936 ns |
+| hold_slack_ns | flow_hold_slack | 0.310 ns |
 
-These come from `make encoder-bench` (1 s) and `make flow` (203 s on one
-core, 24 registers and 1244 um² of cells at 36 % of the core) in a fresh clone
-of commit edc1269, outside CI, and the CI run of commit d1f7f82 gave the same
-figures (the flow in 207 s). The planted fault `capture_rising_edge`
-registers t as phi2 rises and keeps the alignment with the back end. It gave
-239 failures, all in the late-comparator cases, where every toggled decision
-was taken from the previous sample and the code was 512 off.
+The encoder bench figures come from `make encoder-bench` (1 s) in a fresh
+clone of commit edc1269, and the CI run of commit d1f7f82 gave the same. The
+flow figures come from `signoff sim signoff/patvel.toml flow --corner tt
+--samples 0` on commit fad8af3 (the flow in 218 s on one core), outside CI,
+where flow_violations, flow_setup_slack and flow_hold_slack were met. The
+worst hold path now runs between two registers of the delay line (level[8] to
+level[5] at the fast corner), which a delay cell holds at the 0.1 ns margin
+and a little more. The code outputs keep 0.36 ns of hold slack at the fast
+corner and 3.10 ns at the slow one, read by an STA session of our own on the
+routed result (6_final.odb with its SPEF and SDC, one corner at a time).
+
+Before this change, the output delay of code was 0 ns against the ideal
+edge, and the flow repaired with port budgets still counted from that edge. A
+run of that flow on commit 71c35bd gave 435.438 ns of setup slack and
+0.305 ns of hold slack, the worst on code[11], and that figure came from the
+constraints, not from the layout. With the budgets above, 24 endpoints were
+below the 0.1 ns hold margin once the tree was built, code[11] the worst at
+−0.66 ns. repair_timing added 48 delay cells
+(sky130_fd_sc_hd__dlygate4sd3_1), which take the cells from 1244 to 1604 um²,
+47 % of the core (note "Encoder flow: hold at the code outputs after the
+tree").
+
+The planted fault `capture_rising_edge` registers t as phi2 rises and keeps
+the alignment with the back end. It gave 239 failures, all in the
+late-comparator cases, where every toggled decision was taken from the
+previous sample and the code was 512 off.
 
 ## Sign-off and documents
 
@@ -450,7 +517,7 @@ at, with the OTA core and CMFB extracted:
 | threshold1 … threshold6, latch_delay_ns1 … 6, latch_tau_ns | the sub-ADC threshold search of measure.thresholds, and each comparator's delay at 1 and 10 mV overdrive |
 | offset, gain, dac_gain, cubic, memory | benches/model_step.sp: the stage with its decisions forced by the bench, trimmed as the residue bench is, then 15 held inputs and codes that give ideal residues of 0, ±0.45 and ±0.9 V, fitted by least squares. Two of them leave a full residue against the sign of their input (450 mV at code +3, −450 mV at −3), each followed by 0 V, so that the memory of the last residue and of the last input part |
 | slew_v_per_ns, tau_ns | the same run: the steepest slope over 5 ns, from 10 ns into the phase when the switches have settled, and the last decade of settling (10 to 1 mV, before the next stage's kick at the read) of the two full-scale steps at code 0 |
-| noise_uv | benches/noise.sp, `.noise` in phase 2 plus kT/C, at the corner's temperature (an estimate) |
+| noise_uv | benches/noise.sp, `.noise` in phase 2 plus the kT/C of the units and the top-plate parasitic, at the corner's temperature (an estimate) |
 
 It then runs benches/residue.sp, the stage on the residue bench's held inputs,
 and the model in Icarus on the same inputs with the noise term off, because
@@ -465,7 +532,8 @@ settling and never tests slew_v_per_ns or tau_ns. Last, the model with its noise
 end with a −1 dBFS tone of 65 cycles in 65,536 samples (991.8 Hz, coherent)
 for sndr_db. `make linearity` runs the model for INL and DNL on 2^20 samples,
 with the parameters of a model run (MODEL_PARAMETERS, the tt run of the last
-`signoff run` by default).
+`signoff run` by default). The noise term stays on there at that run's
+noise_uv, and the note that it prints and writes under the plot says so.
 
 ## Spectrum and linearity
 
@@ -524,7 +592,7 @@ tests/cases/make_record_cases.py.
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
 | model/ | the real-number stage model with its bench, and the ideal back end of the encoder bench |
-| flow/ | the encoder's OpenROAD configuration, constraints and run script |
+| flow/ | the encoder's OpenROAD configuration, constraints, repair after the clock tree and run script |
 | tests/ | pytest tests of the measurement code and the floorplan's wire loads, with their inputs in tests/cases/, the encoder benches in tests/rtl/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations (patvel.toml for the stage, ota.toml for the drawn OTA) and the pending list |
 | doc/ | the datasheet with its plots (doc/plots), design review, run times, the layout picture and notes on design failures |
