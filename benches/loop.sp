@@ -4,21 +4,7 @@
 
 * supply, references and bias current
 vdd vdd 0 {vdd}
-vrefp refp_s 0 1.35
-rrefp refp_s refp 10
-crefp refp 0 1n
-vrefc refc_s 0 0.9
-rrefc refc_s refc 10
-crefc refc 0 1n
-vrefn refn_s 0 0.45
-rrefn refn_s refn 10
-crefn refn 0 1n
-vltop ltop_s 0 1.35
-rltop ltop_s ladder_top 10
-cltop ladder_top 0 1n
-vlbot lbot_s 0 0.45
-rlbot lbot_s ladder_bottom 10
-clbot ladder_bottom 0 1n
+.include $ROOT/benches/references.spice
 vin in_s 0 0.9
 iref vdd ibias 10u
 xbias ibias vcmi vbt vbp vbpc vbnc vcp vbn1 vrep vdd 0 bias
