@@ -58,7 +58,9 @@ def ngspice(bench, folder, header, netlist):
     if program is None:
         raise ModelError("ngspice is not on PATH")
     with log.open("w") as stream:
-        done = subprocess.run([program, "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        # the fixtures that a deck includes reach their own includes through $ROOT
+        done = subprocess.run([program, "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, ROOT=str(ROOT)))
     text = log.read_text(errors="replace")
     found = SPICE_ERROR.search(text)
     if done.returncode != 0 or found:
