@@ -152,8 +152,9 @@ def step_response(waves, record):
     return slew, tau
 
 
-def network(folder, header, netlist):
-    ngspice("model_step.sp", folder, header, netlist)
+def network(folder, header, netlist, corner_temp):
+    text = ngspice("model_step.sp", folder, header, netlist)
+    trim.judged_temperature(text, corner_temp)
     code, trim_mv = trim.judge(folder / "trim.log")
     waves = rawfile.read(folder / "step.raw")
     records = residue.cycle_records(waves)
@@ -314,6 +315,7 @@ def main(argv=None):
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as problem:
         print(f"model: environment incomplete ({problem})", file=sys.stderr)
         return 2
@@ -321,7 +323,7 @@ def main(argv=None):
     try:
         # block runs
         latches = comparators(work / "comparators", header, netlist, vdd)
-        fitted, fit_worst, step_code, step_held, step_early = network(work / "step", header, netlist)
+        fitted, fit_worst, step_code, step_held, step_early = network(work / "step", header, netlist, corner_temp)
         noise_uv = printed(ngspice("noise.sp", work / "noise", header, netlist), "input_uv")
 
         parameters = dict(fitted)
@@ -334,7 +336,7 @@ def main(argv=None):
         write_parameters(work / "model_parameters.txt", parameters)
 
         # the stage on the residue bench's held inputs
-        ngspice("residue.sp", work / "stage", header, netlist)
+        trim.judged_temperature(ngspice("residue.sp", work / "stage", header, netlist), corner_temp)
         stage_code, stage_trim_mv = trim.judge(work / "stage" / "trim.log")
         stage = residue.cycle_records(rawfile.read(work / "stage" / "residue.raw"))
         stage_pct, _ = residue.judge(stage, SETTLING_CYCLES, RESIDUE_HELD)
@@ -379,6 +381,7 @@ def main(argv=None):
     for vin, code, stage_early, model_early, stage_late, model_late, stage_read, model_read in probes:
         print(f"{vin * 1e3:15.2f}  {code:+4d}  {stage_early * 1e3:12.3f}  {model_early * 1e3:12.3f}  "
               f"{stage_late * 1e3:12.3f}  {model_late * 1e3:12.3f}  {stage_read * 1e3:10.3f}  {model_read * 1e3:10.3f}")
+    print(f"step and stage runs trimmed at 27 C and 1.8 V, judged at {corner_temp:g} C, the corner's temperature")
     print(f"stage trim code {stage_code}, residue error {stage_pct:.5f} %FS")
     print("held input (mV)  stage code  model code  stage residue (mV)  model residue (mV)  difference (%FS)")
     for vin, stage_code_, model_code, stage_v, model_v, difference in rows:

@@ -76,17 +76,22 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=0, help="leading amplifications that only settle the stage")
     parser.add_argument("--expected", type=int, help="held inputs that must be judged")
     parser.add_argument("--trim", help="log of the offset trim search, relative to $SIGNOFF_DIR")
+    parser.add_argument("--log", default="run.log",
+                        help="the deck's ngspice log, relative to $SIGNOFF_DIR, read for the judged temperature")
     arguments = parser.parse_args(argv)
     try:
         if arguments.trim:
-            log = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.trim)
-            code, trim_mv = trim.judge(log)
+            folder = os.environ.get("SIGNOFF_DIR", ".")
+            code, trim_mv = trim.judge(os.path.join(folder, arguments.trim))
+            with open(os.path.join(folder, arguments.log), errors="replace") as stream:
+                judged_temp = trim.judged_temperature(stream.read(), os.environ["SIGNOFF_TEMP"])
         records = cycle_records(rawfile.read(arguments.raw))
         error_pct, worst = judge(records, arguments.skip, arguments.expected)
-    except (rawfile.RawFileError, ResidueError, trim.TrimError, KeyError) as error:
+    except (rawfile.RawFileError, ResidueError, trim.TrimError, KeyError, OSError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
     if arguments.trim:
+        print(f"trimmed at 27 C and 1.8 V, judged analysis at {judged_temp:g} C, the corner's temperature")
         print(f"trim_code = {code}")
         print(f"trim_residue_mv = {trim_mv:.4f}")
     for record in records[arguments.skip:]:

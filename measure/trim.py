@@ -70,3 +70,20 @@ def judge(path):
     if chosen[0] in (0, LAST_CODE):
         raise TrimError(f"the search ended on the end code {chosen[0]}, so the offset is out of the trim range")
     return chosen
+
+
+def judged_temperature(log_text, corner_temp):
+    """Temperature of the last analysis in an ngspice log, which a trimmed deck judges, checked
+    against its corner's: the search runs at 27 C and must hand the run back to the corner."""
+    import re
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", log_text)
+    if not found:
+        raise TrimError("the log names no analysis temperature")
+    try:
+        last = float(found[-1])
+        wanted = float(corner_temp)
+    except ValueError as error:
+        raise TrimError(f"garbled temperature ({error})") from error
+    if abs(last - wanted) > 0.01:
+        raise TrimError(f"the judged analysis ran at {last:g} C where the corner is at {wanted:g} C")
+    return last

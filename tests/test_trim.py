@@ -75,9 +75,36 @@ def test_garbled_or_missing_logs(tmp_path):
         trim.judge(tmp_path / "absent.log")
 
 
+TRIMMED_LOG = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" * 3
+               + "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n")
+
+
 def test_residue_run_fails_on_an_end_code(tmp_path, monkeypatch):
     write(tmp_path, search(lambda code: 1.0 + code))
+    (tmp_path / "run.log").write_text(TRIMMED_LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
     assert residue.main(["--raw", str(CASES / "residue_two_cycles.txt"), "--trim", "trim.log"]) == 1
     write(tmp_path, search(lambda code: 0.108 * (200.3 - code)))
     assert residue.main(["--raw", str(CASES / "residue_two_cycles.txt"), "--trim", "trim.log"]) == 0
+
+
+def test_judged_temperature_is_the_last_analysis():
+    assert trim.judged_temperature(TRIMMED_LOG, "85") == 85.0
+    with pytest.raises(trim.TrimError, match="27 C where the corner is at 85 C"):
+        trim.judged_temperature(TRIMMED_LOG.replace("85.000000", "27.000000"), "85")
+    with pytest.raises(trim.TrimError, match="no analysis"):
+        trim.judged_temperature("tran simulation interrupted\n", "27")
+    with pytest.raises(trim.TrimError, match="garbled"):
+        trim.judged_temperature("Doing analysis at TEMP = hot and TNOM = 27\n", "27")
+
+
+def test_residue_run_fails_when_the_corner_temperature_is_not_restored(tmp_path, monkeypatch):
+    write(tmp_path, search(lambda code: 0.108 * (200.3 - code)))
+    (tmp_path / "run.log").write_text(TRIMMED_LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    assert residue.main(["--raw", str(CASES / "residue_two_cycles.txt"), "--trim", "trim.log"]) == 1
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    (tmp_path / "run.log").unlink()
+    assert residue.main(["--raw", str(CASES / "residue_two_cycles.txt"), "--trim", "trim.log"]) == 1
