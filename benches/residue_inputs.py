@@ -1,6 +1,7 @@
 """Writes the held-input PWL sources of benches/residue.sp, with --drift those of benches/residue_drift.sp,
-with --step the inputs and forced decisions of benches/model_step.sp, and with --supply the next stage's
-code of benches/supply.sp. Each deck also gets the next stage's code from its ideal residues."""
+with --step the inputs and forced decisions of benches/model_step.sp, and with --supply, --channel and
+--capacitance the next stage's code of benches/supply.sp, benches/channel_settling.sp and
+benches/input_capacitance.sp. Each deck also gets the next stage's code from its ideal residues."""
 
 import math
 import sys
@@ -17,6 +18,8 @@ SUPPLY_SINE_MV = 800
 SUPPLY_SINE_HZ = 73e3
 SUPPLY_CYCLES = 10
 SAMPLE_NS = 487
+CHANNELS_MV = (800.0, -800.0)
+CHANNEL_CONVERSIONS = 10
 
 # held input (mV) and forced DAC code: ideal residues of 0, +-0.45 and +-0.9 V,
 # each reached with more than one code so that the input and DAC gains part
@@ -130,11 +133,29 @@ def supply_deck_lines():
     return lines + next_code_lines([ideal_residue(value) for value in supply_inputs()])
 
 
+def channel_inputs():
+    """The channel that each conversion samples, the multiplexer stepping every conversion."""
+    return [CHANNELS_MV[cycle % len(CHANNELS_MV)] for cycle in range(CHANNEL_CONVERSIONS)]
+
+
+def channel_deck_lines():
+    lines = [f"* written by benches/residue_inputs.py --channel: the next stage's code from the ideal residues "
+             f"of channels at {CHANNELS_MV[0]:+.0f} and {CHANNELS_MV[1]:+.0f} mV in turn, {CHANNEL_CONVERSIONS} us"]
+    return lines + next_code_lines([ideal_residue(value) for value in channel_inputs()])
+
+
+def capacitance_deck_lines():
+    lines = ["* written by benches/residue_inputs.py --capacitance: the next stage's code from the ideal residue "
+             "of 0 V, held"]
+    return lines + next_code_lines([ideal_residue(0.0)])
+
+
 if __name__ == "__main__":
     modes = {"": held_deck_lines, "--drift": lambda: held_deck_lines(drift=True),
-             "--step": step_deck_lines, "--supply": supply_deck_lines}
+             "--step": step_deck_lines, "--supply": supply_deck_lines, "--channel": channel_deck_lines,
+             "--capacitance": capacitance_deck_lines}
     mode = " ".join(sys.argv[1:])
     if mode not in modes:
-        print(f"usage: {sys.argv[0]} [--drift | --step | --supply]", file=sys.stderr)
+        print(f"usage: {sys.argv[0]} [--drift | --step | --supply | --channel | --capacitance]", file=sys.stderr)
         sys.exit(2)
     print("\n".join(modes[mode]()))

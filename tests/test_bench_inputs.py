@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import residue_inputs  # noqa: E402
 
-DECKS = {"residue.sp": [], "residue_drift.sp": ["--drift"], "model_step.sp": ["--step"], "supply.sp": ["--supply"]}
+DECKS = {"residue.sp": [], "residue_drift.sp": ["--drift"], "model_step.sp": ["--step"], "supply.sp": ["--supply"],
+         "channel_settling.sp": ["--channel"], "input_capacitance.sp": ["--capacitance"]}
 
 
 @pytest.mark.parametrize("deck, arguments", DECKS.items())
@@ -57,3 +58,16 @@ def test_unknown_mode_fails():
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "residue_inputs.py"), "--nothing"],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_channel_deck_levels_follow_generator():
+    # the deck's channel sources must be the levels whose next-stage code the generator wrote
+    values = {}
+    for line in (ROOT / "benches" / "channel_settling.sp").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("vchannel_"):
+            values[fields[1]] = float(fields[3])
+    for channel, level_mv in zip("ab", residue_inputs.CHANNELS_MV):
+        assert values[f"channel_{channel}_p"] - values[f"channel_{channel}_n"] == pytest.approx(level_mv / 1000)
+        assert values[f"channel_{channel}_p"] + values[f"channel_{channel}_n"] == pytest.approx(1.8)
+    assert residue_inputs.channel_inputs()[:3] == [800.0, -800.0, 800.0]
