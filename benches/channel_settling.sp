@@ -24,8 +24,8 @@ rchannel_b_p channel_b_p mux_b_p 100
 rchannel_b_n channel_b_n mux_b_n 100
 
 * multiplexer selects, channel a in even conversions and b in odd ones
-* Each select changes after phi1a has fallen at 486 ns, once the hold and the sampling switches
-* are open, and the old channel is off 1 ns before the new one starts to turn on.
+* The old channel opens from 490 ns, 3.5 ns after phi1a falls, and the new one closes from 492 ns,
+* so the pins move only once the hold and the sampling switches are off.
 vselect_a select_a_source 0 pulse({vdd} 0 490n 1n 1n 1001n 2u)
 vselect_a_b select_a_b_source 0 pulse(0 {vdd} 490n 1n 1n 1001n 2u)
 vselect_b select_b_source 0 pulse(0 {vdd} 492n 1n 1n 997n 2u)

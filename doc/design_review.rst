@@ -323,10 +323,14 @@ that answers them. No limit was eased for any of them.
        hold carried the last sample into the next.
      - Blocks the channel row for an unbuffered driver
      - The hold is now reset to the ladder's 0.9 V midpoint in phase 2, while
-       it is idle. The driver that the stage needs and its input capacitance
-       go into the datasheet with the channel bench.
-     - thresholds (the search now runs phase 2 between strobe and read). The
-       channel row comes with the channel bench. Not built yet.
+       it is idle. The datasheet's Input drive section states the driver that
+       the stage needs (a 20 MHz, 20 V/us, 50 ohm buffer with 100 ohm and
+       20 pF of charge bucket a side, and R·f·C_in ≤ 5e-4 for a driver
+       without a buffer) and the measured input capacitance, 6.4 to 8.0 pF a
+       side over the corners. The hold is not made smaller yet, so the
+       driver still sees more than the 6.6 pF reckoned here.
+     - thresholds (the search now runs phase 2 between strobe and read). Own
+       row channel_settling (V11) and the input_capacitance bench.
    * - V2
      - The trim spanned ±6.25 mV at the OTA input, about 2.7 σ of the 2.2 mV
        offset sigma that the plan assumed, so about 1 % of parts would end
@@ -461,3 +465,19 @@ that answers them. No limit was eased for any of them.
        fs_hot_rc_typical, because its old name clashed with the locked corner.
      - A fresh clone of the final commit runs ``make all`` and ``make test``
        inside .ci/run, and tests/test_crossed.py checks the corner names.
+   * - V11
+     - The residue benches drove each input from a held source behind
+       100 ohm. In the product a multiplexer steps to another channel every
+       conversion and the hub's buffer drives the pins through a charge-bucket
+       RC, so no bench showed whether a sample settles to its own channel.
+     - Hides a settling error between channels
+     - benches/channel_settling.sp alternates two channels at ±0.8 V every
+       conversion through a multiplexer of kit transmission gates, changed
+       after phi1a falls, onto the buffer and bucket of U5. Each sample is read on
+       the sampling units as phi1a falls at the stage's pin, because the
+       top-plate switches move the units by up to 1.7 mV while ck1a falls and
+       the units keep at most 0.092 mV of it (note "Channel settling: the
+       sample read inside the top-plate edge").
+     - Own row channel_settling (at most 0.22 mV, at tt and ff_hot): 0.16 to
+       2.43 uV at the five corners, and 8.16 mV with a 5 kohm bucket resistor
+       at tt (note "Channel settling: the driver and the five corners").

@@ -87,7 +87,7 @@ runs in build/signoff/patvel.sim.residue/spec/residue/tt.
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | the only supply |
-| inp, inn | in | 0.9 V ± 0.45 V each | differential input, 1.8 V peak-to-peak |
+| inp, inn | in | 0.9 V ± 0.45 V each | differential input, 1.8 V peak-to-peak, from a buffered driver with a charge bucket (datasheet, Input drive) |
 | refp, refc, refn | in | 1.35, 0.9, 0.45 V | DAC references, switched charge only |
 | ladder_top, ladder_bottom | in | 1.35, 0.45 V | threshold ladder, vcmi divider and trim DAC, about 53 uA |
 | ibias | in | 10 uA | bias current into a diode-connected NMOS |
@@ -508,9 +508,9 @@ tests/cases/make_record_cases.py.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, the fixture around the top, and the shared fixtures of the common-mode benches and of the OTA's operating-point benches |
+| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, channel_settling (two channels in turn through a multiplexer, the hub's buffer and a charge bucket), input_capacitance, the fixture around the top, and the shared fixtures of the common-mode benches and of the OTA's operating-point benches |
 | layout/ | the scripts of ota_core and ota_cmfb with their device primitives, the OTA floorplan and its wire loads, the picture script, and one MIM unit for extraction (layout/mim_unit) |
-| measure/ | residue extraction, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots and tables, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
+| measure/ | residue extraction, each sample against its channel, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots and tables, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
 | model/ | the real-number stage model with its bench, and the ideal back end of the encoder bench |

@@ -16,7 +16,7 @@ CMFB loops and an offset trim; its core and CMFB are drawn.
 | Supply vdd | 1.71 to 1.89 V, 1.8 V typical |
 | Temperature | −20 to 85 C |
 | Clock | 1 MHz, phi1 and phi2 non-overlapping with 10 ns gaps, phi1a and phi2a fall 3 ns early |
-| Input | 0.9 V ± 0.45 V a side, 1.8 V peak-to-peak differential, through 100 ohm a side in the benches |
+| Input | 0.9 V ± 0.45 V a side, 1.8 V peak-to-peak differential, through 100 ohm a side in the residue benches, and from the driver of Input drive in the channel bench |
 | References | refp, refc, refn at 1.35, 0.9, 0.45 V, ladder_top and ladder_bottom at 1.35 and 0.45 V, each through 10 ohm with 1 nF |
 | Bias | 10 uA into ibias |
 | Load | the next stage, 1 pF a side sampled on phi2 |
@@ -38,6 +38,66 @@ CMFB loops and an offset trim; its core and CMFB are drawn.
 
 The README has the levels of every port, the trim procedure and the encoder's
 ports.
+
+## Input drive
+
+In phase 1 each input pin carries the four sampling units, the sub-ADC hold
+and their switches, 7.1 pF a side at tt and 6.4 to 8.0 pF over the corners.
+Every sample draws (V − 0.9 V)·C_in from each pin, because the units come
+back from the DAC levels and the hold from its reset to 0.9 V in phase 2. The
+driver must put that charge back within the sampling phase, whatever channel
+came before, so the stage needs a buffered driver with a charge bucket at
+each pin:
+
+| Part | Figure, a side |
+|---|---|
+| Buffer | unity gain, 20 MHz bandwidth (one pole), 20 V/us slew rate, 50 ohm output resistance |
+| Bucket resistor | 100 ohm from the buffer to the pin |
+| Bucket capacitor | 20 pF from the pin to vss |
+| Channel change | after phi1a has fallen and the sampling switches have opened (from 3.5 ns after phi1a in the bench) |
+
+A driver without a buffer, for example a passive RC filter much slower than
+the sample period, cannot return that charge between samples. The pin then
+looks like 1/(f·C_in) to the common mode, about 250 kohm at 500 kS/s a channel
+and 8.0 pF, and the source resistance R divides against it. Such a driver
+must keep R·f·C_in ≤ 5e-4, with f the sample rate of one channel, which at
+500 kS/s and 8.0 pF means R ≤ 125 ohm.
+
+benches/input_capacitance.sp holds the clocks in phase 1 through the
+fixture's 50 ohm, drives inp and inn in antiphase and takes
+C = Im(I)/(2π·f) of the current into each pin at 1 MHz. The units and the
+hold are the kit's MIM model at their drawn sizes, and the rest is the
+junctions and gates of the switches, the comparator gates behind the hold and
+the wire loads.
+
+| Input capacitance a side (pF) | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Sampling units | 2.000 | 2.257 | 2.257 | 1.758 | 2.257 |
+| Hold | 4.554 | 5.113 | 5.113 | 4.025 | 5.113 |
+| Switches, gates and wires | 0.591 | 0.537 | 0.599 | 0.593 | 0.611 |
+| Total | 7.144 | 7.906 | 7.968 | 6.376 | 7.980 |
+
+The channel bench (benches/channel_settling.sp) drives the stage from that
+driver. Two channels at +0.8 V and −0.8 V differential alternate every
+conversion through a multiplexer of kit transmission gates, and each sample
+is read on the sampling units as phi1a falls through vdd/2, against its own
+channel. The own row channel_settling allows 0.22 mV, half an LSB at 12 bits,
+at tt and ff_hot. Each channel change settles within 10 uV about 110 ns after
+the multiplexer closes, and the kick of each sample within 10 uV about 50 ns
+into phase 1.
+
+| Channel settling (mV) | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Worst sample against its channel (error_mv) | 0.00113 | 0.00016 | 0.00048 | 0.00243 | 0.00214 |
+| Pins at the same instant (pin_error_mv) | 0.00014 | 0.00002 | −0.00007 | 0.00025 | 0.00050 |
+
+Both tables come from `signoff sim` of channel_settling and input_capacitance
+at the five corners on commit 99b6dfb, outside CI, with every block from its
+schematic and the OTA core and CMFB from their extracted layout. As ck1a
+falls, the top-plate switches move the units by up to 1.7 mV for a few tenths
+of a nanosecond, and the units keep 0.015 to 0.092 mV of it as a gain error
+of the stage itself (note "Channel settling: the sample read inside the
+top-plate edge").
 
 ## Results
 
