@@ -481,3 +481,73 @@ that answers them. No limit was eased for any of them.
      - Own row channel_settling (at most 0.22 mV, at tt and ff_hot): 0.16 to
        2.43 uV at the five corners, and 8.16 mV with a 5 kohm bucket resistor
        at tt (note "Channel settling: the driver and the five corners").
+   * - V12
+     - The planted fault that moves a model figure, comparator_tap_copy, is
+       judged on the thresholds row only, and no run showed the model moving
+       under it.
+     - Leaves a claim without a run
+     - The fault stays on the short thresholds row, since a fault reruns its
+       row at every corner. ``make model-fault RUN=...`` copies the tree,
+       applies the patch to the copy, runs the model bench at tt on both and
+       writes doc/model_fault.rst with threshold 2, threshold 3, the model's
+       SNDR and the agreement of each.
+     - doc/model_fault.rst, from one recorded run outside CI.
+   * - V13
+     - The memory term carried most of the model's agreement, and the step run
+       fitted it at 3.1e-4 while the residue run's own inputs gave 2.0e-4, with
+       the last input and the last residue moving together in every step.
+     - Leaves the model's fit unproven
+     - The step run has four more steps: a full residue against the sign of its
+       input (450 mV at code +3 and −450 mV at −3), each followed by 0 V. The
+       fit takes the memory of the last residue, as the trace of V3 named it,
+       and prints the fit with the last input in its place beside it. The model
+       bench prints agreement_without_memory_pct beside agreement_pct.
+     - model bench at every corner (model_agreement), and tests/test_model.py
+       with a memory that follows the residue and not the input.
+   * - V14
+     - The model's slew, tau and latch figures never reached the agreement,
+       which is read after full settling, and the model claimed that a
+       decision can land after phi2 rises and that a bubble gives the code of
+       the residue that the stage makes, with no transistor run behind either.
+     - Overstates the model
+     - The model bench prints the stage's and the model's residue 30 and 60 ns
+       after phi2a rises and at the read for every step of the step run (the
+       model bench's forced-code mode in model/patvel_tb.sv). The late-decision
+       claim is corrected in model/patvel.sv, the README and the datasheet:
+       with the fitted latch figures even a 1e-18 V overdrive decides within
+       about 7 ns, inside the 12 to 15 ns gap. The bubble claim is dropped.
+     - model bench at every corner, and tests/test_model.py for the early
+       reads.
+   * - V15
+     - The encoder's 0.305 ns hold slack came from an output delay of 0 against
+       an ideal capture clock, and the flow repaired straight after the tree
+       with budgets that still counted from the ideal edge.
+     - Overstates the flow's margin
+     - The port budgets count from the mean clock arrival, the code outputs
+       are held to a stated receiver (0.3 ns hold and 0.5 ns of clock skew,
+       an output delay of −0.8 ns), and the flow repairs after the tree with
+       the constraints read again (SKIP_CTS_REPAIR_TIMING and
+       flow/encoder/post_cts.tcl). 48 delay cells were added, and the hold
+       slack is 0.310 ns, between two registers of the delay line (note
+       "Encoder flow: hold at the code outputs after the tree").
+     - flow rows (flow_violations, flow_setup_slack, flow_hold_slack), and
+       measure/flow.py fails on a port delay that does not count from a
+       register clock pin.
+   * - V16
+     - Slips in the measurement code and the documents: a datasheet test that
+       skipped without matplotlib, 1 nF across the threshold bench's ideal
+       ladder source, kT/C without the top-plate parasitic, a slew·tau range
+       that the run did not give, plot labels and captions, and a loop bench
+       that pasted its Tian expression three times.
+     - Misleads a reader
+     - The datasheet test fails without matplotlib. The threshold bench
+       includes benches/references.spice, as every stage bench does. The
+       noise bench measures the top-plate parasitic (0.32 to 0.34 pF a side)
+       and adds it to the kT/C term (note "Noise: the kT/C term leaves out the
+       top-plate parasitic"). The slew·tau range is a generated row of the
+       model table. Plot labels take the temperature from the run log,
+       residue_error.png breaks at each threshold, captions are at least
+       10 pt, and loop.sp computes the Tian loop gain in one function.
+     - tests/test_datasheet.py, tests/test_thresholds.py, the noise row at
+       every corner, and loop at tt (the same figures as before, to the last
+       digit).

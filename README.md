@@ -586,9 +586,9 @@ tests/cases/make_record_cases.py.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, channel_settling (two channels in turn through a multiplexer, the hub's buffer and a charge bucket), input_capacitance, the fixture around the top, and the shared fixtures of the common-mode benches and of the OTA's operating-point benches |
+| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, channel_settling (two channels in turn through a multiplexer, the hub's buffer and a charge bucket), input_capacitance, the fixture around the top (stage_fixture, with stage_sources), the hub's reference buffer at every reference and ladder pin (references.spice, in every bench), the next stage (next_stage.spice), residue_inputs.py, which writes the held inputs and the next stage's selects of each deck, and the shared fixtures of the common-mode benches and of the OTA's operating-point benches |
 | layout/ | the scripts of ota_core and ota_cmfb with their device primitives, the OTA floorplan and its wire loads, the picture script, and one MIM unit for extraction (layout/mim_unit) |
-| measure/ | residue extraction, each sample against its channel, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots and tables, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
+| measure/ | residue extraction (with the judged temperature of a trimmed deck), the model under a planted fault, each sample against its channel, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots and tables, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
 | rtl/ | the encoder, its README with the cycle alignment, and the script of its benches |
 | model/ | the real-number stage model with its bench, and the ideal back end of the encoder bench |
