@@ -528,7 +528,11 @@ memory = 0). It prints the worst step fit with the memory term taken from the
 last residue, as the trace named it, and from the last input, and for every
 step of the step run the stage's and the model's residue 30 and 60 ns after
 phi2a rises and at the read, since the agreement itself is read after full
-settling and never tests slew_v_per_ns or tau_ns. Last, the model with its noise term drives an ideal 10-bit back
+settling and never tests slew_v_per_ns or tau_ns. At tt the model runs
+ahead of the stage early in the phase (470 against 339 mV at 30 ns on a
+full-scale step) and meets it at the read, so its timing figures stand for
+the settling after the first 60 ns only (note "Model: the early part of the
+amplification runs ahead of the stage"). Last, the model with its noise term drives an ideal 10-bit back
 end with a −1 dBFS tone of 65 cycles in 65,536 samples (991.8 Hz, coherent)
 for sndr_db. `make linearity` runs the model for INL and DNL on 2^20 samples,
 with the parameters of a model run (MODEL_PARAMETERS, the tt run of the last
