@@ -501,7 +501,12 @@ that answers them. No limit was eased for any of them.
        input (450 mV at code +3 and −450 mV at −3), each followed by 0 V. The
        fit takes the memory of the last residue, as the trace of V3 named it,
        and prints the fit with the last input in its place beside it. The model
-       bench prints agreement_without_memory_pct beside agreement_pct.
+       bench prints agreement_without_memory_pct beside agreement_pct. At tt
+       the term now fits at 2.1e-6, the fits on the last residue and on the
+       last input leave 0.0102 and 0.0100 mV, and the agreement is 0.00088
+       %FS with the term and 0.00083 %FS without it (``make model-fault`` on
+       commit ddec0cb), so after the phase-1 reset of V3 no memory is left to
+       name.
      - model bench at every corner (model_agreement), and tests/test_model.py
        with a memory that follows the residue and not the input.
    * - V14
@@ -516,6 +521,10 @@ that answers them. No limit was eased for any of them.
        claim is corrected in model/patvel.sv, the README and the datasheet:
        with the fitted latch figures even a 1e-18 V overdrive decides within
        about 7 ns, inside the 12 to 15 ns gap. The bubble claim is dropped.
+       The early reads show the model ahead of the stage (470 against 339 mV
+       at 30 ns on a full-scale step at tt), which is recorded, not fitted
+       (note "Model: the early part of the amplification runs ahead of the
+       stage").
      - model bench at every corner, and tests/test_model.py for the early
        reads.
    * - V15
