@@ -466,21 +466,37 @@ that answers them. No limit was eased for any of them.
      - A fresh clone of the final commit runs ``make all`` and ``make test``
        inside .ci/run, and tests/test_crossed.py checks the corner names.
    * - V11
-     - The residue benches drove each input from a held source behind
-       100 ohm. In the product a multiplexer steps to another channel every
-       conversion and the hub's buffer drives the pins through a charge-bucket
-       RC, so no bench showed whether a sample settles to its own channel.
-     - Hides a settling error between channels
-     - benches/channel_settling.sp alternates two channels at ±0.8 V every
-       conversion through a multiplexer of kit transmission gates, changed
-       after phi1a falls, onto the buffer and bucket of U5. Each sample is read on
-       the sampling units as phi1a falls at the stage's pin, because the
-       top-plate switches move the units by up to 1.7 mV while ck1a falls and
-       the units keep at most 0.092 mV of it (note "Channel settling: the
-       sample read inside the top-plate edge").
-     - Own row channel_settling (at most 0.22 mV, at tt and ff_hot): 0.16 to
-       2.43 uV at the five corners, and 8.16 mV with a 5 kohm bucket resistor
-       at tt (note "Channel settling: the driver and the five corners").
+     - The benches were kinder than the product in four places. Each
+       reference and ladder pin had 10 ohm and 1 nF, an off-chip capacitor
+       (1 nF of MIM is half a square millimetre). The supply and ground were
+       ideal. Each input came from a held source behind 100 ohm, where the
+       product steps a multiplexer to another channel every conversion. The
+       next stage's plates were reset to refc in every phase 1, where a real
+       stage returns them from its own DAC levels.
+     - Hides errors that the product shows
+     - benches/references.spice gives every reference and ladder pin 100 ohm
+       and 50 pF of MIM, the hub's buffer, in every bench that has them (the
+       stage benches, the common-mode and operating-point fixtures, loop,
+       noise and the threshold search). In single runs at tt the residue read
+       0.0232 %FS with the new references and 0.0253 %FS with the new next
+       stage as well (0.0224 in the last CI run), and the thresholds row 7.2
+       mV (was about 5), because the ladder's 52 uA drops 5 mV in each
+       100 ohm. The next stage
+       (benches/next_stage.spice) returns its 1 pF bottom plates from refp,
+       refc or refn by the sign of its own code, which benches/residue_inputs.py
+       writes from the ideal residues (note "Next-stage load: four units cost
+       40 % more run time"). benches/channel_settling.sp alternates two
+       channels at ±0.8 V every conversion through a multiplexer of kit
+       transmission gates, changed after phi1a falls, onto the buffer and
+       bucket of U5, and reads each sample on the sampling units as phi1a
+       falls at the stage's pin (notes "Channel settling: the sample read
+       inside the top-plate edge" and "Channel settling: the driver and the
+       five corners"). benches/input_capacitance.sp prints the input
+       capacitance a side for the datasheet. SUPPLY_PART
+     - Own rows channel_settling (at most 0.22 mV, tt and ff_hot: 0.16 to
+       2.43 uV at the five corners, 8.16 mV with a 5 kohm bucket resistor at
+       tt) and SUPPLY_ROW; every residue, threshold and model row on the new
+       fixture.
    * - V12
      - The planted fault that moves a model figure, comparator_tap_copy, is
        judged on the thresholds row only, and no run showed the model moving
