@@ -1,6 +1,7 @@
 """Writes the held-input PWL sources of benches/residue.sp, with --drift those of benches/residue_drift.sp,
-with --step the inputs and forced decisions of benches/model_step.sp, and with --supply the next stage's
-code of benches/supply.sp. Each deck also gets the next stage's code from its ideal residues."""
+with --supply-residue those of benches/residue_supply.sp, with --step the inputs and forced decisions of
+benches/model_step.sp, and with --supply the next stage's code of benches/supply.sp. Each deck also gets
+the next stage's code from its ideal residues."""
 
 import math
 import sys
@@ -10,6 +11,7 @@ CHANGE_NS = 600
 SETTLING_CYCLES = 6
 THRESHOLDS_MV = (-562.5, -337.5, -112.5, 112.5, 337.5, 562.5)
 OFFSETS_MV = (-80, -20, 20, 80)
+OUTER_OFFSETS_MV = (-20, 20)
 DECIDE_NS = 490
 NEXT_CODE_NS = 995
 FULL_SCALE_MV = 900
@@ -24,10 +26,13 @@ STEPS = ((0.0, 0), (225.0, 0), (-225.0, 0), (112.5, 0), (-112.5, 0), (900.0, 3),
          (675.0, 3), (-675.0, -3), (337.5, 1), (-337.5, -1))
 
 
-def held_inputs(drift=False):
+def held_inputs(mode=""):
     values = [0.0, 900.0, -900.0]
-    if not drift:
+    if mode == "":
         values += [threshold + offset for threshold in THRESHOLDS_MV for offset in OFFSETS_MV]
+    elif mode == "supply-residue":
+        outer = (THRESHOLDS_MV[0], THRESHOLDS_MV[-1])
+        values += [threshold + offset for threshold in outer for offset in OUTER_OFFSETS_MV]
     return [0.0] * SETTLING_CYCLES + values
 
 
@@ -82,8 +87,7 @@ def source(name, points, level):
     return lines
 
 
-def pwl_lines(name, sign, drift=False, held=None):
-    held = held_inputs(drift) if held is None else held
+def pwl_lines(name, sign, held):
     points = [(0, held[0])]
     for cycle in range(1, len(held)):
         start = (cycle - 1) * PERIOD_NS + CHANGE_NS
@@ -113,12 +117,12 @@ def step_deck_lines():
     return lines
 
 
-def held_deck_lines(drift=False):
-    held = held_inputs(drift)
-    command = "benches/residue_inputs.py --drift" if drift else "benches/residue_inputs.py"
+def held_deck_lines(mode=""):
+    held = held_inputs(mode)
+    command = f"benches/residue_inputs.py --{mode}" if mode else "benches/residue_inputs.py"
     lines = [f"* written by {command}: {SETTLING_CYCLES} settling cycles at 0 V, then "
              f"{len(held) - SETTLING_CYCLES} held inputs, {len(held)} us in all"]
-    lines += pwl_lines("source_p", 1, drift) + pwl_lines("source_n", -1, drift)
+    lines += pwl_lines("source_p", 1, held) + pwl_lines("source_n", -1, held)
     lines.append("* next stage's code from the ideal residues")
     lines += next_code_lines([ideal_residue(value) for value in held])
     return lines
@@ -131,10 +135,11 @@ def supply_deck_lines():
 
 
 if __name__ == "__main__":
-    modes = {"": held_deck_lines, "--drift": lambda: held_deck_lines(drift=True),
+    modes = {"": held_deck_lines, "--drift": lambda: held_deck_lines("drift"),
+             "--supply-residue": lambda: held_deck_lines("supply-residue"),
              "--step": step_deck_lines, "--supply": supply_deck_lines}
     mode = " ".join(sys.argv[1:])
     if mode not in modes:
-        print(f"usage: {sys.argv[0]} [--drift | --step | --supply]", file=sys.stderr)
+        print(f"usage: {sys.argv[0]} [--drift | --supply-residue | --step | --supply]", file=sys.stderr)
         sys.exit(2)
     print("\n".join(modes[mode]()))

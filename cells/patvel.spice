@@ -2,6 +2,9 @@
 .subckt patvel inp inn outp outn refp refc refn ladder_top ladder_bottom ibias phi1 phi1a phi2 phi2a
 + t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd vss
 
+* supply decoupling
+xdecap vdd vss decap
+
 * phase buffers
 xclocks phi1 phi1a phi2 phi2a ck1 ck1_b ck1a ck1a_b ck1a_hold_b ck2 ck2_b ck2a ck2a_b vdd vss clocks
 
