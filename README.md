@@ -507,8 +507,8 @@ tests/cases/make_record_cases.py.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, and the top, patvel |
-| benches/ | ngspice decks: residue, residue_drift (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, the fixture around the top, and the shared fixtures of the common-mode benches and of the OTA's operating-point benches |
+| cells/ | one SPICE subcircuit a block: ota (wrapper of ota_core and ota_cmfb), trim, bias, tgate, mdac, comparator, ladder, subadc, daclogic, clocks, decap (the stage's supply decoupling), and the top, patvel |
+| benches/ | ngspice decks: residue, residue_drift and residue_supply (with the trim search they share), model_step (the model's amplification step), loop, gain_swing, common_mode, common_mode_swing, offset, noise, supply, tgate, clocks, trim_dac, ota_loop, the fixture around the top and its variant behind the supply package, and the shared fixtures of the common-mode benches and of the OTA's operating-point benches |
 | layout/ | the scripts of ota_core and ota_cmfb with their device primitives, the OTA floorplan and its wire loads, the picture script, and one MIM unit for extraction (layout/mim_unit) |
 | measure/ | residue extraction, trim search log, threshold search, the model bench, the encoder flow's figures, crossed-corner table, datasheet plots and tables, raw-file reader, gm/ID and delay tables, spectrum and INL/DNL of output records with their plots |
 | crossed/ | the configuration of the crossed corners, run by `make crossed` outside CI |
