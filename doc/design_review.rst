@@ -461,3 +461,20 @@ that answers them. No limit was eased for any of them.
        fs_hot_rc_typical, because its old name clashed with the locked corner.
      - A fresh clone of the final commit runs ``make all`` and ``make test``
        inside .ci/run, and tests/test_crossed.py checks the corner names.
+   * - V11 (supply)
+     - Every bench fed the stage from an ideal vdd and ground, while in the
+       hub it sits behind about 1 nH and 0.3 ohm in vdd and in vss. Each
+       clock edge draws up to 1.4 pC, and without decoupling of its own the
+       stage's few pF between the rails ring with the 2 nH loop at about
+       2.2 GHz, 101 mV peak-to-peak at tt.
+     - Hides an accuracy risk and slows every residue run
+     - The stage carries its own decoupling, the cell decap: 100 pF of NMOS
+       gate in series with 4.6 ohm of res_high_po, near √(L/C), for a Q of
+       0.75 to 0.95 over the corners. The package sits in a short deck of its
+       own, so the other residue benches keep an ideal supply. The five
+       corners read 0.0077 to 0.0221 % FS with 12.8 to 17.4 mV of rail
+       ripple, on the schematic with the extracted OTA core and CMFB
+       (signoff sim of commit 39b6f19, note "Residue: the stage behind its
+       supply package").
+     - Own row residue_supply (benches/residue_supply.sp, tt and ff_hot),
+       which also prints supply_ripple_mv and ground_bounce_mv.

@@ -105,6 +105,41 @@ falls, in % of 1.8 V. model_agreement is the largest difference between the
 model's residue and the stage's over the same inputs, with both run at the
 same corner. SNDR is a stretch row and gates nothing.
 
+## Supply
+
+The rows above were run on an ideal supply. We also ran the stage behind a
+package of 1 nH and 0.3 ohm in series in vdd and the same in vss, as a bond
+wire or a shared on-chip rail gives it, with the references, clocks, input
+and next stage left on the bench's ground (benches/residue_supply.sp). The
+stage carries its own decoupling between vdd and vss (cell decap): 100 pF of
+NMOS gate (128 gates of 10 × 10 um) in series with 4.6 ohm of res_high_po
+(28 units of 5.73 × 1 um in parallel), close to √(L/C) of the 2 nH loop, so
+the resonance near 355 MHz has a Q of 0.75 to 0.95 over the corners. Its
+device area is 12,960 um², without spacing or contacts. A supply with more
+inductance needs more decoupling, with its series resistance kept near
+√(L/C).
+
+The deck trims the stage behind the package, then judges 0 V, ±0.9 V and
+20 mV either side of both outer thresholds. The figures below come from
+`signoff sim` of commit 39b6f19 at corners tt, ss_cold, ss_hot, ff_hot and
+fs_hot, on the schematic with the extracted OTA core and CMFB. The ripple is
+the peak-to-peak of vdd against the stage's vss over the seven held
+conversions, and the ground bounce that of the stage's vss against the
+bench's ground.
+
+| Corner | Residue error | Rail ripple | Ground bounce |
+|---|---|---|---|
+| tt | 0.02198 %FS | 15.1 mV | 33.0 mV |
+| ss_cold | 0.01609 %FS | 12.8 mV | 26.7 mV |
+| ss_hot | 0.01068 %FS | 13.3 mV | 17.7 mV |
+| ff_hot | 0.02207 %FS | 17.4 mV | 40.9 mV |
+| fs_hot | 0.00770 %FS | 15.4 mV | 20.7 mV |
+
+The own row residue_supply holds this error to 0.1 %FS at tt and ff_hot,
+where the supply is highest and the edges and ringing largest. The note
+"Residue: the stage behind its supply package" has the charge of each clock
+edge behind the choice of 100 pF.
+
 ## Model
 
 The model (`model/patvel.sv`) takes every figure from block runs made at the
