@@ -492,10 +492,21 @@ that answers them. No limit was eased for any of them.
        falls at the stage's pin (notes "Channel settling: the sample read
        inside the top-plate edge" and "Channel settling: the driver and the
        five corners"). benches/input_capacitance.sp prints the input
-       capacitance a side for the datasheet. SUPPLY_PART
+       capacitance a side for the datasheet.
+       The stage carries its own supply decoupling, the cell decap: 100 pF
+       of NMOS gate in series with 4.6 ohm of res_high_po, near √(L/C), for a
+       Q of 0.75 to 0.95 over the corners. Without it the stage's few pF
+       between the rails rang with the 2 nH loop at about 2.2 GHz, 101 mV
+       peak-to-peak at tt. The package (1 nH and 0.3 ohm in vdd and in vss)
+       sits in a short deck of its own, benches/residue_supply.sp, so the
+       other residue benches keep an ideal supply. Its five corners read
+       0.0077 to 0.0221 %FS with 12.8 to 17.4 mV of rail ripple (signoff sim
+       of commit 39b6f19, note "Residue: the stage behind its supply
+       package").
      - Own rows channel_settling (at most 0.22 mV, tt and ff_hot: 0.16 to
        2.43 uV at the five corners, 8.16 mV with a 5 kohm bucket resistor at
-       tt) and SUPPLY_ROW; every residue, threshold and model row on the new
+       tt) and residue_supply (at most 0.1 %FS, tt and ff_hot, with
+       supply_ripple_mv and ground_bounce_mv printed); every residue, threshold and model row on the new
        fixture.
    * - V12
      - The planted fault that moves a model figure, comparator_tap_copy, is

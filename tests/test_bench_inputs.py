@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import residue_inputs  # noqa: E402
 
 DECKS = {"residue.sp": [], "residue_drift.sp": ["--drift"], "model_step.sp": ["--step"], "supply.sp": ["--supply"],
-         "channel_settling.sp": ["--channel"], "input_capacitance.sp": ["--capacitance"]}
+         "channel_settling.sp": ["--channel"], "input_capacitance.sp": ["--capacitance"],
+         "residue_supply.sp": ["--supply-residue"]}
 
 
 @pytest.mark.parametrize("deck, arguments", DECKS.items())
