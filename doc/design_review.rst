@@ -54,8 +54,8 @@ that answers them. No limit was eased for any of them.
        residue at \|D\| = 3 by 180 uV per ohm of source impedance.
      - Blocks residue_typical and residue
      - The ladder and the vcmi divider run from their own pins
-       (ladder_top, ladder_bottom). Every reference pin in the benches has
-       10 ohm and 1 nF.
+       (ladder_top, ladder_bottom). Every reference pin in the benches had
+       10 ohm and 1 nF, and has 100 ohm and 50 pF since V11.
      - residue at ±0.9 V with that impedance on every reference.
    * - R5
      - An over-range bound at ±0.9 V fails runs whose residue is ideally
