@@ -2,7 +2,7 @@ Run times
 =========
 
 This page is written by ``python3 -m measure.runtimes`` from the run folders of
-one ``signoff run`` (CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21)). Each run is one single-threaded process
+one ``signoff run`` (CI run of commit b6eabf3 (.ci/run in a fresh clone, 2026-12-21)). Each run is one single-threaded process
 (ngspice, and for the model ngspice then Icarus, for the encoder Icarus, for the
 flow OpenROAD on one core), and signoff ran eight at a time on eight cores, so
 the seconds from a run's launch to its last log line stand for its CPU time.
@@ -17,26 +17,33 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - ff_hot
      - fs_hot
      - Mismatch samples
+   * - channel_settling
+     - 263
+     - 
+     - 
+     - 262
+     - 
+     - 
    * - clocks
-     - 53
+     - 61
+     - 56
      - 52
-     - 51
-     - 49
-     - 48
+     - 53
+     - 54
      - 
    * - common_mode
-     - 103
-     - 105
-     - 101
-     - 108
-     - 105
+     - 149
+     - 137
+     - 151
+     - 156
+     - 152
      - 
    * - common_mode_swing
-     - 96
-     - 90
      - 105
-     - 108
-     - 101
+     - 109
+     - 104
+     - 113
+     - 107
      - 
    * - encoder
      - 1
@@ -46,7 +53,7 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - 
      - 
    * - flow
-     - 239
+     - 244
      - 
      - 
      - 
@@ -54,55 +61,62 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - 
    * - gain_swing
      - 4
-     - 3
-     - 3
-     - 3
+     - 4
+     - 4
+     - 4
      - 3
      - 
    * - loop
-     - 227
-     - 212
-     - 193
-     - 204
-     - 180
+     - 327
+     - 259
+     - 283
+     - 318
+     - 280
      - 
    * - model
-     - 1185
-     - 1151
-     - 1129
-     - 1184
-     - 1095
+     - 1458
+     - 1472
+     - 1391
+     - 1484
+     - 1414
      - 
    * - noise
-     - 7 (temp 85)
-     - 7 (temp 85)
-     - 7 (temp 85)
-     - 14 (temp 85)
-     - 7 (temp 85)
+     - 20 (temp 85)
+     - 20 (temp 85)
+     - 20 (temp 85)
+     - 24 (temp 85)
+     - 22 (temp 85)
      - 
    * - offset
-     - 3
-     - 4
-     - 2
-     - 2
-     - 2
-     - 30 runs, 3 to 6
+     - 9
+     - 11
+     - 9
+     - 11
+     - 11
+     - 30 runs, 7 to 23
    * - residue
-     - 524
-     - 522
-     - 522
-     - 531
-     - 506
-     - 10 runs, 535 to 578
+     - 738
+     - 710
+     - 742
+     - 745
+     - 718
+     - 10 runs, 722 to 782
    * - residue_drift
      - 
      - 
      - 
      - 
      - 
-     - 20 runs, 257 to 281
+     - 20 runs, 303 to 480
+   * - residue_supply
+     - 614
+     - 
+     - 
+     - 600
+     - 
+     - 
    * - supply
-     - 67
+     - 79
      - 
      - 
      - 
@@ -110,24 +124,24 @@ the seconds from a run's launch to its last log line stand for its CPU time.
      - 
    * - tgate
      - 1
+     - 1
      - 0
-     - 0
-     - 0
+     - 1
      - 0
      - 
    * - thresholds
-     - 587
-     - 203
-     - 200
-     - 221
-     - 178
-     - 10 runs, 221 to 240
+     - 760
+     - 318
+     - 307
+     - 340
+     - 274
+     - 10 runs, 271 to 303
    * - trim_dac
      - 
      - 
      - 
      - 
      - 
-     - 10 runs, 5 to 6
+     - 10 runs, 6 to 7
 
-The runs add up to 429.4 minutes of simulation.
+The runs add up to 611.1 minutes of simulation.

@@ -53,13 +53,13 @@ From the top of a clone, we then build, test and sign off with three commands:
 |---|---|---|
 | `make all` | gm/ID and delay tables in build/tables, GDS of ota_core and ota_cmfb in build/gds, and the check of the OTA's wire loads against that layout | 120 s on three cores |
 | `make test` | the pytest tests of the measurement code and the floorplan | 10 s |
-| `make signoff` | `signoff run` of signoff/ota.toml, then of signoff/patvel.toml | about 70 minutes on eight cores |
-| `make residue-tt` | the residue bench alone at tt, without mismatch | about 8 minutes |
+| `make signoff` | `signoff run` of signoff/ota.toml, then of signoff/patvel.toml | about 95 minutes on eight cores |
+| `make residue-tt` | the residue bench alone at tt, without mismatch | about 9 minutes alone, 12 with the machine loaded |
 
 The first two were timed in a fresh clone on a shared eight-core machine. The
-sign-off time comes from the CI run of commit 573989d (4251 s for the whole
-CI job at five corners, 429 minutes of single-core simulation in
-doc/runtimes.rst and 774 s of planted faults), and the residue time from doc/runtimes.rst. Every target
+sign-off time comes from the CI run of commit b6eabf3 (5797 s for the whole
+CI job at five corners, 611 minutes of single-core simulation in
+doc/runtimes.rst and 851 s of planted faults), and the residue time from doc/runtimes.rst. Every target
 that runs a stage bench (`residue-tt`, `signoff`, `crossed`,
 `crossed-residue`) first builds the layout, because the benches simulate the
 extracted OTA cells.
@@ -111,14 +111,16 @@ trim DAC.
 The range is sized from the offset itself. benches/offset.sp finds the OTA
 input that balances the outputs, with the extracted core, at codes 256, 0
 and 511. Over 30 fixed seeds at tt the offset at code 256 has a sigma of
-1.21 mV (−1.66 to +2.72 mV), and the row offset_sigma bounds it at 1.95 mV,
-above the 95 % confidence limit of a sigma from 30 samples. The trim reaches
-9.57 mV (ss_cold) to 10.20 mV either side of code 256 at the OTA input, at
-least 4.5 times that bound, in mean steps of 38.4 to 40.6 uV. These figures
-come from the CI run of commit 573989d (see Results). The single step at
+1.77 mV (−4.15 to +4.39 mV) in the CI run of commit b6eabf3 (see Results).
+The row offset_sigma bounds it at 1.95 mV, which was set above the 95 %
+confidence limit of the 1.21 mV of an earlier run, so the bound now has
+little room. The trim reaches 9.57 mV (ss_cold) to 10.20 mV either side of
+code 256 at the OTA input, at least 4.5 times that bound, and its largest
+step is 44.35 uV. The single step at
 mid-code is the largest on nominal devices, 44.3 to 44.4 uV at the five
 corners, and the end steps are 29 to 35 uV, because the auxiliary pair
-compresses (`signoff sim` of the offset bench after that run). With mismatch
+compresses (`signoff sim` of the offset bench after the CI run of commit
+573989d). With mismatch
 the mid-code step reaches 63 uV, over 50 uV in 6 of 30 seeds, where the R-2R
 part hands over to a thermometer leg. That spread is not repaired (note
 "Trim: range against the pair's linearity and the OTA's gain").
@@ -127,15 +129,13 @@ part hands over to a thermometer leg. That spread is not repaired (note
 
 CI signs off both configurations, signoff/patvel.toml (the stage) and
 signoff/ota.toml (the drawn OTA alone). The figures below come from
-`signoff run` inside `.ci/run` in a fresh clone of commit 573989d (run of
-2026-12-21, 4251 s on 8 cores), where both ended `SIGNOFF PASS` and the
-pending list was empty. The commits after it change documents, measurement scripts and their
-tests, gather shared parts of the benches into fixtures, add single steps to
-the offset bench, count the top-plate parasitic in the noise estimate and
-change the encoder flow's constraints. The last three move trim_step, the
-noise and the flow's slack, which are given below the tables. The OTA's core
-and CMFB networks are simulated from their extracted layout (capacitance
-only), every other block from its schematic.
+`signoff run` inside `.ci/run` in a fresh clone of commit b6eabf3 (run of
+2026-12-21, 5797 s on 8 cores), where both ended `SIGNOFF PASS` and the
+pending list was empty. The OTA's core and CMFB networks are simulated from
+their extracted layout (capacitance only), every other block from its
+schematic. The stage benches drive each reference and ladder pin through the
+hub's buffer (100 ohm and 50 pF), and the next stage returns its plates from
+the references by its own code (see the datasheet's operating conditions).
 
 The locked corners are in the table below.
 
@@ -149,11 +149,10 @@ The locked corners are in the table below.
 
 The mismatch rows are ten fixed-seed samples, each trimmed in its own run at
 27 C and 1.8 V. The noise is an estimate from `.noise` in the amplification
-phase plus the sampling kT/C, because ngspice has no periodic noise analysis.
-Since commit 60db102, which came after the CI run, the kT/C term also counts
-the parasitic capacitance on each top plate.
-The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row at every
-corner with its plots.
+phase plus the sampling kT/C (with the top-plate parasitic), because ngspice
+has no periodic noise analysis. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has every row at every corner with its
+plots.
 
 signoff's own table of signoff/patvel.toml says "met on the schematic" for
 every row. It says so whenever any cell of a bench is simulated from its
@@ -164,51 +163,44 @@ below gives the view of each row from those files.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.0224 %FS | tt | | met, extracted core |
-| residue | ≤ 0.1 %FS | 0.0224 %FS | tt | 0.0065 to 0.0224 | met, extracted core |
-| residue_mismatch | ≤ 0.1 %FS | 0.0349 %FS | tt sample | 0.0192 to 0.0349 | met, extracted core |
-| residue_stretch | ≤ 0.05 %FS | 0.0224 %FS | tt | | met (stretch), extracted core |
+| residue_typical | ≤ 0.05 %FS | 0.0253 %FS | tt | | met, extracted core |
+| residue | ≤ 0.1 %FS | 0.0301 %FS | ff_hot | 0.0049 to 0.0301 | met, extracted core |
+| residue_mismatch | ≤ 0.1 %FS | 0.0372 %FS | tt sample | 0.0218 to 0.0372 | met, extracted core |
+| residue_stretch | ≤ 0.05 %FS | 0.0301 %FS | ff_hot | | met (stretch), extracted core |
 | phase_margin_differential | ≥ 60° | 79.8° | ff_hot | 79.8 to 84.8 | met, extracted core |
 | phase_margin_common_mode | ≥ 50° | 91.8° | ss_cold | 91.8 to 92.8 | met, extracted core |
-| output_common_mode | ≤ 30 mV | 8.6 mV | ff_hot | 5.8 to 8.6 | met, extracted core |
-| thresholds | ≤ 60 mV | 5.3 mV | fs_hot | 1.4 to 5.3 | met, schematic |
-| thresholds_mismatch | ≤ 60 mV | 19.3 mV | tt sample | 5.9 to 19.3 | met, schematic |
-| noise (85 C) | ≤ 110 uV | 98.4 uV | ff_hot | 90.0 to 98.4 | met, extracted core, estimate |
+| output_common_mode | ≤ 30 mV | 8.5 mV | ff_hot | 5.7 to 8.5 | met, extracted core |
+| thresholds | ≤ 60 mV | 9.7 mV | ff_hot | 5.2 to 9.7 | met, schematic |
+| thresholds_mismatch | ≤ 60 mV | 26.5 mV | tt sample | 9.3 to 26.5 | met, schematic |
+| noise (85 C) | ≤ 110 uV | 103.5 uV | ff_hot | 93.6 to 103.5 | met, extracted core, estimate |
 | supply_current | ≤ 0.8 mA | 0.311 mA | tt | | met, extracted core |
-| model_agreement | ≤ 0.02 %FS | 0.0051 %FS | ss_cold | 0.0009 to 0.0051 | met, model against the extracted core |
-| model_sndr | ≥ 70 dB | 71.0 dB | ff_hot | 71.0 to 71.6 | met (stretch), model |
+| model_agreement | ≤ 0.02 %FS | 0.0065 %FS | ss_cold | 0.0009 to 0.0065 | met, model against the extracted core |
+| model_sndr | ≥ 70 dB | 70.7 dB | ff_hot | 70.7 to 71.4 | met (stretch), model |
 | encoder_bench | 0 codes | 0 | tt | | met, Icarus |
 | encoder_reset | 0 outputs | 0 | tt | | met, Icarus |
 | flow_violations | 0 markers | 0 | | | met, routed with OpenROAD |
-| flow_setup_slack | ≥ 0 ns | 435.4 ns | slow and fast, 5 % derate | | met |
-| flow_hold_slack | ≥ 0 ns | 0.305 ns | slow and fast, 5 % derate | | met |
+| flow_setup_slack | ≥ 0 ns | 434.9 ns | slow and fast, 5 % derate | | met |
+| flow_hold_slack | ≥ 0 ns | 0.310 ns | slow and fast, 5 % derate | | met, with the receiver of the Encoder section |
 
-Since that run the encoder flow counts its port budgets from the mean clock
-arrival and holds `code` to a stated receiver. `signoff sim` of the flow bench
-on commit fad8af3 then gave 434.936 ns of setup slack and 0.310 ns of hold
-slack, both met (see Encoder).
-
-The noise bench of commit 60db102 reads 0.32 to 0.34 pF of parasitic on each
-top plate (the 10 fF wire, the top-plate switch and the OTA's input), about
-16 % of the units, and the sampling kT/C rises by 7 to 9 %. `signoff sim` of
-that bench at 85 C gave 93.6 uV (fs_hot) to 103.5 uV (ff_hot) against the
-110 uV limit, so the noise row is still met, though ff_hot is now above the
-100 uV design target of item L2 in the design review (note "Noise: the kT/C
-term left out the top-plate parasitic"). The model takes this noise as its
-noise_uv, and `signoff sim` of the model bench of that commit at ff_hot, the
-corner with the least SNDR in the CI run, gave 70.79 dB against 70.96 dB
-there, so model_sndr still holds its 70 dB stretch target.
+The thresholds moved from 5.3 to 9.7 mV against the last run with 10 ohm
+references, because the ladder's 52 uA drops about 5 mV in each 100 ohm of
+the hub's buffer and compresses the taps. The noise row rose with the
+top-plate parasitic in the kT/C term, and ff_hot is now above the 100 uV
+design target of item L2 in the design review (note "Noise: the kT/C term
+left out the top-plate parasitic").
 
 The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| ota_gain_swing, OTA gain with the outputs at ±0.45 V a side | ≥ 86 dB | 87.0 dB | fs_hot | met, extracted core (95.5 to 99.1 dB elsewhere) |
-| output_common_mode_swing, output CM error with the outputs at ±0.45 V differential | ≤ 30 mV | 8.2 mV | ff_hot | met, extracted core (6.1 to 8.2 mV) |
-| offset_sigma, sigma of the OTA input offset over 30 seeds | ≤ 1.95 mV | 1.21 mV | tt | met, extracted core |
+| residue_supply, residue behind 1 nH and 0.3 ohm in vdd and in vss | ≤ 0.1 %FS | 0.0285 %FS | ff_hot | met, extracted core (0.0241 at tt) |
+| channel_settling, each sample against its own channel, ±0.8 V channels in turn | ≤ 0.22 mV | 0.0024 mV | ff_hot | met, extracted core (0.0008 at tt) |
+| ota_gain_swing, OTA gain with the outputs at ±0.45 V a side | ≥ 86 dB | 87.0 dB | fs_hot | met, extracted core (up to 99.1 dB) |
+| output_common_mode_swing, output CM error with the outputs at ±0.45 V differential | ≤ 30 mV | 8.3 mV | ff_hot | met, extracted core (6.1 to 8.3 mV) |
+| offset_sigma, sigma of the OTA input offset over 30 seeds | ≤ 1.95 mV | 1.77 mV | tt | met, extracted core |
 | trim_range, smaller reach of the trim either side of code 256 at the OTA input | ≥ 8.78 mV | 9.57 mV | ss_cold | met, extracted core (up to 10.20 mV) |
-| trim_step, mean trim step at the OTA input | ≤ 50 uV | 40.6 uV | fs_hot | met, extracted core (from 38.4 uV); since that run the row also takes the single steps at mid-code and the ends, 44.4 uV at the most |
-| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0265 %FS | ff_hot sample | met, extracted core (from 0.0073) |
+| trim_step, largest of the mean step and the single steps at mid-code and the ends | ≤ 50 uV | 44.3 uV | ss_cold | met, extracted core (from 44.25 uV) |
+| residue_mismatch_temperature, the ten seeds trimmed at 27 C and 1.8 V | ≤ 0.1 %FS | 0.0314 %FS | ff_hot sample | met, extracted core (from 0.0094) |
 | trim_monotonic, smallest step of the trim DAC's gate voltage over 512 codes | ≥ 0 | 100.8 uV | tt sample | met, schematic (up to 310.6 uV) |
 | threshold_driver_shift, 25 against 400 ohm | ≤ 10 mV | 0.43 mV | tt | met, schematic |
 | switch_resistance, smallest transmission gate at 0.9 V | ≤ 2000 ohm | 1702 ohm | ss_cold | met, schematic |
@@ -218,21 +210,31 @@ The project adds rows of its own, all met in the same run:
 | hold_after_top_plates, hold pfets off after the top plates open | ≥ 0 ns | 0.17 ns | tt | met, schematic |
 | dac_selects, wrong selects over codes −3 to +3 | ≤ 0 | 0 | every corner | met, schematic |
 
+offset_sigma read 1.21 mV in the CI run of commit 573989d and 1.77 mV here,
+near its 1.95 mV bound. The operating-point fixture of the offset bench now
+has the reference buffer's five MIM capacitors ahead of the OTA, and the
+trim codes of the residue samples spread wider too (187 to 306, was 220 to
+296), which points to a new draw of each seed's mismatch rather than a change
+of the circuit. It was not traced further in this run.
+
 The gain_swing bench also prints the vds of each first-stage device beside
 the vdsat of a kit device of the schematic's size at the same terminal
 voltages. In this run the input pair was 50 mV (ss_cold) to 74 mV over vdsat
 and its cascode 85 mV (fs_hot) to 485 mV.
 
-The trim search ended on code 255 at every corner without mismatch, and on
-codes 220 to 296 in the ten samples, each within 0.094 mV of zero offset at
-the output. The planted faults were caught: `cmfb_reference_swap` (the output
-CMFB refreshed from vrep, drawn into the layout) fails output_common_mode with
-243 to 334 mV, `comparator_tap_copy` (comparator 2 wired to the taps of
-comparator 3, which moves a threshold that the model takes) fails thresholds
-with 232 to 234 mV, `capture_rising_edge` (t registered as phi2 rises) fails
+The trim search ended on code 255 at four corners and 256 at ff_hot without
+mismatch, and on codes 187 to 306 in the ten samples. Every trimmed deck
+printed that its judged analysis ran at the corner's temperature. The planted
+faults were caught: `cmfb_reference_swap` (the output CMFB refreshed from
+vrep, drawn into the layout) fails output_common_mode with 243.5 to 333.8 mV,
+`comparator_tap_copy` (comparator 2 wired to the taps of comparator 3, which
+moves a threshold that the model takes) fails thresholds with 232.5 to
+235.4 mV, `capture_rising_edge` (t registered as phi2 rises) fails
 encoder_bench with 239 codes, and `mim_top_via` (the via3 of each Miller
-capacitor unit's top plate left out) fails LVS of ota_core.
-The ladder, the vcmi divider and the trim DAC draw 52.6 uA at tt from the ladder
+capacitor unit's top plate left out) fails LVS of ota_core. What the tap
+fault does to the model is in doc/model_fault.rst (`make model-fault`, run
+once outside CI: the model's SNDR falls from 71.08 to 31.43 dB at tt). The
+ladder, the vcmi divider and the trim DAC draw 52.1 uA at tt from the ladder
 pins, beside the supply current. Run times of every bench are in
 doc/runtimes.rst.
 

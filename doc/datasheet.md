@@ -20,7 +20,7 @@ CMFB loops and an offset trim; its core and CMFB are drawn.
 | References | refp, refc, refn at 1.35, 0.9, 0.45 V, ladder_top and ladder_bottom at 1.35 and 0.45 V, each from an on-chip buffer of at most 100 ohm output resistance with 50 pF on the pin (the benches use exactly that) |
 | Bias | 10 uA into ibias |
 | Load | the next stage, 1 pF a side sampled on phi2, its top plate opened at phi2a, its bottom plate returned in phase 1 from refp, refc or refn by the sign of its own code |
-| Trim | a 9-bit code on trim0 … trim8, set once at 27 C and 1.8 V, reaching 9.57 to 10.20 mV either side of code 256 at the OTA input in mean steps of 38 to 41 uV (offset sigma 1.21 mV over 30 seeds, bounded at 1.95 mV), from the CI run of commit 573989d |
+| Trim | a 9-bit code on trim0 … trim8, set once at 27 C and 1.8 V, reaching 9.57 to 10.20 mV either side of code 256 at the OTA input in steps of at most 44.35 uV (offset sigma 1.77 mV over 30 seeds, bounded at 1.95 mV), from the CI run of commit b6eabf3 |
 
 ## Ports
 
@@ -93,7 +93,10 @@ into phase 1.
 
 Both tables come from `signoff sim` of channel_settling and input_capacitance
 at the five corners on commit 99b6dfb, outside CI, with every block from its
-schematic and the OTA core and CMFB from their extracted layout. As ck1a
+schematic and the OTA core and CMFB from their extracted layout, and with an
+earlier next-stage load (four 250 fF units a side). The CI run of commit
+b6eabf3, with the present load, read 0.00075 mV at tt and 0.00243 mV at
+ff_hot (pins 0.00009 and 0.00025 mV). As ck1a
 falls, the top-plate switches move the units by up to 1.7 mV for a few tenths
 of a nanosecond, and the units keep 0.015 to 0.092 mV of it as a gain error
 of the stage itself (note "Channel settling: the sample read inside the
@@ -117,28 +120,28 @@ an estimate from `.noise` in the amplification phase plus the sampling kT/C,
 because ngspice has no periodic noise analysis.
 
 <!-- results table: written by python3 -m measure.results, do not edit by hand -->
-Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
+Figures of CI run of commit b6eabf3 (.ci/run in a fresh clone, 2026-12-21).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Mismatch samples | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| residue_typical | ≤ 0.05 %FS | 0.02237 |  |  |  |  |  | met | extracted OTA core and CMFB |
-| residue | ≤ 0.1 %FS | 0.02237 | 0.01383 | 0.00967 | 0.02186 | 0.00648 |  | met | extracted OTA core and CMFB |
-| residue_mismatch | ≤ 0.1 %FS |  |  |  |  |  | 0.01919 to 0.03492 (10) | met | extracted OTA core and CMFB |
-| residue_stretch | ≤ 0.05 %FS (stretch) | 0.02237 | 0.01383 | 0.00967 | 0.02186 | 0.00648 |  | met (stretch) | extracted OTA core and CMFB |
+| residue_typical | ≤ 0.05 %FS | 0.02525 |  |  |  |  |  | met | extracted OTA core and CMFB |
+| residue | ≤ 0.1 %FS | 0.02525 | 0.01817 | 0.01231 | 0.03009 | 0.00489 |  | met | extracted OTA core and CMFB |
+| residue_mismatch | ≤ 0.1 %FS |  |  |  |  |  | 0.02183 to 0.03723 (10) | met | extracted OTA core and CMFB |
+| residue_stretch | ≤ 0.05 %FS (stretch) | 0.02525 | 0.01817 | 0.01231 | 0.03009 | 0.00489 |  | met (stretch) | extracted OTA core and CMFB |
 | phase_margin_differential | ≥ 60 deg | 82.19 | 84.79 | 83.16 | 79.77 | 82.83 |  | met | extracted OTA core and CMFB |
-| phase_margin_common_mode | ≥ 50 deg | 92.26 | 91.8 | 92.78 | 92.78 | 92.55 |  | met | extracted OTA core and CMFB |
-| output_common_mode | ≤ 30 mV | 7.317 | 5.834 | 7.267 | 8.551 | 6.9 |  | met | extracted OTA core and CMFB |
-| thresholds | ≤ 60 mV | 2.96 | 1.43 | 2.9 | 4.97 | 5.34 |  | met | schematic |
-| thresholds_mismatch | ≤ 60 mV |  |  |  |  |  | 5.89 to 19.32 (10) | met | schematic |
-| noise | ≤ 110 uV, at temp 85 | 93.21 | 90.77 | 90.77 | 98.37 | 90 |  | met | extracted OTA core and CMFB |
-| supply_current | ≤ 0.8 mA | 0.311 |  |  |  |  |  | met | extracted OTA core and CMFB |
-| model_agreement | ≤ 0.02 %FS | 0.00089 | 0.00505 | 0.0017 | 0.00287 | 0.0012 |  | met | model against the stage, extracted OTA core and CMFB |
-| model_sndr | ≥ 70 dB (stretch) | 71.31 | 71.57 | 71.16 | 70.96 | 71.22 |  | met (stretch) | model alone, parameters from the extracted OTA core and CMFB |
+| phase_margin_common_mode | ≥ 50 deg | 92.26 | 91.79 | 92.78 | 92.78 | 92.55 |  | met | extracted OTA core and CMFB |
+| output_common_mode | ≤ 30 mV | 7.336 | 5.848 | 7.268 | 8.524 | 6.924 |  | met | extracted OTA core and CMFB |
+| thresholds | ≤ 60 mV | 7.17 | 5.16 | 6.56 | 9.67 | 9 |  | met | schematic |
+| thresholds_mismatch | ≤ 60 mV |  |  |  |  |  | 9.31 to 26.52 (10) | met | schematic |
+| noise | ≤ 110 uV, at temp 85 | 97.43 | 94.21 | 94.21 | 103.5 | 93.57 |  | met | extracted OTA core and CMFB |
+| supply_current | ≤ 0.8 mA | 0.3112 |  |  |  |  |  | met | extracted OTA core and CMFB |
+| model_agreement | ≤ 0.02 %FS | 0.00088 | 0.00649 | 0.00262 | 0.00197 | 0.00139 |  | met | model against the stage, extracted OTA core and CMFB |
+| model_sndr | ≥ 70 dB (stretch) | 71.08 | 71.39 | 70.98 | 70.73 | 71.11 |  | met (stretch) | model alone, parameters from the extracted OTA core and CMFB |
 | encoder_bench | ≤ 0 codes | 0 |  |  |  |  |  | met | logic, Icarus |
 | encoder_reset | ≤ 0 outputs | 0 |  |  |  |  |  | met | logic, Icarus |
 | flow_violations | ≤ 0 markers | 0 |  |  |  |  |  | met | routed layout, OpenROAD |
-| flow_setup_slack | ≥ 0 ns | 435.4 |  |  |  |  |  | met | routed layout, OpenROAD |
-| flow_hold_slack | ≥ 0 ns | 0.305 |  |  |  |  |  | met | routed layout, OpenROAD |
+| flow_setup_slack | ≥ 0 ns | 434.9 |  |  |  |  |  | met | routed layout, OpenROAD |
+| flow_hold_slack | ≥ 0 ns | 0.31 |  |  |  |  |  | met | routed layout, OpenROAD |
 | switch_resistance | ≤ 2000 ohm | 561.6 | 1702 | 1160 | 366.5 | 900.6 |  | met | schematic |
 | clock_gap | ≥ 5 ns | 10.48 | 10.36 | 10.36 | 10.52 | 10.49 |  | met | schematic |
 | clock_advance | ≥ 1 ns | 2.785 | 2.863 | 2.86 | 2.813 | 2.809 |  | met | schematic |
@@ -146,13 +149,15 @@ Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
 | hold_after_top_plates | ≥ 0 ns | 0.172 | 0.219 | 0.2319 | 0.175 | 0.215 |  | met | schematic |
 | dac_selects | ≤ 0 selects | 0 | 0 | 0 | 0 | 0 |  | met | schematic |
 | threshold_driver_shift | ≤ 10 mV | 0.43 |  |  |  |  |  | met | schematic |
-| ota_gain_swing | ≥ 86 dB | 99.08 | 99.07 | 96.47 | 95.46 | 86.98 |  | met | extracted OTA core and CMFB |
-| output_common_mode_swing | ≤ 30 mV | 7.042 | 6.105 | 7.337 | 8.178 | 6.894 |  | met | extracted OTA core and CMFB |
+| ota_gain_swing | ≥ 86 dB | 99.09 | 99.07 | 96.47 | 95.46 | 86.98 |  | met | extracted OTA core and CMFB |
+| output_common_mode_swing | ≤ 30 mV | 6.925 | 6.102 | 7.33 | 8.326 | 6.943 |  | met | extracted OTA core and CMFB |
 | trim_monotonic | ≥ 0 uV |  |  |  |  |  | 100.8 to 310.6 (10) | met | schematic |
-| residue_mismatch_temperature | ≤ 0.1 %FS |  |  |  |  |  | 0.00726 to 0.02652 (20) | met | extracted OTA core and CMFB |
-| offset_sigma | ≤ 1.95 mV |  |  |  |  |  | sigma 1.208 of 30 | met | extracted OTA core and CMFB |
-| trim_range | ≥ 8.78 mV | 9.898 | 9.572 | 10.1 | 10.16 | 10.2 |  | met | extracted OTA core and CMFB |
-| trim_step | ≤ 50 uV | 39.51 | 38.36 | 40.3 | 40.45 | 40.65 |  | met | extracted OTA core and CMFB |
+| residue_mismatch_temperature | ≤ 0.1 %FS |  |  |  |  |  | 0.00936 to 0.03144 (20) | met | extracted OTA core and CMFB |
+| residue_supply | ≤ 0.1 %FS | 0.02408 |  |  | 0.0285 |  |  | met | extracted OTA core and CMFB |
+| offset_sigma | ≤ 1.95 mV |  |  |  |  |  | sigma 1.769 of 30 | met | extracted OTA core and CMFB |
+| trim_range | ≥ 8.78 mV | 9.895 | 9.569 | 10.1 | 10.16 | 10.2 |  | met | extracted OTA core and CMFB |
+| trim_step | ≤ 50 uV | 44.32 | 44.35 | 44.25 | 44.3 | 44.25 |  | met | extracted OTA core and CMFB |
+| channel_settling | ≤ 0.22 mV | 0.00075 |  |  | 0.00243 |  |  | met | extracted OTA core and CMFB |
 <!-- end of results table -->
 
 Since that run the encoder flow counts its port budgets from the mean clock
@@ -196,7 +201,11 @@ inductance needs more decoupling, with its series resistance kept near
 The deck trims the stage behind the package, then judges 0 V, ±0.9 V and
 20 mV either side of both outer thresholds. The figures below come from
 `signoff sim` of commit 39b6f19 at corners tt, ss_cold, ss_hot, ff_hot and
-fs_hot, on the schematic with the extracted OTA core and CMFB. The ripple is
+fs_hot, on the schematic with the extracted OTA core and CMFB, with an
+earlier next-stage load (four 250 fF units a side). The CI run of commit
+b6eabf3, with the present load, read 0.0241 %FS at tt and 0.0285 %FS at
+ff_hot, with 15.1 and 17.4 mV of ripple and 32.8 and 40.9 mV of ground
+bounce. The ripple is
 the peak-to-peak of vdd against the stage's vss over the seven held
 conversions, and the ground bounce that of the stage's vss against the
 bench's ground.
@@ -226,21 +235,21 @@ reached by slewing, then settling with tau_ns. These are the figures that the
 run above gave it:
 
 <!-- model parameters: written by python3 -m measure.results, do not edit by hand -->
-Figures of CI run of commit 573989d (.ci/run in a fresh clone, 2026-12-21).
+Figures of CI run of commit b6eabf3 (.ci/run in a fresh clone, 2026-12-21).
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| gain |  | 4.00174 | 4.00127 | 4.00122 | 4.00093 | 3.99982 |
-| dac_gain |  | 1.00039 | 1.0003 | 1.0003 | 1.00021 | 0.99995 |
-| cubic | 1/V² | -0.000241 | -0.000223 | -0.000193 | 6.2e-05 | -5.31e-05 |
-| memory |  | -2.83e-06 | -2.08e-05 | -9.56e-06 | 2.3e-06 | 3.5e-06 |
-| offset | mV | 0.075 | 0.106 | 0.0251 | 0.0397 | 0.0258 |
-| slew_v_per_ns | V/ns | 0.01643 | 0.01539 | 0.01446 | 0.01747 | 0.01388 |
-| tau_ns | ns | 30.9 | 33.6 | 38.9 | 28.7 | 39.4 |
-| latch_tau_ns | ns | 0.0953 | 0.118 | 0.138 | 0.0754 | 0.117 |
-| noise_uv | uV | 84.9 | 78.1 | 90.8 | 98.4 | 90 |
-| slew_v_per_ns × tau_ns | V | 0.508 | 0.517 | 0.562 | 0.501 | 0.547 |
-| thresholds | mV | -560.3 -334.5 -110.3 110.3 334.5 560.3 | -561.9 -336.1 -111.2 111.2 336.1 561.9 | -560.3 -334.6 -110.5 110.5 334.6 560.3 | -558.4 -332.5 -109.4 109.4 332.5 558.4 | -557.8 -332.2 -109.0 109.0 332.2 557.8 |
+| gain |  | 4.00241 | 4.00207 | 4.00189 | 4.00124 | 4.00025 |
+| dac_gain |  | 1.00056 | 1.00049 | 1.00046 | 1.00029 | 1.00006 |
+| cubic | 1/V² | -0.000381 | -0.000463 | -0.000349 | 5.67e-05 | -0.000154 |
+| memory |  | 2.08e-06 | -1.14e-05 | -5.04e-06 | 2.72e-06 | 1.24e-06 |
+| offset | mV | 0.0818 | 0.109 | 0.0274 | -0.143 | 0.0293 |
+| slew_v_per_ns | V/ns | 0.01643 | 0.0154 | 0.01449 | 0.01747 | 0.01391 |
+| tau_ns | ns | 30.9 | 33.6 | 38.9 | 28.6 | 39.4 |
+| latch_tau_ns | ns | 0.0955 | 0.119 | 0.138 | 0.0753 | 0.117 |
+| noise_uv | uV | 88.7 | 80.8 | 94.2 | 103 | 93.6 |
+| slew_v_per_ns × tau_ns | V | 0.508 | 0.517 | 0.563 | 0.501 | 0.548 |
+| thresholds | mV | -555.3 -331.5 -109.4 109.4 331.5 555.3 | -557.3 -333.3 -110.3 110.3 333.3 557.3 | -555.9 -332.0 -109.6 109.6 332.0 555.9 | -552.8 -329.2 -108.3 108.3 329.2 552.8 | -553.5 -329.6 -108.1 108.1 329.6 553.5 |
 <!-- end of model parameters -->
 
 The closed-loop gain sits between 0.004 % below and 0.044 % above 4, and the
@@ -298,9 +307,9 @@ record with no window.
 INL and DNL of the model at tt from `make linearity`: 2^20 samples of a sine
 of 1049 cycles (1000.4 Hz) at 0.05 dB over full scale, read by the code
 density. The model keeps its noise term on, at the noise_uv of the tt run
-(84.9 uV rms), as in the spectrum above. This record is too long for CI, so it
+(88.7 uV rms), as in the spectrum above. This record is too long for CI, so it
 is a make target on the parameters of the run above, run once after it. It
-read DNL of −0.12 to +0.18 LSB, INL of −0.20 to +0.19 LSB and no missing code.
+read DNL of −0.12 to +0.27 LSB, INL of −0.25 to +0.25 LSB and no missing code.
 The INL is the sawtooth of the gain and DAC errors. The DNL is mostly the
 scatter of a histogram with 256 hits a code, about 1/√256 = 0.06 LSB rms.
 
