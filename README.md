@@ -214,8 +214,10 @@ offset_sigma read 1.21 mV in the CI run of commit 573989d and 1.77 mV here,
 near its 1.95 mV bound. The operating-point fixture of the offset bench now
 has the reference buffer's five MIM capacitors ahead of the OTA, and the
 trim codes of the residue samples spread wider too (187 to 306, was 220 to
-296), which points to a new draw of each seed's mismatch rather than a change
-of the circuit. It was not traced further in this run.
+296). With the 50 pF as ideal capacitors the offset bench reads 1.208 mV
+again, with or without the 100 ohm, so the kit capacitors' own mismatch
+changes each seed's draw, and the two figures are two samples of the same
+circuit (note "Offset sigma: 1.21 or 1.77 mV from the same circuit").
 
 The gain_swing bench also prints the vds of each first-stage device beside
 the vdsat of a kit device of the schematic's size at the same terminal
