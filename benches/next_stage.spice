@@ -7,6 +7,8 @@
 + up up_b mid mid_b down down_b vdd vss
 
 * sampling on phi2, top plates opened first at phi2a
+* 1 pF a side, 2 fF/um2 on (w + 0.15 um)^2; the top-plate nfets are our own stage's, w=8 for
+* about 0.1 ns with 1 pF
 xload_p outp bottom_p phi2 phi2_b vdd vss tgate
 xload_n outn bottom_n phi2 phi2_b vdd vss tgate
 xcap_p top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

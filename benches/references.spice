@@ -1,6 +1,6 @@
 * Reference and ladder pins as the hub's on-chip reference buffer drives them
 
-* 100 ohm buffer output, 50 pF of MIM on each pin
+* 100 ohm buffer output, 50 pF of MIM on each pin (158 um square; an .ac of the kit model at tt gave 49.4 pF at 157 um)
 vrefp refp_source 0 1.35
 vrefc refc_source 0 0.9
 vrefn refn_source 0 0.45

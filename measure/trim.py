@@ -1,5 +1,7 @@
 """Offset trim search of the residue benches: its log, replayed and judged."""
 
+import re
+
 BITS = 9
 LAST_CODE = 2**BITS - 1
 
@@ -75,7 +77,6 @@ def judge(path):
 def judged_temperature(log_text, corner_temp):
     """Temperature of the last analysis in an ngspice log, which a trimmed deck judges, checked
     against its corner's: the search runs at 27 C and must hand the run back to the corner."""
-    import re
     found = re.findall(r"Doing analysis at TEMP = (\S+)", log_text)
     if not found:
         raise TrimError("the log names no analysis temperature")

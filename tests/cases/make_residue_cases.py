@@ -26,10 +26,10 @@ def held_cycles(cycles):
     return np.array(rows)
 
 
-def write_ascii(path, table, title):
+def write_ascii(path, table, title, names=NAMES):
     lines = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(NAMES)}", f"No. Points: {len(table)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(NAMES)]
+             f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
     lines.append("Values:")
     for point, row in enumerate(table):
         lines.append(f" {point}\t{row[0]:.12e}")
